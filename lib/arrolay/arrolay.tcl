@@ -1,0 +1,206 @@
+# Arrolay core
+
+package provide arrolay 0.1
+
+namespace eval arrolay {
+    variable here [file dirname [file normalize [info script]]]
+    variable outdir build
+    variable origin_y 0
+    variable sense_y 1
+
+    # Rules table: value in nm and the kit rule it comes from
+    variable rules [dict create \
+        grid             {5    "manufacturing grid (x.1)"} \
+        mvdiff_width     {290  "diff/tap.14"} \
+        mvdiff_space     {300  "diff/tap.15a"} \
+        diff_overhang    {250  "poly.7"} \
+        poly_overhang    {130  "poly.8"} \
+        poly_space       {210  "poly.2"} \
+        licon            {170  "licon.1"} \
+        licon_gate       {110  "licon.11, 0.055 um, held at 0.11 um"} \
+        licon_diff_end   {60   "licon.5c"} \
+        pc_poly_end      {80   "licon.8a"} \
+        pc_pdiff         {235  "licon.9 + psdm.5a"} \
+        pc_offset        {300  "licon.14 with margin to the gate edge"} \
+        pc_li_side       {80   "li.5, also beside tap contacts"} \
+        li_width         {170  "li.1"} \
+        li_space         {170  "li.3"} \
+        mcon             {170  "mcon.1"} \
+        m1_mcon_end      {60   "met1.5"} \
+        m1_mcon_side     {30   "met1.4"} \
+        via1             {260  "via.1a + 2 via.4a"} \
+        m1_via1_end      {30   "via.5a - via.4a"} \
+        bus_width        {320  "met2.1, via1 with met2.5 on both sides"} \
+        bus_pitch        {500  "bus_width + met2.2 with margin"} \
+        spine_pitch      {600  "via1 pad + met1.2 with margin"} \
+        tap_contact_side {120  "licon.7"} \
+        tap_width        {410  "licon.1 + 2 licon.7"} \
+        nwell_pdiff      {330  "diff/tap.17"} \
+        nwell_ntap       {330  "diff/tap.19"} \
+        ptap_nwell       {130  "diff/tap.11"} \
+        pdiff_ptap       {760  "diff/tap.20"} \
+        ndiff_nwell      {340  "diff/tap.9"} \
+        ndiff_ptap       {370  "diff/tap.15b"} \
+        diff_tap         {270  "diff/tap.3"} \
+        ring_clearance   {400  "met1.2 and met2.2 from the buses, with margin"} \
+        dnwell_nwell_out {400  "nwell.5a"} \
+        dnwell_nwell_in  {1030 "nwell.7"} \
+        dnwell_ndiff     {340  "diff/tap.9 inside the deep n-well ring"} \
+        body_gap         {400  "diff/tap.3 with margin between body tap and dummy"} \
+        tap_reach        {14500 "LU.2, 15 um from diffusion to a tap, with margin"} \
+    ]
+
+    # Model bins and parameter limits
+    variable limits [dict create \
+        l_min 0.5  l_max 20 \
+        w_min 0.42 w_max 1010 \
+        units_min 2 units_max 64 \
+        dummies_min 1 dummies_max 4 \
+        ring_width_min 0.41 ring_width_max 10 \
+    ]
+}
+
+proc arrolay::rule {name} {
+    variable rules
+    return [lindex [dict get $rules $name] 0]
+}
+
+proc arrolay::limit {name} {
+    variable limits
+    return [dict get $limits $name]
+}
+
+# One-line parameter error
+proc arrolay::refuse {param value range} {
+    return -code error -errorcode [list ARROLAY PARAM $param] \
+        "arrolay: parameter -$param value '$value' is out of range, legal: $range"
+}
+
+# Read a length in um, check its range and the 5 nm grid, return nm
+proc arrolay::length_nm {param value low high} {
+    set range "$low to $high um on the 5 nm grid"
+    if {![string is double -strict $value]} {
+        refuse $param $value $range
+    }
+    if {$value < $low || $value > $high} {
+        refuse $param $value $range
+    }
+    set nm [expr {$value * 1000.0}]
+    set grid [rule grid]
+    set snapped [expr {round($nm / $grid) * $grid}]
+    if {abs($nm - $snapped) > 1e-6} {
+        refuse $param $value $range
+    }
+    return [expr {int($snapped)}]
+}
+
+proc arrolay::count {param value low high} {
+    set range "a whole number from $low to $high"
+    if {![string is integer -strict $value] || $value < $low || $value > $high} {
+        refuse $param $value $range
+    }
+    return [expr {int($value)}]
+}
+
+proc arrolay::choice {param value choices} {
+    if {$value ni $choices} {
+        refuse $param $value "one of [join $choices {, }]"
+    }
+    return $value
+}
+
+proc arrolay::netname {param value} {
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
+        refuse $param $value "a net name of letters, digits and underscores"
+    }
+    return $value
+}
+
+# Parse -name value pairs against defaults
+proc arrolay::options {procname defaults arguments} {
+    if {[llength $arguments] % 2} {
+        return -code error "arrolay: $procname takes -name value pairs, got '$arguments'"
+    }
+    set values $defaults
+    foreach {key value} $arguments {
+        set name [string trimleft $key -]
+        if {![string match -* $key] || ![dict exists $defaults $name]} {
+            return -code error "arrolay: $procname has no parameter '$key', legal: -[join [dict keys $defaults] {, -}]"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+# Cell name fragment of a length in um
+proc arrolay::tag {nm} {
+    set text [format %g [expr {$nm / 1000.0}]]
+    return [string map {. p} $text]
+}
+
+proc arrolay::um {nm} {
+    return [format %.3fum [expr {$nm / 1000.0}]]
+}
+
+# Painting with an optional mirror about a horizontal line
+proc arrolay::place {y0 sense} {
+    variable origin_y
+    variable sense_y
+    set origin_y $y0
+    set sense_y $sense
+}
+
+proc arrolay::rect {layer x0 y0 x1 y1} {
+    variable origin_y
+    variable sense_y
+    set ya [expr {$origin_y + $sense_y * $y0}]
+    set yb [expr {$origin_y + $sense_y * $y1}]
+    if {$ya > $yb} {
+        lassign [list $ya $yb] yb ya
+    }
+    if {$x0 > $x1} {
+        lassign [list $x0 $x1] x1 x0
+    }
+    box [um $x0] [um $ya] [um $x1] [um $yb]
+    paint $layer
+}
+
+proc arrolay::label_port {net layer x0 y0 x1 y1 index} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    label $net c $layer
+    port make $index
+}
+
+# Start an empty cell in Magic
+proc arrolay::open_cell {cell} {
+    load $cell -silent
+    select top cell
+    catch {delete}
+    place 0 1
+}
+
+proc arrolay::save_cell {cell} {
+    variable outdir
+    set dir [file normalize [file join $outdir mag]]
+    file mkdir $dir
+    cellname filepath $cell $dir
+    save $cell
+}
+
+proc arrolay::write_spice {cell ports devices} {
+    variable outdir
+    set dir [file join $outdir spice]
+    file mkdir $dir
+    set path [file join $dir $cell.spice]
+    set temporary $path.part
+    set channel [open $temporary w]
+    puts $channel "* $cell, written by arrolay"
+    puts $channel ".subckt $cell [join $ports { }]"
+    foreach line $devices {
+        puts $channel $line
+    }
+    puts $channel ".ends"
+    close $channel
+    file rename -force $temporary $path
+    return $path
+}

@@ -1,0 +1,6 @@
+# Arrolay package index
+package ifneeded arrolay 0.1 [list apply {{dir} {
+    source [file join $dir arrolay.tcl]
+    source [file join $dir ring.tcl]
+    source [file join $dir pair.tcl]
+}} $dir]
