@@ -183,8 +183,7 @@ proc arrolay::save_cell {cell} {
     variable outdir
     set dir [file normalize [file join $outdir mag]]
     file mkdir $dir
-    cellname filepath $cell $dir
-    save $cell
+    save [file join $dir $cell]
 }
 
 proc arrolay::write_spice {cell ports devices} {

@@ -37,11 +37,9 @@ proc arrolay::pair_check {arguments} {
     dict set values dnwnet [netname dnwnet [dict get $values dnwnet]]
 
     # Ring net: the body when the ring taps the body, else its own port
+    # A deep n-well pair taps its own p-well with strips on B, so no ring is its body
     set body [expr {[dict get $values type] eq "p" ? "ntap" : "ptap"}]
-    if {$dnwell} {
-        set body none
-    }
-    dict set values body_ring [expr {[dict get $values ring] eq $body}]
+    dict set values body_ring [expr {!$dnwell && [dict get $values ring] eq $body}]
     set ringnet [dict get $values ringnet]
     if {[dict get $values ring] eq "none" || [dict get $values body_ring]} {
         if {$ringnet ne "" && $ringnet ne "B"} {
