@@ -6,7 +6,10 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC_BATCH := $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)
 SOURCES := $(wildcard lib/arrolay/*.tcl) layout/sweep.tcl scripts/build.tcl
 
-.PHONY: all test unit signoff pending clean
+export PDK_ROOT
+export OMP_NUM_THREADS := 1
+
+.PHONY: all test unit signoff signoff-primitives signoff-channel pending clean
 
 all: build/sweep.stamp
 
@@ -16,11 +19,19 @@ build/sweep.stamp: $(SOURCES)
 	@grep -q '^build: done' build/build.log || { tail -20 build/build.log; exit 1; }
 	@touch $@
 
-unit:
+unit: build/sweep.stamp
 	tclsh tests/run.tcl
 
-signoff: build/sweep.stamp
-	signoff run signoff/primitives.toml
+signoff: signoff-primitives signoff-channel
+
+# Only a last line of SIGNOFF PASS signs the primitives off
+signoff-primitives: build/sweep.stamp
+	@signoff run signoff/primitives.toml > build/signoff-primitives.txt 2>&1; status=$$?; \
+	cat build/signoff-primitives.txt; \
+	[ $$status -eq 0 ] && tail -n 1 build/signoff-primitives.txt | grep -q '^SIGNOFF PASS'
+
+signoff-channel:
+	signoff run signoff/channel.toml
 
 pending:
 	@echo "signoff/pending:"

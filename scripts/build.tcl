@@ -17,7 +17,7 @@ foreach call $sweep {
     }
     puts "build: $cell"
     arrolay::$command {*}[lrange $call 1 end]
-    load [file join $root build mag $cell]
+    load $cell
     gds write [file join $root build gds $cell.gds]
 }
 puts "build: done"

@@ -37,6 +37,7 @@ namespace eval arrolay {
         tap_width        {410  "licon.1 + 2 licon.7"} \
         nwell_pdiff      {330  "diff/tap.17"} \
         nwell_ntap       {330  "diff/tap.19"} \
+        hv_nwell_space   {2000 "nwell.8"} \
         ptap_nwell       {130  "diff/tap.11"} \
         pdiff_ptap       {760  "diff/tap.20"} \
         ndiff_nwell      {340  "diff/tap.9"} \
@@ -183,7 +184,9 @@ proc arrolay::save_cell {cell} {
     variable outdir
     set dir [file normalize [file join $outdir mag]]
     file mkdir $dir
-    save [file join $dir $cell]
+    # Set the file path first, because save with a name writes to the working folder
+    cellname filepath $cell $dir
+    save
 }
 
 proc arrolay::write_spice {cell ports devices} {

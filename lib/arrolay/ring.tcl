@@ -75,6 +75,13 @@ proc arrolay::ring_check {arguments} {
     if {$x1 - $x0 < $least || $y1 - $y0 < $least} {
         refuse box $box "x1 - x0 and y1 - y0 of at least [expr {$least / 1000.0}] um"
     }
+    # The n-well of an n-tap ring leaves a hole that must meet the HV n-well spacing
+    if {[dict get $values kind] eq "ntap"} {
+        set least [expr {[rule hv_nwell_space] + 2 * [rule nwell_ntap]}]
+        if {$x1 - $x0 < $least || $y1 - $y0 < $least} {
+            refuse box $box "x1 - x0 and y1 - y0 of at least [expr {$least / 1000.0}] um for an ntap ring"
+        }
+    }
     dict set values boxnm $nm
     dict set values widthnm [length_nm width [dict get $values width] \
         [limit ring_width_min] [limit ring_width_max]]

@@ -1,0 +1,212 @@
+Design review
+=============
+
+Arrolay draws matched SKY130 5 V devices from Magic Tcl procs, and the
+strip-detector channel (a CSA with a CR-RC shaper, an output buffer, a
+self-biased reference and a serial control register) is assembled from them.
+The design review lists twenty findings against the plan for this design.
+R1 to R12 concern the plan as first written, R13 to R16 are further cases
+found without simulation, and R17 to R20 concern the changes made for R13 to
+R16. The plan now carries a fix for each finding, and the last column names
+the test or run that covers it. Where that is not built yet, the column
+names the row of ``signoff/pending`` that stands in its place.
+
+Every finding is rated serious, which means that, left in the plan, it would
+keep the channel or its flow from working as specified.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 8 36 30
+
+   * - Label
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The input pair's n-well on AVDD ruins PSRR
+     - serious
+     - The pair, the feedback PMOS and its pole-zero copy share one n-well on
+       VWELL, which is AVDD filtered by a subthreshold PMOS onto MiM by at
+       least 60 dB at 100 kHz. The tail is cascoded, IN is shielded by AVSS,
+       and the injection plate is tied to AVSS while TPEN is 0.
+     - Not built yet (``channel:spec:psrr*``).
+   * - R2
+     - AVDD current exceeds 300 uA at ff, low R, 85 C
+     - serious
+     - The nominal current is about 165 uA, taken from the worst simulated
+       corner ratio of the chosen reference, with about 60 uA in each pair
+       device. ENC is checked at ss, high R, -20 C, where the currents drop
+       to 0.6 times nominal.
+     - Not built yet (``channel:spec:avdd_current*``).
+   * - R3
+     - The self-biased reference does not start at ss, cold
+     - serious
+     - A start-up circuit turns off once the reference runs, and its current
+       is counted. The startup bench ramps AVDD from zero and is an own
+       sign-off row.
+     - Not built yet (``channel:spec:startup*``).
+   * - R4
+     - The gain window ignores the loss from the CSA's finite loop gain
+     - serious
+     - The CSA is a telescopic cascode with an open-loop gain of 3000 or
+       more, and the remaining loss is carried in the gain budget.
+     - Not built yet (``channel:spec:gain*``, with the predicted gain in
+       ``sizing:csa``).
+   * - R5
+     - Unbalanced ratios and odd finger counts can never pass the checker
+     - serious
+     - Each matched member is built from units of two fingers that share a
+       drain. A proc stops with a one-line error on any ratio, count or
+       pattern that cannot balance.
+     - In part by the tclsh unit tests in ``tests/run.tcl``, whose cases
+       "abba with 3 units refused" and "cross with 3 units refused" keep a
+       refused unbalanced call. The checker run on every swept primitive is
+       not built yet (``checker:*``), nor is the mirror's ratio refusal.
+   * - R6
+     - The co-simulation cannot fail
+     - serious
+     - Receivers, switch drivers and the aggressor are transistor level on
+       the bond-wired DVDD and DVSS, and each adc_bridge reads its pin against
+       the bounced DVSS. The report gives the aggressor on and off.
+     - Not built yet (``study:cosim``).
+   * - R7
+     - The wells rule rejects a correct channel
+     - serious
+     - The facts file records the body net and well region of every gate, the
+       region and net of every tap and every deep n-well. The match file
+       names the clean well net.
+     - Not built yet (``checker:wells``).
+   * - R8
+     - A facts file cut off part way passes
+     - serious
+     - Magic writes the facts under a temporary name and renames the file
+       when it is complete. The file ends with a count of each section, and
+       the checker rejects it without one.
+     - Not built yet (``checker:*``).
+   * - R9
+     - The finger spacing fault can only break the build
+     - serious
+     - The fault's patch edits the rules table or the placement in a copy,
+       never a parameter that the proc refuses, so the copy builds and DRC
+       must fail.
+     - Not built yet (``fault:pair_finger_spacing``).
+   * - R10
+     - CI would run past 60 minutes on 2 cores
+     - serious
+     - One mc run prints both the baseline and the gain, linearity uses 5
+       levels in one deck, and parasitics stay "c". The mc500, spread and
+       crossings studies run outside CI.
+     - ``docs/runs.md``, which records the whole ``make test`` timed with
+       ``taskset -c 0,1`` and the commit it ran on.
+   * - R11
+     - Work items span days instead of hours
+     - serious
+     - The work is split into thirteen items of about three hours each.
+     - The work items as filed, each ending in one passing check.
+   * - R12
+     - The feedback PMOS resistance moves 50 times over corners
+     - serious
+     - The feedback gate is biased by a replica of the feedback transistor,
+       so the resistance tracks over process and temperature.
+     - Not built yet (``channel:spec:enc*``, with the noise bench at ff,
+       85 C after extraction).
+   * - R13
+     - The feedback cannot carry leakage of one sign, and no bench applies
+       leakage
+     - serious
+     - The strips are n-in-p, so leakage flows out of IN and the CSA output
+       is the source of the feedback PMOS. The channel is specified for 0 to
+       1 nA, and the rows leak_gain, leak_peaking and leak_baseline apply
+       1 nA at every corner.
+     - Not built yet (``channel:spec:leak*``).
+   * - R14
+     - OUT has no rated load and every bench leaves it open
+     - serious
+     - OUT is rated for 5 pF in parallel with 1 Mohm to AVSS, every bench
+       connects that load, and about 10 uA is budgeted for the buffer.
+     - Not built yet (``channel:spec:gain*`` and ``channel:spec:peaking*``,
+       with the rated load in every bench).
+   * - R15
+     - Three PEAK codes and MASK are never simulated, and the codes have no
+       times
+     - serious
+     - Codes 00 to 11 give 0.5, 1.0, 1.5 and 2.0 us with the CR and RC time
+       constants scaled together, each within 0.7 to 1.3 times nominal. Own
+       rows cover the other codes and the MASK baseline and feedthrough.
+     - Not built yet (``channel:spec:peaking*`` and ``channel:spec:mask*``).
+   * - R16
+     - The wells rule passes only a deep n-well shorted to its own p-well
+     - serious
+     - The match file names two different nets for each deep n-well. The
+       ring's n-taps must be on the first and the p-well taps on the second.
+     - Not built yet (``checker:wells``).
+   * - R17
+     - The leak_baseline row can never pass
+     - serious
+     - A baseline holder senses OUT and sinks the DC current of the pole-zero
+       copies at the CR node, with a loop at least 100 times slower than the
+       longest peaking time.
+     - Not built yet (``channel:spec:leak*``).
+   * - R18
+     - The PSRR budget gives the whole row to the CSA
+     - serious
+     - The design target is 38 dB, split into shares for the CSA output, the
+       shaper amplifier, the CR node and the buffer. The shaper's input stage
+       sits on a filtered node.
+     - Not built yet (``channel:spec:psrr*``, with a sizing test for each
+       share in ``sizing:csa``).
+   * - R19
+     - The shaper's DC gain multiplies its own offset
+     - serious
+     - The baseline holder sets OUT at unity gain, and the holder, the buffer
+       and the reference are designed for a baseline sigma of 7 mV.
+     - Not built yet (``channel:spec:baseline_sigma*`` and ``study:mc500``,
+       with the hand estimate in ``sizing:mismatch``).
+   * - R20
+     - ENC with leakage is understated, and ``.noise`` would hide it
+     - serious
+     - ENC against leakage counts the shot noise of both the strip and the
+       feedback PMOS, and is taken from the spread study with explicit 2qI
+       trnoise sources.
+     - Not built yet (``study:spread``, at 0 and 1 nA).
+
+Cases found in the primitives
+-----------------------------
+
+These were found while signing off the pair sweep. They are labelled on from
+R20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 8 36 30
+
+   * - Label
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - A deep n-well pair without a ring has no tap on its p-well
+     - serious
+     - The isolated p-well of a deep n-well pair is always tapped on B by
+       the p-tap strips at both row ends, whatever the ring parameter says,
+       and the latch-up reach of those strips is checked before painting.
+       Before the fix the ring parameter ``none`` drew an n-tap ring on B,
+       so the fingers sat on a floating p-well.
+     - The unit tests "one body net in" both deep n-well cells, on the
+       netlist of ``signoff extract``, and the drc and lvs items of both
+       cells in ``signoff run signoff/primitives.toml``.
+   * - R22
+     - A small n-tap ring breaks the HV n-well spacing
+     - serious
+     - The n-well under an n-tap ring leaves a hole that must be at least
+       2.0 um wide (nwell.8), so ``arrolay::ring`` refuses an n-tap box
+       under 2.66 um on a side.
+     - The unit tests "ntap ring box under the n-well hole spacing" and "ntap
+       ring box at the n-well hole spacing". A 2.66 um ring passed Magic's
+       DRC in a one-off ``signoff run --only drc``, and a 2 um ring failed
+       nwell.8, before the limit was added.
+
+When a pending row is met and leaves ``signoff/pending``, you should replace
+its name in this table with the test or run that now covers the finding.

@@ -1,0 +1,95 @@
+# SPICE writer against extraction
+
+# Read a subcircuit: its ports and, per device, model, terminals, W and L
+proc read_subckt {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set ports {}
+    set devices {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp -nocase {^\.subckt\s+\S+\s+(.*)$} $line -> names]} {
+            set ports $names
+        } elseif {[regexp -nocase {^x} $line]} {
+            set fields [regexp -all -inline {\S+} $line]
+            set w ""
+            set l ""
+            foreach field $fields {
+                regexp -nocase {^w=([0-9.eE+-]+)$} $field -> w
+                regexp -nocase {^l=([0-9.eE+-]+)$} $field -> l
+            }
+            if {$w eq "" || $l eq "" || [llength $fields] < 6} {
+                return -code error "unparsed device line in $path: $line"
+            }
+            lappend devices [list [lindex $fields 5] [lrange $fields 1 4] [expr {double($w)}] [expr {double($l)}]]
+        }
+    }
+    if {$ports eq ""} {
+        return -code error "no .subckt line in $path"
+    }
+    return [list $ports $devices]
+}
+
+# Count devices by model, terminals and size, with the two diffusions in either order
+proc device_counts {devices} {
+    set counts [dict create]
+    foreach device $devices {
+        lassign $device model nodes w l
+        lassign $nodes d g s b
+        set ends [lsort [list $d $s]]
+        dict incr counts [list $model $ends $g $b [format %.3f $w] [format %.3f $l]]
+    }
+    return $counts
+}
+
+proc extract_cell {cell} {
+    global root
+    set log [file join $root build test-extract.log]
+    if {[catch {exec signoff extract [file join $root signoff primitives.toml] $cell >& $log} message]} {
+        return -code error "signoff extract $cell failed, see $log"
+    }
+    return [file join $root build extracted $cell.spice]
+}
+
+set compared pair_p_w10_l4_u4_cross_d2_ntap
+if {[catch {
+    set drawn [read_subckt [file join $root build spice $compared.spice]]
+    set extracted [read_subckt [extract_cell $compared]]
+} message]} {
+    report "extraction of $compared" 0 $message
+} else {
+    report "port order of $compared" [expr {[lindex $drawn 0] eq [lindex $extracted 0]}] \
+        "written [lindex $drawn 0], extracted [lindex $extracted 0]"
+    set written_counts [device_counts [lindex $drawn 1]]
+    set extracted_counts [device_counts [lindex $extracted 1]]
+    set same [expr {[dict size $written_counts] == [dict size $extracted_counts]}]
+    dict for {key count} $written_counts {
+        if {![dict exists $extracted_counts $key] || [dict get $extracted_counts $key] != $count} {
+            set same 0
+        }
+    }
+    report "devices and sizes of $compared" $same "written $written_counts, extracted $extracted_counts"
+    report "one device a finger in $compared" \
+        [expr {[llength [lindex $drawn 1]] == [llength [lindex $extracted 1]]}] \
+        "[llength [lindex $drawn 1]] written, [llength [lindex $extracted 1]] extracted"
+}
+
+# Deep n-well pairs: every body on B
+foreach cell {pair_n_w1_l0p5_u2_abba_d1_none_dnw pair_n_w1_l0p5_u2_cross_d2_ptap_dnw} {
+    if {[catch {read_subckt [extract_cell $cell]} netlist]} {
+        report "one body net in $cell" 0 $netlist
+        continue
+    }
+    set bodies {}
+    foreach device [lindex $netlist 1] {
+        lappend bodies [lindex $device 1 3]
+    }
+    set bodies [lsort -unique $bodies]
+    report "one body net in $cell" [expr {$bodies eq "B" && [llength [lindex $netlist 1]] > 0}] "bodies $bodies"
+}
+
+# Reader refuses what it can't parse
+set garbled [file join $root tests cases garbled_device.spice]
+report "garbled device line refused" [expr {[catch {read_subckt $garbled}] == 1}] $garbled
+report "missing netlist refused" [expr {[catch {read_subckt [file join $root tests cases nofile.spice]}] == 1}] "no file"
