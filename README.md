@@ -1,0 +1,105 @@
+# Arrolay
+
+Arrolay is a Magic Tcl library of matched layout primitives for the SKY130 5 V devices (pfet_g5v0d10v5 and nfet_g5v0d10v5, with cap_mim_m3_1 and res_xhigh_po to come) at 3.3 V. Each primitive is one proc that paints a flat cell and writes its SPICE subcircuit beside it. The library will carry a low-noise strip-detector channel (a PMOS-input CSA, a CR-RC shaper and a serial control register) that shares a die with clocked logic, so the matching and isolation rules of "Low-noise design of multichannel mixed-mode ASICs" (section 2.3.5) and the matching golden rules of "Noise and matching in CMOS (analog) circuits" are drawn by the procs.
+
+## Setting up
+
+You need Magic 8.3, netgen, ngspice 45, KLayout, tclsh 8.6 and the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`). You also need `signoff`, the sign-off command of this machine, which runs DRC, LVS, extraction and the specification rows. A cell is signed off only where the last line of `signoff run` reads `SIGNOFF PASS`.
+
+| Command | What it does |
+|---|---|
+| `make` | draws every cell of the sweep in Magic and writes `build/mag/CELL.mag`, `build/gds/CELL.gds` and `build/spice/CELL.spice` |
+| `make test` | runs the unit tests, both sign-off runs (`signoff/primitives.toml` and `signoff/channel.toml`) and prints `signoff/pending` |
+| `make clean` | removes `build/` |
+
+`make test` fails unless the primitives end in `SIGNOFF PASS`. The channel is not built yet, so its run ends in `SIGNOFF OPEN`, with every failure on the pending list. `.ci/run` installs the system packages it needs and calls `make test` with an empty home folder.
+
+## Using the primitives
+
+Load the package in Magic and call a proc with `-name value` pairs. Run Magic from the project's root, because every cell is written under `build/`.
+
+```tcl
+lappend auto_path lib
+package require arrolay
+arrolay::pair -type p -w 10 -l 4 -units 4 -pattern cross -dummies 2 -ring ntap
+```
+
+The cell name carries the parameters (`pair_p_w10_l4_u4_cross_d2_ntap` here), unless you give `-name`. Every parameter is checked before anything is painted. A bad value stops the call with one line that names the parameter, the value and the legal range, and no file is written:
+
+```
+arrolay: parameter -l value '0.49' is out of range, legal: 0.5 to 20 um on the 5 nm grid
+```
+
+Every rule number that the procs use stands once in the rules table of `lib/arrolay/arrolay.tcl`, with the name of the kit's rule beside it.
+
+### Matched pair
+
+`arrolay::pair` draws two matched devices from units of two fingers that share a drain, so each device has as many fingers with its source on the left as on the right. Pattern `abba` places the units in one row, and `cross` places them in two rows, ABBA over BAAB. Dummies of the unit's size and pitch end every row with their gates on S. No metal crosses a gate: the gate, drain and source buses run in metal2 above and below each row.
+
+| Parameter | Values | Default |
+|---|---|---|
+| `-type` | `p` (pfet_g5v0d10v5) or `n` (nfet_g5v0d10v5) | `p` |
+| `-w` | finger width, 0.42 to 1010 um | 1 |
+| `-l` | gate length, 0.5 to 20 um | 0.5 |
+| `-units` | units of two fingers per device, an even number from 2 to 64 | 2 |
+| `-pattern` | `abba` or `cross` | `abba` |
+| `-dummies` | dummy fingers at each row end, 1 to 4 | 1 |
+| `-ring` | `ptap`, `ntap` or `none` | `ptap` |
+| `-ringnet` | net of a ring that does not tap the body | `AVSS` for ptap, `AVDD` for ntap |
+| `-dnwell` | 1 puts an NMOS pair in a deep n-well | 0 |
+| `-dnwnet` | net of the deep n-well's n-tap ring | `DVDD` |
+| `-name` | cell name | from the parameters |
+
+A ring of the body's tap kind (n-tap for a PMOS pair, p-tap for an NMOS pair) is the body contact and carries B. Any other ring is a guard ring on its own net. Without a body ring, p-tap or n-tap strips at both row ends tap the body, and a row whose middle fingers would lie more than 14.5 um from them is refused (the kit's latch-up limit is 15 um). A deep n-well pair always taps its isolated p-well with these strips on B, and its ring, if any, is a p-tap guard ring outside the deep n-well.
+
+| Port | Function |
+|---|---|
+| D1, D2 | drains of device 1 (A units) and device 2 (B units) |
+| G1, G2 | gates |
+| S | common source, also the dummies' gates and diffusions |
+| B | body |
+| deep n-well net | the deep n-well's n-tap ring (`-dnwnet`) |
+| ring net | a guard ring that is not the body (`-ringnet`) |
+
+Every port is labelled on metal. The subcircuit lists the ports in the order of this table and has one kit device per finger, so the kit's mismatch model sees every finger.
+
+### Tap ring
+
+`arrolay::ring` draws a closed p-tap or n-tap ring whose inner edge is a box, with contacts, local interconnect and metal1 all the way round.
+
+| Parameter | Values | Default |
+|---|---|---|
+| `-kind` | `ptap` or `ntap` | `ptap` |
+| `-box` | inner edge `x0 y0 x1 y1` in um. Each side at least 0.34 um, and 2.66 um for an n-tap ring so that the hole in its n-well meets the 2 um HV n-well spacing | `0 0 10 10` |
+| `-width` | ring width, 0.41 to 10 um | 0.41 |
+| `-net` | the ring's net and its only port | `AVSS` |
+| `-name` | cell name | from the parameters |
+
+## The sweep
+
+`layout/sweep.tcl` lists the swept cells once, as calls. `signoff/primitives.toml` names the same cells, and a unit test checks that the two lists agree. The twelve pair cells cover both device types, both patterns, L of 0.5 and 4 um, finger widths of 1 and 10 um, 2 and 4 units per device, 1 and 2 dummies, every ring kind and two deep n-well pairs.
+
+## Results
+
+Each sign-off run checks DRC, LVS and extraction for every swept cell. The `pair_offset` bench (`benches/pair_offset.sp`) forces 10 uA into each device of a diode-connected pair and prints the gate-voltage difference. Its rows take 30 fixed-seed mismatch samples at each corner and bound the sigma at 1.3 times the hand figure. The hand figure is sqrt(2) A_VT over the square root of one device's gate area, with A_VT of 12 mV um for the pfet and 8.2 mV um for the nfet.
+
+| Row | Cell | Gate area per device | Hand figure | Limit | Simulated sigma, worst corner |
+|---|---|---|---|---|---|
+| pair_offset_p | pair_p_w10_l4_u4_cross_d2_ntap | 320 um2 | 0.949 mV | 1.233 mV | 1.050 mV (ss) |
+| pair_offset_n | pair_n_w10_l4_u2_abba_d2_ptap | 160 um2 | 0.917 mV | 1.191 mV | 1.048 mV (ss) |
+
+The hand figures come from `tests/bench.tcl`, which also checks that each limit is 1.3 times its hand figure. The simulated figures come from `signoff run signoff/primitives.toml` at commit 57e24ae, listed in `docs/runs.md`. Note that a pair extracted as one merged device would carry the mismatch of a single finger and fail its row.
+
+## Not built yet
+
+The mirror, the MiM capacitor array, the resistor array and the deep n-well primitive are not written yet, nor are the layout checker and the channel. `signoff/pending` lists every open sign-off item with its reason, and `doc/design_review.rst` maps each design-review finding to its test or pending row. `docs/runs.md` records the timed runs.
+
+| Folder | Contents |
+|---|---|
+| `lib/arrolay/` | the primitive package |
+| `layout/` | the sweep |
+| `scripts/` | Magic build scripts |
+| `benches/` | sign-off decks |
+| `signoff/` | configurations, locked limits, pending list |
+| `tests/` | unit tests, `cases/` with the project's own inputs |
+| `doc/`, `docs/` | the design review table and the timed runs |
