@@ -194,9 +194,9 @@ R20.
        and the latch-up reach of those strips is checked before painting.
        Before the fix the ring parameter ``none`` drew an n-tap ring on B,
        so the fingers sat on a floating p-well.
-     - The unit tests "one body net in" both deep n-well cells, on the
-       netlist of ``signoff extract``, and the drc and lvs items of both
-       cells in ``signoff run signoff/primitives.toml``.
+     - The unit tests "one body net in" each deep n-well cell of the sweep,
+       on the netlist of ``signoff extract``, and the drc and lvs items of
+       those cells in ``signoff run signoff/primitives.toml``.
    * - R22
      - A small n-tap ring breaks the HV n-well spacing
      - serious

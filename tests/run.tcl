@@ -41,14 +41,18 @@ proc accepted {name arguments {command pair}} {
     report $name [expr {$code == 0}] $message
 }
 
-set base {-type p -w 1 -l 0.5 -units 2 -pattern abba -dummies 1 -ring ptap}
-proc with {args} {
-    global base
+# Override some parameters of a base call
+proc override {base args} {
     set values [dict create {*}$base]
     foreach {key value} $args {
         dict set values $key $value
     }
     return $values
+}
+
+set base {-type p -w 1 -l 0.5 -units 2 -pattern abba -dummies 1 -ring ptap}
+proc with {args} {
+    return [override $::base {*}$args]
 }
 
 puts "limits"
@@ -95,12 +99,7 @@ refused "cell name garbled" name [with -name {pair one}]
 puts "ring"
 set ring {-kind ptap -box {0 0 10 10} -width 0.41 -net AVSS}
 proc ring_with {args} {
-    global ring
-    set values [dict create {*}$ring]
-    foreach {key value} $args {
-        dict set values $key $value
-    }
-    return $values
+    return [override $::ring {*}$args]
 }
 accepted "ring width 0.41 accepted" [ring_with -width 0.41] ring
 refused "ring width 0.405 refused" width [ring_with -width 0.405] ring
@@ -132,6 +131,10 @@ close $channel
 regexp {\ncells = \[([^\]]*)\]} $text -> cells
 set listed [regexp -all -inline {"[A-Za-z0-9_]+"} $cells]
 report "sweep equals the sign-off cell list" [expr {[lsort $names] eq [lsort [string map {\" {}} $listed]]}] "$names"
+
+# Build output only under build/
+set stray [glob -nocomplain -directory $root *.mag *.gds *.ext]
+report "no cell written at the project's root" [expr {[llength $stray] == 0}] $stray
 
 puts "spice against extraction"
 source [file join $root tests spice.tcl]

@@ -76,7 +76,9 @@ if {[catch {
 }
 
 # Deep n-well pairs: every body on B
-foreach cell {pair_n_w1_l0p5_u2_abba_d1_none_dnw pair_n_w1_l0p5_u2_cross_d2_ptap_dnw} {
+set deep [lsearch -all -inline $names *_dnw]
+report "sweep holds deep n-well pairs" [expr {[llength $deep] > 0}] $names
+foreach cell $deep {
     if {[catch {read_subckt [extract_cell $cell]} netlist]} {
         report "one body net in $cell" 0 $netlist
         continue

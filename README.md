@@ -77,7 +77,7 @@ Every port is labelled on metal. The subcircuit lists the ports in the order of 
 
 ## The sweep
 
-`layout/sweep.tcl` lists the swept cells once, as calls. `signoff/primitives.toml` names the same cells, and a unit test checks that the two lists agree. The twelve pair cells cover both device types, both patterns, L of 0.5 and 4 um, finger widths of 1 and 10 um, 2 and 4 units per device, 1 and 2 dummies, every ring kind and two deep n-well pairs.
+`layout/sweep.tcl` lists the swept cells once, as calls. `signoff/primitives.toml` names the same cells, and a unit test checks that the two lists agree. The sixteen pair cells cover both device types, both patterns, L of 0.5, 4 and 20 um, finger widths of 0.42 (the least the model bins allow), 1, 2 and 10 um, 2 and 4 units per device, 1 and 2 dummies, every ring kind and three deep n-well pairs.
 
 ## Results
 
