@@ -88,7 +88,7 @@ Each sign-off run checks DRC, LVS and extraction for every swept cell. The `pair
 | pair_offset_p | pair_p_w10_l4_u4_cross_d2_ntap | 320 um2 | 0.949 mV | 1.233 mV | 1.050 mV (ss) |
 | pair_offset_n | pair_n_w10_l4_u2_abba_d2_ptap | 160 um2 | 0.917 mV | 1.191 mV | 1.048 mV (ss) |
 
-The hand figures come from `tests/bench.tcl`, which also checks that each limit is 1.3 times its hand figure. The simulated figures come from `signoff run signoff/primitives.toml` at commit 57e24ae, listed in `docs/runs.md`. Note that a pair extracted as one merged device would carry the mismatch of a single finger and fail its row.
+The hand figures come from `tests/bench.tcl`, which also checks that each limit is 1.3 times its hand figure. The simulated figures come from `signoff run signoff/primitives.toml` in the CI run of commit 63e8ca2, listed in `docs/runs.md`. Note that a pair extracted as one merged device would carry the mismatch of a single finger and fail its row.
 
 ## Not built yet
 
