@@ -40,20 +40,24 @@ if {[catch {run_offset_bench [file join $root tests cases pair_offset_known.spic
 }
 
 # Hand figure: sqrt(2) A_VT over the root of one device's gate area
-proc hand_sigma_mv {cell constant} {
+proc hand_sigma_mv {cell} {
     global root
+    set constants {sky130_fd_pr__pfet_g5v0d10v5 12.0 sky130_fd_pr__nfet_g5v0d10v5 8.2}
     set netlist [read_subckt [file join $root build spice $cell.spice]]
     set area 0.0
+    set models {}
     foreach device [lindex $netlist 1] {
         lassign $device model nodes w l
         if {[lindex $nodes 1] eq "G1"} {
             set area [expr {$area + $w * $l}]
+            lappend models $model
         }
     }
-    if {$area <= 0} {
-        return -code error "no device on G1 in $cell"
+    set models [lsort -unique $models]
+    if {$area <= 0 || [llength $models] != 1 || ![dict exists $constants $models]} {
+        return -code error "no single kit device on G1 in $cell: $models"
     }
-    return [expr {sqrt(2.0) * $constant / sqrt($area)}]
+    return [expr {sqrt(2.0) * [dict get $constants $models] / sqrt($area)}]
 }
 
 # Row limit is 1.3 times the hand figure, rounded down to 1 uV
@@ -71,12 +75,16 @@ proc spec_max {text row} {
 set channel [open [file join $root signoff primitives.toml]]
 set config [read $channel]
 close $channel
-foreach {row cell constant} {
-    pair_offset_p pair_p_w10_l4_u4_cross_d2_ntap 12.0
-    pair_offset_n pair_n_w10_l4_u2_abba_d2_ptap 8.2
+set channel [open [file join $root benches pair_offset.sp]]
+set deck [read $channel]
+close $channel
+foreach {row cell} {
+    pair_offset_p pair_p_w10_l4_u4_cross_d2_ntap
+    pair_offset_n pair_n_w10_l4_u2_abba_d2_ptap
 } {
+    report "bench holds $cell" [regexp "\\s$cell\\s*\n" $deck] "benches/pair_offset.sp"
     if {[catch {
-        set hand [hand_sigma_mv $cell $constant]
+        set hand [hand_sigma_mv $cell]
         set max [spec_max $config $row]
     } message]} {
         report "$row limit from the hand figure" 0 $message

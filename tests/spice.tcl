@@ -46,7 +46,8 @@ proc device_counts {devices} {
 proc extract_cell {cell} {
     global root
     set log [file join $root build test-extract.log]
-    if {[catch {exec signoff extract [file join $root signoff primitives.toml] $cell >& $log} message]} {
+    # Run from the root, because the configuration's paths are relative to it
+    if {[catch {exec sh -c {cd "$1" && signoff extract signoff/primitives.toml "$2"} sh $root $cell >& $log} message]} {
         return -code error "signoff extract $cell failed, see $log"
     }
     return [file join $root build extracted $cell.spice]
