@@ -1,34 +1,16 @@
 # SPICE writer against extraction
 
+source [file join $root scripts netlist.tcl]
+
 # Read a subcircuit: its ports and, per device, model, terminals, W and L
 proc read_subckt {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set ports {}
+    set netlist [netlist::subckt $path]
     set devices {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[regexp -nocase {^\.subckt\s+\S+\s+(.*)$} $line -> names]} {
-            set ports $names
-        } elseif {[regexp -nocase {^x} $line]} {
-            set fields [regexp -all -inline {\S+} $line]
-            set w ""
-            set l ""
-            foreach field $fields {
-                regexp -nocase {^w=([0-9.eE+-]+)$} $field -> w
-                regexp -nocase {^l=([0-9.eE+-]+)$} $field -> l
-            }
-            if {$w eq "" || $l eq "" || [llength $fields] < 6} {
-                return -code error "unparsed device line in $path: $line"
-            }
-            lappend devices [list [lindex $fields 5] [lrange $fields 1 4] [expr {double($w)}] [expr {double($l)}]]
-        }
+    foreach device [dict get $netlist devices] {
+        lappend devices [list [dict get $device model] [dict get $device nodes] \
+            [netlist::param $device w] [netlist::param $device l]]
     }
-    if {$ports eq ""} {
-        return -code error "no .subckt line in $path"
-    }
-    return [list $ports $devices]
+    return [list [dict get $netlist ports] $devices]
 }
 
 # Count devices by model, terminals and size, with the two diffusions in either order
@@ -96,3 +78,21 @@ foreach cell $deep {
 set garbled [file join $root tests cases garbled_device.spice]
 report "garbled device line refused" [expr {[catch {read_subckt $garbled}] == 1}] $garbled
 report "missing netlist refused" [expr {[catch {read_subckt [file join $root tests cases nofile.spice]}] == 1}] "no file"
+foreach {case why} {
+    garbled_param.spice "a width with a stray letter"
+    garbled_ends.spice "no .ends line"
+    garbled_element.spice "an ideal element"
+    garbled_wiring.spice "a wiring capacitor with no value"
+} {
+    set code [catch {netlist::subckt [file join $root tests cases $case]} message]
+    report "netlist with $why refused" [expr {$code == 1}] $message
+}
+set numbers {1m 0.001 2.5meg 2.5e6 3p 3e-12 .5 0.5 1e-3 0.001}
+set ok 1
+foreach {text value} $numbers {
+    if {abs([netlist::number $text] - $value) > 1e-9 * abs($value)} {
+        set ok 0
+    }
+}
+report "SPICE numbers with scale suffixes" $ok $numbers
+report "number with an unknown suffix refused" [expr {[catch {netlist::number 1x}] == 1}] 1x
