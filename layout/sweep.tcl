@@ -16,4 +16,13 @@ set sweep {
     {pair -type p -w 0.42 -l 0.5 -units 2 -pattern cross -dummies 1 -ring none}
     {pair -type n -w 0.42 -l 0.5 -units 2 -pattern abba -dummies 1 -ring none -dnwell 1}
     {pair -type p -w 2 -l 20 -units 2 -pattern abba -dummies 1 -ring ntap}
+    {mirror -type n -w 1 -l 1 -ratio {1 4 4} -rows 1 -dummies 1 -ring ptap}
+    {mirror -type p -w 2 -l 1 -ratio {2 2} -rows 2 -dummies 1 -ring ntap}
+    {mirror -type p -w 0.42 -l 0.5 -ratio {1 2} -rows 1 -dummies 1 -ring none}
+    {mirror -type n -w 10 -l 4 -ratio {4 8 4} -rows 2 -dummies 2 -ring ptap}
+    {mirror -type p -w 5 -l 0.5 -ratio {1 2 2 2} -rows 1 -dummies 1 -ring ptap}
+    {mirror -type n -w 1 -l 20 -ratio {2 4} -rows 2 -dummies 1 -ring ptap}
+    {mirror -type n -w 1 -l 0.5 -ratio {2 2 2} -rows 2 -dummies 1 -ring ntap}
+    {dnwell -group {mirror -type n -w 1 -l 1 -ratio {1 2} -rows 1 -dummies 1 -ring ptap} -ringnet DVDD}
+    {dnwell -group {pair -type n -w 1 -l 0.5 -units 2 -pattern cross -dummies 1 -ring ptap} -ringnet DVDD}
 }

@@ -58,6 +58,7 @@ namespace eval arrolay {
         units_min 2 units_max 64 \
         dummies_min 1 dummies_max 4 \
         ring_width_min 0.41 ring_width_max 10 \
+        outputs_min 2 outputs_max 8 \
     ]
 }
 
