@@ -118,6 +118,38 @@ proc arrolay::netname {param value} {
     return $value
 }
 
+# Read an inner box x0 y0 x1 y1 in um, return nm
+proc arrolay::box_nm {param box} {
+    if {[catch {llength $box} size] || $size != 4} {
+        refuse $param $box "four lengths x0 y0 x1 y1 in um"
+    }
+    set nm [lmap value $box {length_nm $param $value -10000 10000}]
+    lassign $nm x0 y0 x1 y1
+    set least [expr {2 * [rule li_space]}]
+    if {$x1 - $x0 < $least || $y1 - $y0 < $least} {
+        refuse $param $box "x1 - x0 and y1 - y0 of at least [expr {$least / 1000.0}] um"
+    }
+    return $nm
+}
+
+# Net of a guard ring: empty for no ring or a body ring, else its own port
+proc arrolay::guard_net {ring body_ring ringnet ports} {
+    if {$ring eq "none" || $body_ring} {
+        if {$ringnet ne "" && $ringnet ne "B"} {
+            refuse ringnet $ringnet "empty, because ring $ring has no net of its own"
+        }
+        return ""
+    }
+    if {$ringnet eq ""} {
+        set ringnet [expr {$ring eq "ptap" ? "AVSS" : "AVDD"}]
+    }
+    set ringnet [netname ringnet $ringnet]
+    if {$ringnet in $ports} {
+        refuse ringnet $ringnet "a net other than the cell's own ports [join $ports {, }]"
+    }
+    return $ringnet
+}
+
 # Parse -name value pairs against defaults
 proc arrolay::options {procname defaults arguments} {
     if {[llength $arguments] % 2} {

@@ -59,18 +59,10 @@ proc arrolay::dnwell_check {arguments} {
     }
 
     # Empty isolated well around a box
-    if {[llength $box] != 4} {
+    if {$box eq ""} {
         refuse box $box "four lengths x0 y0 x1 y1 in um, or a -group"
     }
-    set nm {}
-    foreach value $box {
-        lappend nm [length_nm box $value -10000 10000]
-    }
-    lassign $nm x0 y0 x1 y1
-    set least [expr {2 * [rule li_space]}]
-    if {$x1 - $x0 < $least || $y1 - $y0 < $least} {
-        refuse box $box "x1 - x0 and y1 - y0 of at least [expr {$least / 1000.0}] um"
-    }
+    set nm [box_nm box $box]
     dict set values boxnm $nm
     set wellnet [dict get $values wellnet]
     if {$wellnet eq ""} {

@@ -46,22 +46,8 @@ proc arrolay::mirror_check {arguments} {
     set ports [mirror_ports [llength $ratio]]
     set body [expr {[dict get $values type] eq "p" ? "ntap" : "ptap"}]
     dict set values body_ring [expr {[dict get $values ring] eq $body}]
-    set ringnet [dict get $values ringnet]
-    if {[dict get $values ring] eq "none" || [dict get $values body_ring]} {
-        if {$ringnet ne "" && $ringnet ne "B"} {
-            refuse ringnet $ringnet "empty, because ring [dict get $values ring] has no net of its own"
-        }
-        dict set values ringnet ""
-    } else {
-        if {$ringnet eq ""} {
-            set ringnet [expr {[dict get $values ring] eq "ptap" ? "AVSS" : "AVDD"}]
-        }
-        set ringnet [netname ringnet $ringnet]
-        if {$ringnet in $ports} {
-            refuse ringnet $ringnet "a net other than the mirror's own ports"
-        }
-        dict set values ringnet $ringnet
-    }
+    dict set values ringnet [guard_net [dict get $values ring] [dict get $values body_ring] \
+        [dict get $values ringnet] $ports]
 
     # Body strips at the row ends must stay within the latch-up tap distance
     if {![dict get $values body_ring]} {

@@ -40,22 +40,12 @@ proc arrolay::pair_check {arguments} {
     # A deep n-well pair taps its own p-well with strips on B, so no ring is its body
     set body [expr {[dict get $values type] eq "p" ? "ntap" : "ptap"}]
     dict set values body_ring [expr {!$dnwell && [dict get $values ring] eq $body}]
-    set ringnet [dict get $values ringnet]
-    if {[dict get $values ring] eq "none" || [dict get $values body_ring]} {
-        if {$ringnet ne "" && $ringnet ne "B"} {
-            refuse ringnet $ringnet "empty, because ring [dict get $values ring] has no net of its own"
-        }
-        dict set values ringnet ""
-    } else {
-        if {$ringnet eq ""} {
-            set ringnet [expr {[dict get $values ring] eq "ptap" ? "AVSS" : "AVDD"}]
-        }
-        set ringnet [netname ringnet $ringnet]
-        if {$ringnet in {D1 D2 G1 G2 S B} || ($dnwell && $ringnet eq [dict get $values dnwnet])} {
-            refuse ringnet $ringnet "a net other than the pair's own ports"
-        }
-        dict set values ringnet $ringnet
+    set taken {D1 D2 G1 G2 S B}
+    if {$dnwell} {
+        lappend taken [dict get $values dnwnet]
     }
+    dict set values ringnet [guard_net [dict get $values ring] [dict get $values body_ring] \
+        [dict get $values ringnet] $taken]
     if {$dnwell && [dict get $values dnwnet] in {D1 D2 G1 G2 S B}} {
         refuse dnwnet [dict get $values dnwnet] "a net other than the pair's own ports"
     }

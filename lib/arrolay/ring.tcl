@@ -63,18 +63,8 @@ proc arrolay::ring_check {arguments} {
     set values [options ring $defaults $arguments]
     dict set values kind [choice kind [dict get $values kind] {ptap ntap}]
     set box [dict get $values box]
-    if {[llength $box] != 4} {
-        refuse box $box "four lengths x0 y0 x1 y1 in um"
-    }
-    set nm {}
-    foreach value $box {
-        lappend nm [length_nm box $value -10000 10000]
-    }
+    set nm [box_nm box $box]
     lassign $nm x0 y0 x1 y1
-    set least [expr {2 * [rule li_space]}]
-    if {$x1 - $x0 < $least || $y1 - $y0 < $least} {
-        refuse box $box "x1 - x0 and y1 - y0 of at least [expr {$least / 1000.0}] um"
-    }
     # The n-well of an n-tap ring leaves a hole that must meet the HV n-well spacing
     if {[dict get $values kind] eq "ntap"} {
         set least [expr {[rule hv_nwell_space] + 2 * [rule nwell_ntap]}]
