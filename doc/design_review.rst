@@ -4,10 +4,11 @@ Design review
 Arrolay draws matched SKY130 5 V devices from Magic Tcl procs, and the
 strip-detector channel (a CSA with a CR-RC shaper, an output buffer, a
 self-biased reference and a serial control register) is assembled from them.
-The design review lists twenty findings against the plan for this design.
+The design review lists the findings against the plan for this design.
 R1 to R12 concern the plan as first written, R13 to R16 are further cases
 found without simulation, and R17 to R20 concern the changes made for R13 to
-R16. The plan now carries a fix for each finding, and the last column names
+R16. R21 onwards were found while the primitives were drawn and signed
+off. The plan now carries a fix for each finding, and the last column names
 the test or run that covers it. Where that is not built yet, the column
 names the row of ``signoff/pending`` that stands in its place.
 
@@ -59,10 +60,14 @@ keep the channel or its flow from working as specified.
      - Each matched member is built from units of two fingers that share a
        drain. A proc stops with a one-line error on any ratio, count or
        pattern that cannot balance.
-     - In part by the tclsh unit tests in ``tests/run.tcl``, whose cases
-       "abba with 3 units refused" and "cross with 3 units refused" keep a
-       refused unbalanced call. The checker run on every swept primitive is
-       not built yet (``checker:*``), nor is the mirror's ratio refusal.
+     - In part by the tclsh unit tests, whose cases "abba with 3 units
+       refused", "cross with 3 units refused", "mirror 1 4 4 in two rows
+       refused", "mirror 1 1 in one row refused" and "mirror 1 3 4 in one
+       row refused" keep refused unbalanced calls. The tests "fingers of
+       each output" and "equal current directions in each output" count the
+       fingers of mirror 1 4 4 on the netlist of ``signoff extract``. The
+       checker run on every swept primitive is not built yet
+       (``checker:*``).
    * - R6
      - The co-simulation cannot fail
      - serious
@@ -207,6 +212,18 @@ R20.
        ring box at the n-well hole spacing". A 2.66 um ring passed Magic's
        DRC in a one-off ``signoff run --only drc``, and a 2 um ring failed
        nwell.8, before the limit was added.
+
+   * - R23
+     - A p-tap ring inside a deep n-well sits too close to its n-tap ring
+     - serious
+     - The deep n-well is drawn so that a p-tap on its inner box keeps
+       0.76 um from the n-tap ring (diff/tap.20), and n-diffusion keeps
+       0.34 um from the n-well (diff/tap.9). Before the fix the gap was
+       0.67 um, enough for the body strips of a deep n-well pair, which sit
+       0.4 um inside the box, but not for a p-well tap ring on the box.
+     - The drc items of the ``dnwell_*`` cells in ``signoff run
+       signoff/primitives.toml``, which failed diff/tap.20 before the fix,
+       and the unit test "well box clean in Magic DRC".
 
 When a pending row is met and leaves ``signoff/pending``, you should replace
 its name in this table with the test or run that now covers the finding.

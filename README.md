@@ -75,9 +75,55 @@ Every port is labelled on metal. The subcircuit lists the ports in the order of 
 | `-net` | the ring's net and its only port | `AVSS` |
 | `-name` | cell name | from the parameters |
 
+### Ratioed mirror
+
+`arrolay::mirror` draws a current mirror of one device type whose outputs share one gate G and one source S. Each output is built from units of two fingers that share a drain, so a ratio of 1 4 4 gives outputs of 2, 8 and 8 fingers. You tie D1 to G outside the cell when output 1 is the diode. Every gate is contacted above the row, where the G bus runs next to one drain bus per output. The source bus runs below the row.
+
+In one row the units are placed symmetrically about the row's centre, so one output with an odd number of units takes the centre unit, and a ratio with two odd numbers (such as 1 1 or 1 3 4) is refused. In two rows the second row is the first reversed, so every output needs an even number of units. Both arrangements put the gate-area centroids of all outputs on one point. Dummies, rings, body strips and the latch-up reach follow the pair.
+
+| Parameter | Values | Default |
+|---|---|---|
+| `-type` | `p` or `n` | `n` |
+| `-w` | finger width, 0.42 to 1010 um | 1 |
+| `-l` | gate length, 0.5 to 20 um | 1 |
+| `-ratio` | units of two fingers for each output, 2 to 8 whole numbers from 1 to 64 | `2 2` |
+| `-rows` | 1 or 2 | 1 |
+| `-dummies` | dummy fingers at each row end, 1 to 4 | 1 |
+| `-ring` | `ptap`, `ntap` or `none` | `ptap` |
+| `-ringnet` | net of a ring that does not tap the body | `AVSS` for ptap, `AVDD` for ntap |
+| `-name` | cell name | from the parameters, such as `mirror_n_w1_l1_r1x4x4_rows1_d1_ptap` |
+
+| Port | Function |
+|---|---|
+| D1 to Dn | drain of each output, in the order of `-ratio` |
+| G | common gate |
+| S | common source, also the dummies' gates and diffusions |
+| B | body |
+| ring net | a guard ring that is not the body (`-ringnet`) |
+
+### Deep n-well
+
+`arrolay::dnwell` isolates an NMOS group from the substrate. It draws a deep n-well with its n-well ring and an n-tap ring on `-ringnet`, and inside it a p-tap ring on the isolated p-well's net, so the group's ground does not tap the substrate. With `-group` the proc paints an NMOS pair or mirror inside, and the group's own p-tap body ring (`-ring ptap`) is the p-well tap on B. With `-box` it draws an empty isolated well whose p-tap ring has its inner edge on the box, for devices that you place later.
+
+| Parameter | Values | Default |
+|---|---|---|
+| `-group` | a pair or mirror call with `-type n` and `-ring ptap`, such as `{mirror -type n -ratio {1 2} -ring ptap}` | none |
+| `-box` | inner edge `x0 y0 x1 y1` in um, when no group is given | none |
+| `-ringnet` | net of the n-tap ring on the deep n-well | `DVDD` |
+| `-wellnet` | net of the p-well's tap ring. It must differ from `-ringnet`, and it is B with a group | `DVSS` with a box |
+| `-name` | cell name | `dnwell_` and the group's cell name, or `dnwell_box_` and the box |
+
+The ports are the group's ports followed by the ring net, or the ring net and the p-well net for a box. A cell with a box holds no device, so `signoff run` can't judge it by LVS. Its DRC and extraction are checked by `tests/well_box.tcl` in Magic instead, and the swept cells use groups. `arrolay::pair -dnwell 1` draws the same deep n-well around a pair that taps its p-well with strips on B.
+
 ## The sweep
 
-`layout/sweep.tcl` lists the swept cells once, as calls. `signoff/primitives.toml` names the same cells, and a unit test checks that the two lists agree. The sixteen pair cells cover both device types, both patterns, L of 0.5, 4 and 20 um, finger widths of 0.42 (the least the model bins allow), 1, 2 and 10 um, 2 and 4 units per device, 1 and 2 dummies, every ring kind and three deep n-well pairs.
+`layout/sweep.tcl` lists the swept cells once, as calls. `signoff/primitives.toml` names the same cells, and a unit test checks that the two lists agree.
+
+| Primitive | Cells | Edges covered |
+|---|---|---|
+| pair | 16 | both device types, both patterns, L of 0.5, 4 and 20 um, finger widths of 0.42 (the least the model bins allow), 1, 2 and 10 um, 2 and 4 units per device, 1 and 2 dummies, every ring kind and three deep n-well pairs |
+| mirror | 7 | both device types, one and two rows, ratios from 1 2 to 4 8 4 and four outputs, L of 0.5 to 20 um, finger widths of 0.42 to 10 um, every ring kind |
+| dnwell | 2 | a one-row mirror and a two-row pair inside the deep n-well |
 
 ## Results
 
