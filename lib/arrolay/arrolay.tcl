@@ -50,6 +50,13 @@ namespace eval arrolay {
         body_gap         {400  "diff/tap.3 with margin between body tap and dummy"} \
         tap_reach        {14500 "LU.2, 15 um from diffusion to a tap, with margin"} \
     ]
+    # Resistor array
+    dict set rules res_end          {2160 "licon.1c + li.5, contact head beyond the xhigh_po body"}
+    dict set rules res_length_delta {160  "Magic device rule l=l+0.16, POLYRES 80 nm into each head"}
+    dict set rules res_mcon_side    {80   "li.5 beside the 0.19 um head contact"}
+    dict set rules res_mcon_end     {90   "li.5 with margin at the head ends"}
+    dict set rules res_space        {480  "poly.2, 0.21 um, held at the kit generator's 0.48 um"}
+    dict set rules res_tap_space    {480  "poly.9, resistor to diffusion"}
 
     # Model bins and parameter limits
     variable limits [dict create \
@@ -59,6 +66,15 @@ namespace eval arrolay {
         dummies_min 1 dummies_max 4 \
         ring_width_min 0.41 ring_width_max 10 \
     ]
+    # Resistor array
+    dict set limits res_widths {0.35 0.69 1.41 2.85 5.73}
+    dict set limits res_l_min 0.51
+    dict set limits res_l_max 50
+    dict set limits res_units_min 1
+    dict set limits res_units_max 32
+    dict set limits res_groups_min 1
+    dict set limits res_groups_max 8
+    dict set limits res_total_max 64
 }
 
 proc arrolay::rule {name} {
