@@ -16,4 +16,12 @@ set sweep {
     {pair -type p -w 0.42 -l 0.5 -units 2 -pattern cross -dummies 1 -ring none}
     {pair -type n -w 0.42 -l 0.5 -units 2 -pattern abba -dummies 1 -ring none -dnwell 1}
     {pair -type p -w 2 -l 20 -units 2 -pattern abba -dummies 1 -ring ntap}
+    {resarray -w 0.35 -l 0.51 -units 1 -groups 1 -connect series -dummies 1}
+    {resarray -w 5.73 -l 50 -units 2 -groups 1 -connect parallel -dummies 1}
+    {resarray -w 1.41 -l 10 -units 4 -groups 1 -connect series -dummies 1}
+    {resarray -w 1.41 -l 10 -units 4 -groups 2 -connect parallel -dummies 2}
+    {resarray -w 2.85 -l 5 -units 2 -groups 2 -connect series -dummies 1}
+    {resarray -w 0.35 -l 2 -units 2 -groups 3 -connect parallel -dummies 1}
+    {resarray -w 0.35 -l 20 -units 7 -groups 1 -connect series -dummies 2}
+    {resarray -w 0.69 -l 4 -units 16 -groups 4 -connect series -dummies 4}
 }
