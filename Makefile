@@ -9,7 +9,7 @@ SOURCES := $(wildcard lib/arrolay/*.tcl) layout/sweep.tcl scripts/build.tcl
 export PDK_ROOT
 export OMP_NUM_THREADS := 1
 
-.PHONY: all test unit signoff signoff-primitives signoff-channel pending clean
+.PHONY: all test unit check-resistors signoff signoff-primitives signoff-channel pending clean
 
 all: build/sweep.stamp
 
@@ -21,6 +21,15 @@ build/sweep.stamp: $(SOURCES)
 
 unit: build/sweep.stamp
 	tclsh tests/run.tcl
+
+# Extract every swept resistor array and compare its bodies with the schematic
+check-resistors: build/sweep.stamp
+	@cells=$$(tclsh scripts/cells.tcl | grep '^resarray_') || { echo "check-resistors: no resarray cell in the sweep"; exit 1; }; \
+	signoff extract signoff/primitives.toml $$cells > build/check-resistors.log 2>&1 || { tail -20 build/check-resistors.log; exit 1; }; \
+	for cell in $$cells; do \
+		echo "check-resistors: $$cell"; \
+		tclsh scripts/resbody.tcl build/spice/$$cell.spice build/extracted/$$cell.spice || exit 1; \
+	done
 
 signoff: signoff-primitives signoff-channel
 
@@ -37,7 +46,7 @@ pending:
 	@echo "signoff/pending:"
 	@grep -vE '^\s*(#|$$)' signoff/pending || echo "(empty)"
 
-test: unit signoff
+test: unit check-resistors signoff
 	@$(MAKE) --no-print-directory pending
 
 clean:
