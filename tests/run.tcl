@@ -144,6 +144,8 @@ source [file join $root tests bench.tcl]
 
 puts "mirror and deep n-well"
 source [file join $root tests mirror.tcl]
+puts "resistor array"
+source [file join $root tests resarray.tcl]
 
 puts "$passed passed, $failed failed"
 if {[llength $misses]} {

@@ -6,4 +6,5 @@ package ifneeded arrolay 0.1 [list apply {{dir} {
     source [file join $dir dnwell.tcl]
     source [file join $dir pair.tcl]
     source [file join $dir mirror.tcl]
+    source [file join $dir resarray.tcl]
 }} $dir]
