@@ -166,6 +166,16 @@ proc arrolay::guard_net {ring body_ring ringnet ports} {
     return $ringnet
 }
 
+# Cell name: the given one, else the default built from the parameters
+proc arrolay::cell_name {values default} {
+    set name [dict get $values name]
+    if {$name eq ""} {
+        set name $default
+    }
+    dict set values name [netname name $name]
+    return $values
+}
+
 # Parse -name value pairs against defaults
 proc arrolay::options {procname defaults arguments} {
     if {[llength $arguments] % 2} {

@@ -51,11 +51,7 @@ proc arrolay::dnwell_check {arguments} {
         dict set values wellnet B
         dict set values kind $kind
         dict set values inner $inner
-        if {[dict get $values name] eq ""} {
-            dict set values name "dnwell_[dict get $inner name]"
-        }
-        dict set values name [netname name [dict get $values name]]
-        return $values
+        return [cell_name $values "dnwell_[dict get $inner name]"]
     }
 
     # Empty isolated well around a box
@@ -74,12 +70,7 @@ proc arrolay::dnwell_check {arguments} {
     }
     dict set values wellnet $wellnet
     dict set values kind box
-    if {[dict get $values name] eq ""} {
-        set tags [lmap value $nm {tag $value}]
-        dict set values name "dnwell_box_[join $tags _]"
-    }
-    dict set values name [netname name [dict get $values name]]
-    return $values
+    return [cell_name $values "dnwell_box_[join [lmap value $nm {tag $value}] _]"]
 }
 
 proc arrolay::dnwell {args} {

@@ -56,13 +56,9 @@ proc arrolay::mirror_check {arguments} {
             [dict get $values dummies] [expr {$units / $rows}]
     }
 
-    if {[dict get $values name] eq ""} {
-        set name "mirror_[dict get $values type]_w[tag [dict get $values wnm]]_l[tag [dict get $values lnm]]"
-        append name "_r[join $ratio x]_rows${rows}_d[dict get $values dummies]_[dict get $values ring]"
-        dict set values name $name
-    }
-    dict set values name [netname name [dict get $values name]]
-    return $values
+    set name "mirror_[dict get $values type]_w[tag [dict get $values wnm]]_l[tag [dict get $values lnm]]"
+    append name "_r[join $ratio x]_rows${rows}_d[dict get $values dummies]_[dict get $values ring]"
+    return [cell_name $values $name]
 }
 
 proc arrolay::mirror_ports {outputs} {

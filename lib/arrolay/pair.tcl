@@ -57,16 +57,12 @@ proc arrolay::pair_check {arguments} {
             [dict get $values dummies] [llength [lindex $rows 0]]
     }
 
-    if {[dict get $values name] eq ""} {
-        set name "pair_[dict get $values type]_w[tag [dict get $values wnm]]_l[tag [dict get $values lnm]]"
-        append name "_u${units}_[dict get $values pattern]_d[dict get $values dummies]_[dict get $values ring]"
-        if {$dnwell} {
-            append name _dnw
-        }
-        dict set values name $name
+    set name "pair_[dict get $values type]_w[tag [dict get $values wnm]]_l[tag [dict get $values lnm]]"
+    append name "_u${units}_[dict get $values pattern]_d[dict get $values dummies]_[dict get $values ring]"
+    if {$dnwell} {
+        append name _dnw
     }
-    dict set values name [netname name [dict get $values name]]
-    return $values
+    return [cell_name $values $name]
 }
 
 # Unit letters of each row: A is device 1, B device 2

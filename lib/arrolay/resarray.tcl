@@ -33,13 +33,9 @@ proc arrolay::resarray_check {arguments} {
     dict set values units $units
     dict set values groups $groups
 
-    if {[dict get $values name] eq ""} {
-        set name "resarray_w[tag [dict get $values wnm]]_l[tag [dict get $values lnm]]"
-        append name "_u${units}_g${groups}_[dict get $values connect]_d[dict get $values dummies]"
-        dict set values name $name
-    }
-    dict set values name [netname name [dict get $values name]]
-    return $values
+    set name "resarray_w[tag [dict get $values wnm]]_l[tag [dict get $values lnm]]"
+    append name "_u${units}_g${groups}_[dict get $values connect]_d[dict get $values dummies]"
+    return [cell_name $values $name]
 }
 
 # Group of each place in the row, 1 upwards, mirrored about the middle

@@ -76,14 +76,8 @@ proc arrolay::ring_check {arguments} {
     dict set values widthnm [length_nm width [dict get $values width] \
         [limit ring_width_min] [limit ring_width_max]]
     dict set values net [netname net [dict get $values net]]
-    if {[dict get $values name] eq ""} {
-        set tags {}
-        foreach value $nm {
-            lappend tags [tag $value]
-        }
-        dict set values name "ring_[dict get $values kind]_[join $tags _]_w[tag [dict get $values widthnm]]"
-    }
-    return $values
+    set tags [lmap value $nm {tag $value}]
+    return [cell_name $values "ring_[dict get $values kind]_[join $tags _]_w[tag [dict get $values widthnm]]"]
 }
 
 # Standalone ring cell
