@@ -50,6 +50,19 @@ namespace eval arrolay {
         body_gap         {400  "diff/tap.3 with margin between body tap and dummy"} \
         tap_reach        {14500 "LU.2, 15 um from diffusion to a tap, with margin"} \
     ]
+    # MiM array
+    dict set rules mim_spacing         {1200 "capm.2b, the kit generator's cap_spacing"}
+    dict set rules mim_contact_inset   {200  "capm.4, the kit generator's cap_surround"}
+    dict set rules mim_top_surround    {5    "met4.3 - via3.4 over the MiM contact"}
+    dict set rules mim_m3_surround     {140  "capm.3"}
+    dict set rules via3                {320  "via3.1 + 2 via3.4"}
+    dict set rules via3_mim_space      {200  "capm.5 with margin"}
+    dict set rules mim_m3_space        {1340 "capm.11 as Magic holds it, from a MiM to unrelated metal3"}
+    dict set rules via4                {1180 "via4.1 + 2 via4.4"}
+    dict set rules cap_bus_width       {1600 "met5.1"}
+    dict set rules cap_bus_pitch       {3200 "met5.1 + met5.2"}
+    dict set rules cap_spine_pitch     {1600 "via4.1 + via4.2, via4 pads side by side"}
+    dict set rules cap_spine_clearance {1200 "met4.5b from the top plates, held at mim_spacing"}
 
     # Model bins and parameter limits
     variable limits [dict create \
@@ -59,6 +72,12 @@ namespace eval arrolay {
         dummies_min 1 dummies_max 4 \
         ring_width_min 0.41 ring_width_max 10 \
     ]
+    # MiM array
+    dict set limits cap_min 2
+    dict set limits cap_max 30
+    dict set limits cap_rows_max 14
+    dict set limits cap_columns_max 14
+    dict set limits cap_groups_max 4
 }
 
 proc arrolay::rule {name} {

@@ -3,4 +3,5 @@ package ifneeded arrolay 0.1 [list apply {{dir} {
     source [file join $dir arrolay.tcl]
     source [file join $dir ring.tcl]
     source [file join $dir pair.tcl]
+    source [file join $dir caparray.tcl]
 }} $dir]
