@@ -142,6 +142,9 @@ source [file join $root tests spice.tcl]
 puts "pair offset bench"
 source [file join $root tests bench.tcl]
 
+puts "MiM array"
+source [file join $root tests caparray.tcl]
+
 puts "$passed passed, $failed failed"
 if {[llength $misses]} {
     puts "listed misses: [join $misses {, }]"
