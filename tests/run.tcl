@@ -144,8 +144,12 @@ source [file join $root tests bench.tcl]
 
 puts "mirror and deep n-well"
 source [file join $root tests mirror.tcl]
+
 puts "resistor array"
 source [file join $root tests resarray.tcl]
+
+puts "MiM array"
+source [file join $root tests caparray.tcl]
 
 puts "$passed passed, $failed failed"
 if {[llength $misses]} {

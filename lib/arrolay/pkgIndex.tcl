@@ -7,4 +7,5 @@ package ifneeded arrolay 0.1 [list apply {{dir} {
     source [file join $dir pair.tcl]
     source [file join $dir mirror.tcl]
     source [file join $dir resarray.tcl]
+    source [file join $dir caparray.tcl]
 }} $dir]
