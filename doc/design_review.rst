@@ -225,5 +225,35 @@ R20.
        signoff/primitives.toml``, which failed diff/tap.20 before the fix,
        and the unit test "well box clean in Magic DRC".
 
+   * - R24
+     - Extraction reads a MiM group about 6 % above its plate capacitance
+     - serious
+     - Magic's extraction adds the metal4 over metal3 capacitance under each
+       unit, although the MiM plate lies between them, and the netlist that
+       ``signoff`` simulates carries it. The Cf group of
+       ``caparray_w10_l10_r3_c3_Cf4_Cinj1_d1`` reads 876.7 fF against
+       824.2 fF from 2.0 fF/um2 on (W+0.15)(L+0.15). The channel's gain and
+       peaking budgets must therefore be sized on the extracted group, and
+       the common bottom plate, with about 70 fF to the substrate in that
+       cell, must sit on the node that can carry it.
+     - The unit test "cap Cf of caparray_w10_l10_r3_c3_Cf4_Cinj1_d1 within
+       15 % of the hand figure", which prints both figures. The channel's
+       use of it is not built yet (``channel:spec:gain*``).
+   * - R25
+     - LVS does not compare resistor bodies or their substrate terminal
+     - serious
+     - ``signoff`` merges series and parallel resistors, compares only the
+       merged totals, and reduces each body to two terminals. The project's
+       own check, ``make check-resistors``, compares each extracted
+       res_xhigh_po body's width and length with the schematic within 1 %,
+       and a unit test checks that every body's substrate terminal is on
+       SUB. The arrays also draw the body 0.16 um shorter than ``-l``,
+       because Magic adds 0.16 um when it extracts.
+     - ``make check-resistors`` on every swept array, the unit tests of
+       ``scripts/resbody.tcl`` on the cases under ``tests/cases/`` (a body
+       just past 1 % each way in width and length, unequal errors in both
+       orders, a count that differs, missing and garbled netlists), and the
+       unit test "every body of" each swept array "on SUB".
+
 When a pending row is met and leaves ``signoff/pending``, you should replace
 its name in this table with the test or run that now covers the finding.

@@ -1,6 +1,6 @@
 # Arrolay
 
-Arrolay is a Magic Tcl library of matched layout primitives for the SKY130 5 V devices (pfet_g5v0d10v5 and nfet_g5v0d10v5, with cap_mim_m3_1 and res_xhigh_po to come) at 3.3 V. Each primitive is one proc that paints a flat cell and writes its SPICE subcircuit beside it. The library will carry a low-noise strip-detector channel (a PMOS-input CSA, a CR-RC shaper and a serial control register) that shares a die with clocked logic, so the matching and isolation rules of "Low-noise design of multichannel mixed-mode ASICs" (section 2.3.5) and the matching golden rules of "Noise and matching in CMOS (analog) circuits" are drawn by the procs.
+Arrolay is a Magic Tcl library of matched layout primitives for the SKY130 5 V devices (pfet_g5v0d10v5, nfet_g5v0d10v5, cap_mim_m3_1 and res_xhigh_po) at 3.3 V. Each primitive is one proc that paints a flat cell and writes its SPICE subcircuit beside it. The library will carry a low-noise strip-detector channel (a PMOS-input CSA, a CR-RC shaper and a serial control register) that shares a die with clocked logic, so the matching and isolation rules of "Low-noise design of multichannel mixed-mode ASICs" (section 2.3.5) and the matching golden rules of "Noise and matching in CMOS (analog) circuits" are drawn by the procs.
 
 ## Setting up
 
@@ -9,7 +9,8 @@ You need Magic 8.3, netgen, ngspice 45, KLayout, tclsh 8.6 and the sky130A kit u
 | Command | What it does |
 |---|---|
 | `make` | draws every cell of the sweep in Magic and writes `build/mag/CELL.mag`, `build/gds/CELL.gds` and `build/spice/CELL.spice` |
-| `make test` | runs the unit tests, both sign-off runs (`signoff/primitives.toml` and `signoff/channel.toml`) and prints `signoff/pending` |
+| `make check-resistors` | extracts every swept resistor array and compares its bodies with the schematic |
+| `make test` | runs the unit tests, the resistor body check, both sign-off runs (`signoff/primitives.toml` and `signoff/channel.toml`) and prints `signoff/pending` |
 | `make clean` | removes `build/` |
 
 `make test` fails unless the primitives end in `SIGNOFF PASS`. The channel is not built yet, so its run ends in `SIGNOFF OPEN`, with every failure on the pending list. `.ci/run` installs the system packages it needs and calls `make test` with an empty home folder.
@@ -115,6 +116,51 @@ In one row the units are placed symmetrically about the row's centre, so one out
 
 The ports are the group's ports followed by the ring net, or the ring net and the p-well net for a box. A cell with a box holds no device, so `signoff run` can't judge it by LVS. Its DRC and extraction are checked by `tests/well_box.tcl` in Magic instead, and the swept cells use groups. `arrolay::pair -dnwell 1` draws the same deep n-well around a pair that taps its p-well with strips on B.
 
+### MiM capacitor array
+
+`arrolay::caparray` draws sky130_fd_pr__cap_mim_m3_1 units of one size in rows and columns, with a common bottom plate on metal3 and one top-plate port for each group of units. The groups are placed about the array's centre with point symmetry (a unit at row i and column j has a unit of the same group at R-1-i and C-1-j), so all their centroids coincide. A group with an odd count takes the centre unit, so it needs an odd number of rows and of columns, and only one group may be odd. Core places that no group takes become dummies, taken from the places farthest from the centre. A ring of dummy units can surround the core. Every dummy has its top plate tied to the bottom plate.
+
+Each unit drops a metal4 stub into the gap below it and meets its group's metal5 bus. Metal4 spines to the left of the array join each group's buses, so no group crosses another on one layer. The bottom plate is one metal3 strip for each row, joined by a rail on the right.
+
+| Parameter | Values | Default |
+|---|---|---|
+| `-w`, `-l` | unit size, 2 to 30 um on the 5 nm grid (the kit generator's range) | 2 |
+| `-rows`, `-columns` | core array, 1 to 14 each | 1 |
+| `-groups` | 1 to 4 pairs of a name and a unit count, such as `{Cf 4 Cinj 1}` | `{C 1}` |
+| `-dummies` | rings of dummy units around the core, 0 or 1 | 1 |
+| `-bottom` | net of the common bottom plate | `BOT` |
+| `-name` | cell name | from the parameters, such as `caparray_w10_l10_r3_c3_Cf4_Cinj1_d1` |
+
+| Port | Function |
+|---|---|
+| one per group, in the order of `-groups` | the group's top plate, labelled on metal5 |
+| bottom net | the common bottom plate, labelled on metal3 |
+
+Each unit is one kit instance in the subcircuit, with its top plate first. Note that Magic's extraction adds the metal4 over metal3 capacitance under every unit, although the MiM plate lies between them, so an extracted group reads about 6 % above its plate capacitance (design-review finding R24).
+
+### Resistor array
+
+`arrolay::resarray` draws sky130_fd_pr__res_xhigh_po bodies of one width and length side by side in one row, joined into groups of series or parallel units. Groups are interleaved about the row's centre (the left half runs 1 to G and back, and the right half mirrors it, which is ABBA for two groups). Dummy units of the same size and pitch end the row, with both ends on SUB. The ends are joined by metal2 tracks above and below the row, and a p-tap ring on SUB surrounds the array.
+
+The kit draws this resistor only at five widths. `-l` is the length that the model and the extraction see: Magic adds 0.16 um to the drawn body when it extracts, so the body is drawn 0.16 um shorter.
+
+| Parameter | Values | Default |
+|---|---|---|
+| `-w` | unit width: 0.35, 0.69, 1.41, 2.85 or 5.73 um | 0.35 |
+| `-l` | unit length, 0.51 to 50 um on the 5 nm grid | 2 |
+| `-units` | units in each group, 1 to 32, even with two or more groups, at most 64 in the row | 2 |
+| `-groups` | number of groups, 1 to 8 | 1 |
+| `-connect` | `series` (a chain from left to right) or `parallel` | `series` |
+| `-dummies` | dummy units at each row end, 1 to 4 | 1 |
+| `-name` | cell name | from the parameters, such as `resarray_w1p41_l10_u4_g1_series_d1` |
+
+| Port | Function |
+|---|---|
+| A1 B1 to An Bn | the two ends of each group, in group order |
+| SUB | the substrate terminal of every body, both ends of every dummy, and the p-tap ring |
+
+`signoff` does not compare resistor bodies in LVS, so `make check-resistors` extracts every swept array and runs `tclsh scripts/resbody.tcl SCHEMATIC EXTRACTED`. The check pairs the bodies sorted by width and length, prints each one and the worst width and length errors, and fails on any body more than 1 % off, on a count that differs, and on a missing or garbled netlist.
+
 ## The sweep
 
 `layout/sweep.tcl` lists the swept cells once, as calls. `signoff/primitives.toml` names the same cells, and a unit test checks that the two lists agree.
@@ -124,6 +170,8 @@ The ports are the group's ports followed by the ring net, or the ring net and th
 | pair | 16 | both device types, both patterns, L of 0.5, 4 and 20 um, finger widths of 0.42 (the least the model bins allow), 1, 2 and 10 um, 2 and 4 units per device, 1 and 2 dummies, every ring kind and three deep n-well pairs |
 | mirror | 7 | both device types, one and two rows, ratios from 1 2 to 4 8 4 and four outputs, L of 0.5 to 20 um, finger widths of 0.42 to 10 um, every ring kind |
 | dnwell | 2 | a one-row mirror and a two-row pair inside the deep n-well |
+| caparray | 5 | units of 2 and 30 um, one unit to a 5 x 5 core of four groups, with and without the dummy ring, and Cf 4 with Cinj 1 |
+| resarray | 8 | every width from 0.35 to 5.73 um but one, lengths of 0.51 to 50 um, series and parallel, one to four groups, a 64-unit row and a string like the shaper resistor |
 
 ## Results
 
@@ -138,13 +186,13 @@ The hand figures come from `tests/bench.tcl`, which also checks that each limit 
 
 ## Not built yet
 
-The mirror, the MiM capacitor array, the resistor array and the deep n-well primitive are not written yet, nor are the layout checker and the channel. `signoff/pending` lists every open sign-off item with its reason, and `doc/design_review.rst` maps each design-review finding to its test or pending row. `docs/runs.md` records the timed runs.
+The layout checker and the channel are not written yet. `signoff/pending` lists every open sign-off item with its reason, and `doc/design_review.rst` maps each design-review finding to its test or pending row. `docs/runs.md` records the timed runs.
 
 | Folder | Contents |
 |---|---|
 | `lib/arrolay/` | the primitive package |
 | `layout/` | the sweep |
-| `scripts/` | Magic build scripts |
+| `scripts/` | Magic build scripts, the netlist reader and the resistor body check |
 | `benches/` | sign-off decks |
 | `signoff/` | configurations, locked limits, pending list |
 | `tests/` | unit tests, `cases/` with the project's own inputs |
