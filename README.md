@@ -184,6 +184,15 @@ Each sign-off run checks DRC, LVS and extraction for every swept cell. The `pair
 
 The hand figures come from `tests/bench.tcl`, which also checks that each limit is 1.3 times its hand figure. The simulated figures come from `signoff run signoff/primitives.toml` in the CI run of commit 63e8ca2, listed in `docs/runs.md`. Note that a pair extracted as one merged device would carry the mismatch of a single finger and fail its row.
 
+The passive arrays are compared with their hand figures in the unit tests, on extracted netlists simulated in ngspice at tt. The figures below come from the CI run of commit 7a3d0c6, listed in `docs/runs.md`.
+
+| Cell | Figure | Hand figure | Simulated |
+|---|---|---|---|
+| caparray_w10_l10_r3_c3_Cf4_Cinj1_d1 | Cf to BOT | 824.2 fF (2.0 fF/um2 on (W+0.15)(L+0.15), 4 units) | 876.7 fF |
+| resarray_w1p41_l10_u4_g1_series_d1 | A1 to B1 | 56.74 kohm (2 kohm per square, 4 units) | 59.28 kohm |
+
+The resistor reads above 2 kohm per square because the model narrows the body by 56 nm and adds a head resistance at each end. At 0.35 um the body formula of the model gives about 29 % more than 2 kohm per square (an effective width of 0.271 um), so size narrow resistors on the model.
+
 ## Not built yet
 
 The layout checker and the channel are not written yet. `signoff/pending` lists every open sign-off item with its reason, and `doc/design_review.rst` maps each design-review finding to its test or pending row. `docs/runs.md` records the timed runs.

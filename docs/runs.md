@@ -4,6 +4,11 @@ Each run below was timed with `time` on a fresh clone of the named commit beside
 
 | Run | Commit | Wall time | Note |
 |---|---|---|---|
+| `.ci/run` with an empty `HOME` and `CI=true` | 7a3d0c6 | 54.5 s | 309 unit tests passed, 72 resistor bodies within 1 %, primitives SIGNOFF PASS over 38 cells, channel SIGNOFF OPEN |
+| `tclsh tests/run.tcl` (unit tests, with their extractions and ngspice runs) | 7a3d0c6 | 29.5 s | 309 passed |
+| `signoff run signoff/primitives.toml` | 7a3d0c6 | 24.6 s | SIGNOFF PASS over 38 cells |
+| `make check-resistors` (eight arrays extracted and checked) | 7a3d0c6 | 2.2 s | |
+| `make` (38 cells of every primitive, their GDS and netlists) | 7a3d0c6 | 1.2 s | |
 | `.ci/run` with an empty `HOME` and `CI=true` | 63e8ca2 | 30.1 s | 65 unit tests passed, primitives SIGNOFF PASS over 16 cells, channel SIGNOFF OPEN |
 | `make test` (build, unit tests, both sign-off runs, pending list) | 63e8ca2 | 26.5 s | the same results |
 | draw one pair cell (`pair_p_w10_l4_u4_cross_d2_ntap`, with Magic start-up and its GDS) | 63e8ca2 | 0.39 s | `CELLS=pair_p_w10_l4_u4_cross_d2_ntap` on `scripts/build.tcl` |
@@ -12,9 +17,18 @@ Each run below was timed with `time` on a fresh clone of the named commit beside
 
 ## Sign-off figures
 
-`signoff run signoff/primitives.toml` inside the `.ci/run` of commit 63e8ca2 gave these mismatch figures, 30 fixed-seed samples at each corner. Commit 57e24ae gave the same figures.
+`signoff run signoff/primitives.toml` inside the `.ci/run` of commit 63e8ca2 gave these mismatch figures, 30 fixed-seed samples at each corner. Commits 57e24ae and 7a3d0c6 gave the same worst figures.
 
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | pair_offset_p (mV) | 1.0488 | 1.0503 | 1.0472 | 1.233 |
 | pair_offset_n (mV) | 1.0425 | 1.0485 | 1.0386 | 1.191 |
+
+## Passive hand figures
+
+The unit tests in the `.ci/run` of commit 7a3d0c6 simulated these extracted netlists in ngspice at tt and compared them with the hand figures.
+
+| Cell | Figure | Hand figure | Simulated | Tolerance of the test |
+|---|---|---|---|---|
+| caparray_w10_l10_r3_c3_Cf4_Cinj1_d1 | Cf to BOT, 4 units of 10 by 10 um | 824.2 fF (2.0 fF/um2 on (W+0.15)(L+0.15)) | 876.7 fF | 15 % |
+| resarray_w1p41_l10_u4_g1_series_d1 | A1 to B1, 4 units of 1.41 by 10 um in series | 56 738 ohm (2 kohm per square) | 59 277 ohm | 10 % |
