@@ -97,7 +97,7 @@ proc arrolay::caparray_grid {rows columns counts} {
     }
     set cells [lrange [lsort -integer -decreasing -index 2 $cells] [expr {$half - $pairs}] end]
 
-    # Deal the rest in serpentine order by smooth weighted round robin, so each group is spread
+    # Deal the rest in serpentine order, each group spread along it
     set cells [lsort -command [list apply {{columns a b} {
         lassign $a i j
         lassign $b m n
@@ -105,18 +105,8 @@ proc arrolay::caparray_grid {rows columns counts} {
         set second [expr {$m * $columns + ($m % 2 ? $columns - 1 - $n : $n)}]
         return [expr {$first - $second}]
     }} $columns] $cells]
-    set credit [lrepeat [llength $weights] 0]
-    foreach cell $cells {
-        for {set g 0} {$g < [llength $weights]} {incr g} {
-            lset credit $g [expr {[lindex $credit $g] + [lindex $weights $g]}]
-        }
-        set best 0
-        for {set g 1} {$g < [llength $weights]} {incr g} {
-            if {[lindex $credit $g] > [lindex $credit $best]} {
-                set best $g
-            }
-        }
-        lset credit $best [expr {[lindex $credit $best] - $pairs}]
+    foreach cell $cells member [interleave $weights] {
+        set best [expr {$member - 1}]
         lassign $cell i j
         lset grid $i $j $best
         lset grid [expr {$rows - 1 - $i}] [expr {$columns - 1 - $j}] $best

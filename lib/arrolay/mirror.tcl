@@ -69,34 +69,6 @@ proc arrolay::mirror_ports {outputs} {
     return [concat $ports G S B]
 }
 
-# Spread the members' counts evenly along a sequence
-proc arrolay::interleave {counts} {
-    set total [tcl::mathop::+ 0 {*}$counts]
-    set placed [lmap count $counts {expr {0}}]
-    set sequence {}
-    for {set position 1} {$position <= $total} {incr position} {
-        # Take the member furthest behind its even share; on a tie the smaller, then the first
-        set best -1
-        set lead 0
-        for {set index 0} {$index < [llength $counts]} {incr index} {
-            set count [lindex $counts $index]
-            set used [lindex $placed $index]
-            if {$used >= $count} {
-                continue
-            }
-            set behind [expr {double($count) * $position / $total - $used}]
-            if {$best < 0 || $behind > $lead + 1e-9 ||
-                (abs($behind - $lead) <= 1e-9 && $count < [lindex $counts $best])} {
-                set best $index
-                set lead $behind
-            }
-        }
-        lappend sequence [expr {$best + 1}]
-        lset placed $best [expr {[lindex $placed $best] + 1}]
-    }
-    return $sequence
-}
-
 # Unit members of each row, numbered from 1 in the order of the ratio
 # One row is symmetric about its centre; the second row is the first reversed
 proc arrolay::mirror_rows {ratio rows} {
