@@ -175,10 +175,10 @@ proc case_file {name} {
 
 set schematic [case_file res_schematic.spice]
 foreach {file status why} {
-    res_w_high.spice 1 "a body 1.1 % wide"
-    res_w_low.spice 1 "a body 1.1 % narrow"
-    res_l_high.spice 1 "a body 1.1 % long"
-    res_l_low.spice 1 "a body 1.1 % short"
+    res_w_high.spice 1 "a body 1.01 % wide"
+    res_w_low.spice 1 "a body 1.01 % narrow"
+    res_l_high.spice 1 "a body 1.01 % long"
+    res_l_low.spice 1 "a body 1.01 % short"
     res_inside.spice 0 "bodies just inside 1 %"
     res_swapped.spice 0 "bodies listed in the other order"
     res_fixed.spice 0 "the kit's fixed-width models"

@@ -1,5 +1,5 @@
-* extraction with the long body 1.1 % short, written for the resistor body check tests
+* extraction with the long body 1.01 % short, written for the resistor body check tests
 .subckt rescase A B SUB
 XR1 A N1 SUB sky130_fd_pr__res_xhigh_po w=0.35 l=2
-XR2 N1 B SUB sky130_fd_pr__res_xhigh_po w=1.41 l=9.89
+XR2 N1 B SUB sky130_fd_pr__res_xhigh_po w=1.41 l=9.899
 .ends

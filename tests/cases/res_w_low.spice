@@ -1,5 +1,5 @@
-* extraction with the wide body 1.1 % narrow, written for the resistor body check tests
+* extraction with the wide body 1.01 % narrow, written for the resistor body check tests
 .subckt rescase A B SUB
 XR1 A N1 SUB sky130_fd_pr__res_xhigh_po w=0.35 l=2
-XR2 N1 B SUB sky130_fd_pr__res_xhigh_po w=1.3945 l=10
+XR2 N1 B SUB sky130_fd_pr__res_xhigh_po w=1.39575 l=10
 .ends
