@@ -32,3 +32,7 @@ The unit tests in the `.ci/run` of commit 7a3d0c6 simulated these extracted netl
 |---|---|---|---|---|
 | caparray_w10_l10_r3_c3_Cf4_Cinj1_d1 | Cf to BOT, 4 units of 10 by 10 um | 824.2 fF (2.0 fF/um2 on (W+0.15)(L+0.15)) | 876.7 fF | 15 % |
 | resarray_w1p41_l10_u4_g1_series_d1 | A1 to B1, 4 units of 1.41 by 10 um in series | 56 738 ohm (2 kohm per square) | 59 277 ohm | 10 % |
+
+## Cells without devices
+
+`signoff run` can't sign off a cell that holds no device, because its lvs check fails with "the schematic holds no device". At commit ae9a15d a probe configuration, not committed, listed `dnwell_box_0_0_6_4`, `ring_ptap_0_0_10_10_w0p41` and `ring_ntap_0_0_10_10_w0p5`. Its drc (the kit's KLayout deck and Magic's full rules) and pex items passed on all three cells, and its lvs items failed with that message. The sweep therefore holds rings and deep n-wells only around devices, and `tests/well_box.tcl` checks the box form in Magic on every test run.
