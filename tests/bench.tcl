@@ -2,31 +2,12 @@
 
 # Run the bench deck on the given cells at tt without mismatch; return its printed figures
 proc run_offset_bench {cells} {
-    global root env
-    set dir [file join $root build test-bench]
-    file mkdir $dir
+    global root
     set channel [open [file join $root benches pair_offset.sp]]
     set body [split [read $channel] \n]
     close $channel
-    set deck [file join $dir run.sp]
-    set channel [open $deck w]
-    puts $channel [lindex $body 0]
-    puts $channel ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"
-    puts $channel ".param vdd = 3.3"
-    puts $channel ".include $cells"
-    puts $channel [join [lrange $body 1 end] \n]
-    close $channel
-    set env(OMP_NUM_THREADS) 1
-    if {[catch {exec ngspice -b $deck 2>@1} output]} {
-        return -code error "ngspice failed on $deck: [lindex [split $output \n] end]"
-    }
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = ([-+0-9.eE]+)$} [string trim $line] -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
+    return [spice_figures test-bench [lindex $body 0] \
+        [concat [list ".param vdd = 3.3" ".include $cells"] [lrange $body 1 end]]]
 }
 
 # Known offsets: +2 mV on the PMOS pair, -3 mV on the NMOS pair

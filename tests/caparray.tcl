@@ -194,40 +194,15 @@ if {[catch {
 
 # Capacitance from a group's top plate to the bottom plate in ngspice at tt
 proc cap_measure {path cell ports group bottom} {
-    global root env
-    set dir [file join $root build test-caparray]
-    file mkdir $dir
-    set deck [file join $dir cap.sp]
     set frequency 1e3
-    set channel [open $deck w]
-    puts $channel "* $group to $bottom of $cell, written by tests/caparray.tcl"
-    puts $channel ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"
-    puts $channel ".include $path"
-    puts $channel "X1 [join $ports { }] $cell"
+    set lines [list ".include $path" "X1 [join $ports { }] $cell"]
     foreach port $ports {
-        if {$port eq $group} {
-            puts $channel "V$port $port 0 dc 0 ac 1"
-        } else {
-            puts $channel "V$port $port 0 dc 0"
-        }
+        lappend lines "V$port $port 0 dc 0[expr {$port eq $group ? { ac 1} : {}}]"
     }
-    puts $channel ".control"
-    puts $channel "ac lin 1 $frequency $frequency"
-    puts $channel "let farad = abs(imag(i(V$bottom))) / (2 * pi * $frequency)"
-    puts $channel "echo \"cap_ff = \$&farad\""
-    puts $channel ".endc"
-    puts $channel ".end"
-    close $channel
-    set env(OMP_NUM_THREADS) 1
-    if {[catch {exec ngspice -b $deck 2>@1} output]} {
-        return -code error "ngspice failed on $deck: [lindex [split $output \n] end]"
-    }
-    foreach line [split $output \n] {
-        if {[regexp {^cap_ff = ([-+0-9.eE]+)$} [string trim $line] -> farad]} {
-            return [expr {$farad * 1e15}]
-        }
-    }
-    return -code error "no cap_ff in the output of $deck"
+    lappend lines .control "ac lin 1 $frequency $frequency" \
+        "let farad = abs(imag(i(V$bottom))) / (2 * pi * $frequency)" \
+        "echo \"cap_ff = \$&farad\"" .endc .end
+    return [expr {1e15 * [spice_figure test-caparray "* $group to $bottom of $cell" $lines cap_ff]}]
 }
 
 # Hand figure: n units of 2.0 fF/um2 on (W + 0.15)(L + 0.15)
@@ -238,6 +213,9 @@ proc cap_hand_ff {units w l} {
 # Extraction adds the top plate's metal4 and routing over metal3 to the unit's 206 fF
 # (about 6 % at 10 um), so 15 % holds the cell and still catches a doubled group
 set tolerance 0.15
+proc cap_near {hand measured} {
+    return [expr {abs($measured - $hand) <= $::tolerance * $hand}]
+}
 set group [lindex [dict get $values names] 0]
 set hand [cap_hand_ff [lindex [dict get $values counts] 0] [dict get $values w] [dict get $values l]]
 if {![info exists extracted_path] || [catch {
@@ -246,8 +224,9 @@ if {![info exists extracted_path] || [catch {
     report "cap $group of $cell against the hand figure" 0 [expr {[info exists simulated] ? $simulated : "no extraction"}]
 } else {
     puts [format "    %s of %s: hand %.1f fF, extracted %.1f fF" $group $cell $hand $simulated]
-    report "cap $group of $cell within 15 % of the hand figure" \
-        [expr {abs($simulated - $hand) <= $tolerance * $hand}] "hand $hand fF, extracted $simulated fF"
+    report "cap $group of $cell within 15 % of the hand figure" [cap_near $hand $simulated] \
+        "hand $hand fF, extracted $simulated fF"
+    report "cap comparison refuses twice and half the figure" \
+        [expr {![cap_near $hand [expr {2 * $simulated}]] && ![cap_near $hand [expr {$simulated / 2}]]}] ""
 }
 report "cap hand figure of one 10 um unit" [expr {abs([cap_hand_ff 1 10 10] - 206.045) < 1e-9}] [cap_hand_ff 1 10 10]
-report "cap tolerance catches a doubled group" [expr {2.0 * $hand > (1 + $tolerance) * $hand && 0.5 * $hand < (1 - $tolerance) * $hand}] $tolerance

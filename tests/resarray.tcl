@@ -236,31 +236,10 @@ foreach cell $resistor_cells {
 
 # Hand figure of a series string: units x 2 kohm x L/W
 proc string_resistance {cell} {
-    global root env
-    set dir [file join $root build test-resistor]
-    file mkdir $dir
-    set deck [file join $dir run.sp]
-    set channel [open $deck w]
-    puts $channel "* $cell at tt with 0.1 V across it"
-    puts $channel ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"
-    puts $channel ".include [file join $root build extracted $cell.spice]"
-    puts $channel "X1 a 0 0 $cell"
-    puts $channel "V1 a 0 0.1"
-    puts $channel ".control"
-    puts $channel "op"
-    puts $channel "let resistance = 0.1 / -i(V1)"
-    puts $channel "echo \"resistance = \$&resistance\""
-    puts $channel ".endc"
-    puts $channel ".end"
-    close $channel
-    set env(OMP_NUM_THREADS) 1
-    if {[catch {exec ngspice -b $deck 2>@1} output]} {
-        return -code error "ngspice failed on $deck: [lindex [split $output \n] end]"
-    }
-    if {![regexp -line {^resistance = ([-+0-9.eE]+)$} $output -> value]} {
-        return -code error "no resistance printed by $deck"
-    }
-    return $value
+    global root
+    set lines [list ".include [file join $root build extracted $cell.spice]" "X1 a 0 0 $cell" "V1 a 0 0.1" \
+        .control op "let resistance = 0.1 / -i(V1)" "echo \"resistance = \$&resistance\"" .endc .end]
+    return [spice_figure test-resistor "* $cell at tt with 0.1 V across it" $lines resistance]
 }
 
 # The heads of each unit (about 0.23 kohm each at 1.41 um) and the model's width

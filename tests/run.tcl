@@ -139,6 +139,8 @@ report "no cell written at the project's root" [expr {[llength $stray] == 0}] $s
 puts "spice against extraction"
 source [file join $root tests spice.tcl]
 
+source [file join $root tests ngspice.tcl]
+
 puts "pair offset bench"
 source [file join $root tests bench.tcl]
 
