@@ -9,7 +9,7 @@ SOURCES := $(wildcard lib/arrolay/*.tcl) layout/sweep.tcl scripts/build.tcl
 export PDK_ROOT
 export OMP_NUM_THREADS := 1
 
-.PHONY: all test unit check-resistors signoff signoff-primitives signoff-channel pending clean
+.PHONY: all test unit match check-resistors signoff signoff-primitives signoff-channel pending clean
 
 all: build/sweep.stamp
 
@@ -21,6 +21,12 @@ build/sweep.stamp: $(SOURCES)
 
 unit: build/sweep.stamp
 	tclsh tests/run.tcl
+
+# Copy the match files that the group primitives write to layout/
+match: build/sweep.stamp
+	@for cell in $$(tclsh scripts/cells.tcl | grep -E '^(pair|mirror|dnwell)_'); do \
+		cp build/match/$$cell.match layout/$$cell.match || exit 1; \
+	done
 
 # Extract every swept resistor array and compare its bodies with the schematic
 check-resistors: build/sweep.stamp

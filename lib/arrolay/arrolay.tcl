@@ -295,20 +295,23 @@ proc arrolay::save_cell {cell} {
     save
 }
 
-proc arrolay::write_spice {cell ports devices} {
+# Write a file under the output folder, complete or not at all
+proc arrolay::write_view {folder file lines} {
     variable outdir
-    set dir [file join $outdir spice]
+    set dir [file join $outdir $folder]
     file mkdir $dir
-    set path [file join $dir $cell.spice]
+    set path [file join $dir $file]
     set temporary $path.part
     set channel [open $temporary w]
-    puts $channel "* $cell, written by arrolay"
-    puts $channel ".subckt $cell [join $ports { }]"
-    foreach line $devices {
+    foreach line $lines {
         puts $channel $line
     }
-    puts $channel ".ends"
     close $channel
     file rename -force $temporary $path
     return $path
+}
+
+proc arrolay::write_spice {cell ports devices} {
+    set lines [list "* $cell, written by arrolay" ".subckt $cell [join $ports { }]"]
+    return [write_view spice $cell.spice [concat $lines $devices [list .ends]]]
 }

@@ -330,11 +330,49 @@ proc arrolay::group_devices {spec} {
     return $lines
 }
 
+# Match file: the group's members, rings and wells for the layout checker
+proc arrolay::group_match {name spec} {
+    dict with spec {}
+    set source [lindex $below end]
+    set lines [list "# $name matched group, written by arrolay::group_match" "cell $name" \
+        "group $group type $type"]
+    dict for {role member} $members {
+        regexp {^X(.*)_$} [dict get $member prefix] -> label
+        lappend lines "member $group $label drain [dict get $member drain] gate [dict get $member gate] source $source"
+    }
+
+    # Rings from the inside out
+    if {$body_ring} {
+        lappend lines "ring $group $ring B"
+    }
+    if {$dnwell} {
+        lappend lines "ring $group ntap $dnwnet"
+    }
+    if {$ringnet ne ""} {
+        lappend lines "ring $group $ring $ringnet"
+    }
+
+    # Wells and the substrate taps' net
+    if {$type eq "p"} {
+        lappend lines "well $group B"
+    }
+    if {$type eq "n" && !$dnwell} {
+        lappend lines "ground B"
+    } elseif {$ring eq "ptap" && $ringnet ne ""} {
+        lappend lines "ground $ringnet"
+    }
+    if {$dnwell} {
+        lappend lines "dnwell $dnwnet B"
+    }
+    return $lines
+}
+
 # Paint, save and write a group cell
 proc arrolay::group_cell {name spec} {
     open_cell $name
     set ports [group_paint $spec]
     save_cell $name
     write_spice $name $ports [group_devices $spec]
+    write_view match $name.match [group_match $name $spec]
     return $name
 }

@@ -104,7 +104,7 @@ proc arrolay::mirror_spec {values} {
     for {set i 1} {$i <= $outputs} {incr i} {
         lappend above D$i
     }
-    return [dict create type $type wnm $wnm lnm $lnm dummies $dummies \
+    return [dict create group mirror type $type wnm $wnm lnm $lnm dummies $dummies \
         rows [mirror_rows $ratio $rows] members [mirror_members $outputs] \
         above $above below S ports [mirror_ports $outputs] \
         ring $ring body_ring $body_ring ringnet $ringnet dnwell 0 dnwnet ""]

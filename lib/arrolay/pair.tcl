@@ -94,7 +94,7 @@ proc arrolay::pair_members {} {
 
 proc arrolay::pair_spec {values} {
     dict with values {}
-    return [dict create type $type wnm $wnm lnm $lnm dummies $dummies \
+    return [dict create group pair type $type wnm $wnm lnm $lnm dummies $dummies \
         rows [pair_rows $pattern $units] members [pair_members] \
         above {G1 D1 D2} below {G2 S} ports {D1 D2 G1 G2 S B} \
         ring $ring body_ring $body_ring ringnet $ringnet dnwell $dnwell dnwnet $dnwnet]
