@@ -9,7 +9,7 @@ SOURCES := $(wildcard lib/arrolay/*.tcl) layout/sweep.tcl scripts/build.tcl
 export PDK_ROOT
 export OMP_NUM_THREADS := 1
 
-.PHONY: all test unit check-resistors signoff signoff-primitives signoff-channel pending clean
+.PHONY: all test unit check-resistors facts test-facts signoff signoff-primitives signoff-channel pending clean
 
 all: build/sweep.stamp
 
@@ -30,6 +30,27 @@ check-resistors: build/sweep.stamp
 		echo "check-resistors: $$cell"; \
 		tclsh scripts/resbody.tcl build/spice/$$cell.spice build/extracted/$$cell.spice || exit 1; \
 	done
+
+# Layout facts of every swept pair, mirror and deep n-well cell, in one Magic run
+facts: build/sweep.stamp
+	@cells=$$(tclsh scripts/cells.tcl) || { echo "facts: scripts/cells.tcl failed"; exit 1; }; \
+	cells=$$(echo "$$cells" | grep -E '^(pair|mirror|dnwell)_'); \
+	[ -n "$$cells" ] || { echo "facts: no pair, mirror or dnwell cell in the sweep"; exit 1; }; \
+	mkdir -p build/facts; \
+	for cell in $$cells; do rm -f build/facts/$$cell.facts; done; \
+	CELLS="$$cells" $(MAGIC_BATCH) scripts/facts.tcl < /dev/null > build/facts.log 2>&1; status=$$?; \
+	grep '^facts:' build/facts.log; \
+	missing=""; \
+	for cell in $$cells; do [ -s build/facts/$$cell.facts ] || missing="$$missing $$cell"; done; \
+	[ -z "$$missing" ] || { echo "facts: no facts for$$missing"; exit 1; }; \
+	[ $$status -eq 0 ] || { echo "facts: Magic exited with status $$status"; exit 1; }
+
+# Facts of a painted cell of known geometry, and the runs that must fail
+test-facts:
+	@mkdir -p build
+	@$(MAGIC_BATCH) tests/facts.tcl < /dev/null > build/test-facts.log 2>&1; status=$$?; \
+	grep -E '^(pass|FAIL|miss|facts|listed)' build/test-facts.log; \
+	[ $$status -eq 0 ] && grep -q '^facts tests: [0-9]* passed, 0 failed' build/test-facts.log
 
 signoff: signoff-primitives signoff-channel
 

@@ -1,0 +1,320 @@
+# Layout facts of a painted cell
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+set out [file join build test-facts]
+set gdsdir [file join $out gds]
+set factsdir [file join $out facts]
+file delete -force $out
+file mkdir $gdsdir $factsdir
+
+set passed 0
+set failed 0
+set misses {}
+# Known misses: cases that fail now, listed and not counted as failures
+set known_miss {}
+
+proc report {name ok detail} {
+    global passed failed misses known_miss
+    if {$ok} {
+        incr passed
+        puts "pass: $name"
+    } elseif {$name in $known_miss} {
+        lappend misses $name
+        puts "miss: $name ($detail)"
+    } else {
+        incr failed
+        puts "FAIL: $name ($detail)"
+    }
+}
+
+# Paint a rectangle given in nm
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3fum [expr {$x1 / 1000.0}]] [format %.3fum [expr {$y1 / 1000.0}]] \
+        [format %.3fum [expr {$x2 / 1000.0}]] [format %.3fum [expr {$y2 / 1000.0}]]
+    paint $layer
+}
+
+proc frame {layer x1 y1 x2 y2 width} {
+    rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]
+    rect $layer $x1 [expr {$y2 - $width}] $x2 $y2
+    rect $layer $x1 $y1 [expr {$x1 + $width}] $y2
+    rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
+}
+
+proc frame_area {x1 y1 x2 y2 width} {
+    return [expr {($x2 - $x1) * ($y2 - $y1) - ($x2 - $x1 - 2 * $width) * ($y2 - $y1 - 2 * $width)}]
+}
+
+proc name {net layer x1 y1 x2 y2} {
+    box [format %.3fum [expr {$x1 / 1000.0}]] [format %.3fum [expr {$y1 / 1000.0}]] \
+        [format %.3fum [expr {$x2 / 1000.0}]] [format %.3fum [expr {$y2 / 1000.0}]]
+    label $net c $layer
+}
+
+# Contact of one kind with local interconnect and a label on it
+proc contact {type x y net} {
+    rect $type $x $y [expr {$x + 170}] [expr {$y + 170}]
+    rect locali [expr {$x - 80}] [expr {$y - 80}] [expr {$x + 250}] [expr {$y + 250}]
+    name $net locali $x $y [expr {$x + 170}] [expr {$y + 170}]
+}
+
+# Known cell: a PMOS in an n-well, an NMOS across y in the substrate, an NMOS in a deep n-well
+set cell facts_known
+load $cell -silent
+
+rect nwell -600 -600 2700 1600
+rect mvpdiff 0 0 1700 1000
+rect poly 600 -200 1100 1400
+name PG poly 750 1250 950 1350
+contact mvpdc 250 400 PL
+contact mvpdc 1280 400 PR
+rect mvnsd 2000 0 2410 800
+contact mvnsc 2120 300 PB
+
+# A li1 shape one grid step over the PMOS gate, metal1 shapes on two of its edges
+rect locali 450 50 605 200
+rect metal1 1100 750 1500 950
+rect metal1 700 1000 1000 1300
+
+rect mvndiff 4000 -500 5000 1500
+rect poly 3800 400 5200 1000
+name NG poly 5050 600 5150 800
+contact mvndc 4400 -200 NS
+contact mvndc 4400 1150 ND
+
+# Substrate tap far enough away that the NMOS p-well stays an untapped island
+rect mvpsd 6500 -500 6910 1500
+contact mvpsc 6620 400 VSUB
+
+rect dnwell 9000 -3000 17000 5000
+frame nwell 8600 -3400 17400 5400 1400
+frame mvnsd 9200 -2800 16800 4800 410
+contact mvnsc 12000 -2680 DNR
+contact mvnsc 14000 4510 DNR
+frame mvpsd 10600 -1400 15400 3400 410
+contact mvpsc 12900 -1280 PW
+rect mvndiff 12000 500 13700 1500
+rect poly 12600 300 13100 1700
+name DG poly 12750 1550 12950 1650
+contact mvndc 12250 900 DD
+contact mvndc 13280 900 DS
+gds write [file join $gdsdir $cell.gds]
+
+# A low-voltage NMOS, whose tile types the facts do not know
+set lvcell facts_lowvoltage
+load $lvcell -silent
+rect ndiff 0 0 1000 1000
+rect poly 400 -200 600 1200
+gds write [file join $gdsdir $lvcell.gds]
+
+# An untapped NMOS p-well in a substrate of two tap nets
+set twocell facts_twosubstrates
+load $twocell -silent
+rect mvndiff 0 0 1000 1000
+rect poly 400 -200 600 1200
+rect mvpsd 3000 0 3410 1000
+contact mvpsc 3120 400 SUBA
+rect mvpsd -3410 0 -3000 1000
+contact mvpsc -3290 400 SUBB
+gds write [file join $gdsdir $twocell.gds]
+
+# A deep n-well with its n-tap ring and nothing inside
+set emptycell facts_emptywell
+load $emptycell -silent
+rect dnwell 0 0 8000 8000
+frame nwell -400 -400 8400 8400 1400
+frame mvnsd 200 200 7800 7800 410
+contact mvnsc 4000 320 DNR
+gds write [file join $gdsdir $emptycell.gds]
+
+# A cell that places another as a subcell
+set parentcell facts_parent
+load $parentcell -silent
+box 0um 0um 0um 0um
+getcell $lvcell
+gds write [file join $gdsdir $parentcell.gds]
+
+# Garbled, truncated and misnamed GDS files
+set channel [open [file join $gdsdir facts_garbled.gds] w]
+puts $channel "not a GDS stream"
+close $channel
+set channel [open [file join $gdsdir $cell.gds] rb]
+set data [read $channel]
+close $channel
+set channel [open [file join $gdsdir facts_truncated.gds] wb]
+puts -nonewline $channel [string range $data 0 [expr {[string length $data] / 2}]]
+close $channel
+file copy [file join $gdsdir $cell.gds] [file join $gdsdir facts_misnamed.gds]
+
+# Run the facts script in its own Magic; returns the exit status and the output
+proc run_facts {cells args} {
+    global magicrc gdsdir factsdir
+    set variables [list FACTS_GDS=$gdsdir FACTS_OUT=$factsdir {*}$args]
+    if {$cells ne "-"} {
+        lappend variables CELLS=$cells
+    }
+    set code [catch {exec env -u CELLS {*}$variables magic -dnull -noconsole -rcfile $magicrc \
+        scripts/facts.tcl < /dev/null 2>@1} output options]
+    set status 0
+    if {$code} {
+        set error [dict get $options -errorcode]
+        set status [expr {[lindex $error 0] eq "CHILDSTATUS" ? [lindex $error 2] : -1}]
+    }
+    return [list $status [join [lsearch -all -inline [split $output "\n"] facts:*] "\n"]]
+}
+
+proc read_facts {path} {
+    set channel [open $path]
+    set lines [split [string trimright [read $channel] "\n"] "\n"]
+    close $channel
+    return [lsearch -all -inline -not -regexp $lines {^(#|$)}]
+}
+
+proc records {lines kind} {
+    return [lsearch -all -inline $lines "$kind *"]
+}
+
+# Fields of a record after its rectangle, as a dict
+proc fields {record} {
+    return [lrange $record 7 end]
+}
+
+puts "facts of the known cell"
+lassign [run_facts $cell] status output
+puts $output
+set path [file join $factsdir $cell.facts]
+report "known cell exits 0" [expr {$status == 0}] "status $status"
+report "known cell writes its facts" [file isfile $path] $path
+report "no part file left" [expr {![file exists $path.part]}] $path.part
+set lines [expr {[file isfile $path] ? [read_facts $path] : {}}]
+report "cell record first" [expr {[lindex $lines 0] eq "cell $cell"}] [lindex $lines 0]
+set counts [list gates [llength [records $lines gate]] taps [llength [records $lines tap]] \
+    dnwells [llength [records $lines dnwell]] overs [llength [records $lines over]]]
+report "end record last with the counts" [expr {[lindex $lines end] eq "end $counts"}] \
+    "[lindex $lines end] against $counts"
+report "three gates" [expr {[dict get $counts gates] == 3}] $counts
+
+# Gate by its rectangle: the expected fields in file order
+set expected_gates {
+    {600 0 1100 1000}
+        {type p axis x w 1000 l 500 gate PG body PB region nwell left PL right PR}
+    {4000 400 5000 1000}
+        {type n axis y w 1000 l 600 gate NG body VSUB region substrate left NS right ND}
+    {12600 500 13100 1500}
+        {type n axis x w 1000 l 500 gate DG body PW region dnpwell left DD right DS}
+}
+set gate_ids [dict create]
+foreach {rect expected} $expected_gates {
+    set found [lsearch -all -inline $lines "gate * rect $rect *"]
+    set label "gate at $rect"
+    report "$label found once" [expr {[llength $found] == 1}] $found
+    if {[llength $found] != 1} {
+        continue
+    }
+    set record [lindex $found 0]
+    dict set gate_ids $rect [lindex $record 1]
+    set actual [fields $record]
+    foreach {key value} $expected {
+        set index [lsearch -exact $actual $key]
+        set got [expr {$index < 0 ? "missing" : [lindex $actual [expr {$index + 1}]]}]
+        report "$label $key $value" [expr {$got eq $value}] "got $got"
+    }
+    report "$label fields in order" [expr {[dict keys $actual] eq [dict keys $expected]}] $record
+}
+
+# Taps: every tile on its net and region, contacted and bare tiles, the drawn area in all
+set tap_groups [list \
+    {ntap nwell PB} [expr {410 * 800}] \
+    {ptap substrate VSUB} [expr {410 * 2000}] \
+    {ntap dnring DNR} [frame_area 9200 -2800 16800 4800 410] \
+    {ptap dnpwell PW} [frame_area 10600 -1400 15400 3400 410]]
+set sums [dict create]
+foreach record [records $lines tap] {
+    lassign $record - - - x1 y1 x2 y2
+    set actual [fields $record]
+    set key [list [dict get $actual kind] [dict get $actual region] [dict get $actual net]]
+    if {![dict exists $sums $key area]} {
+        dict set sums $key area 0
+    }
+    dict set sums $key area [expr {[dict get $sums $key area] + ($x2 - $x1) * ($y2 - $y1)}]
+    dict set sums $key contact[dict get $actual contact] 1
+}
+report "taps in four groups" [expr {[lsort [dict keys $sums]] eq [lsort [dict keys $tap_groups]]}] [dict keys $sums]
+foreach {key area} $tap_groups {
+    set label "taps [join $key { }]"
+    set got [expr {[dict exists $sums $key] ? [dict get $sums $key area] : 0}]
+    report "$label cover $area nm2" [expr {$got == $area}] "got $got"
+    report "$label with a contact" [dict exists $sums $key contact1] [dict get $sums $key]
+    report "$label with bare tiles" [dict exists $sums $key contact0] [dict get $sums $key]
+}
+
+set dnwells [records $lines dnwell]
+report "one deep n-well" [expr {[llength $dnwells] == 1}] $dnwells
+report "deep n-well record" [expr {[lrange [lindex $dnwells 0] 2 end] eq "rect 9000 -3000 17000 5000 ring DNR pwell PW"}] \
+    [lindex $dnwells 0]
+
+# One over record for the one-step li1 overlap, none for the touching metal1
+set overs [records $lines over]
+set pmos [expr {[dict exists $gate_ids {600 0 1100 1000}] ? [dict get $gate_ids {600 0 1100 1000}] : "none"}]
+report "one over record" [expr {[llength $overs] == 1}] $overs
+report "over record of the li1 step" \
+    [expr {[lrange [lindex $overs 0] 2 end] eq "layer li1 rect 450 50 605 200 gate $pmos"}] [lindex $overs 0]
+report "no over record of metal1" [expr {[llength [lsearch -all $overs "* metal1 *"]] == 0}] $overs
+
+puts "facts runs that must fail"
+proc refused {name cells pattern args} {
+    global factsdir
+    set stale {}
+    foreach cell $cells {
+        set path [file join $factsdir $cell.facts]
+        set channel [open $path w]
+        puts $channel "stale"
+        close $channel
+        lappend stale $path
+    }
+    lassign [run_facts [join $cells] {*}$args] status output
+    set left {}
+    foreach path $stale {
+        if {[file exists $path]} {
+            lappend left $path
+        }
+    }
+    report "$name exits non-zero" [expr {$status != 0 && $status != -1}] "status $status"
+    report "$name leaves no facts" [expr {[llength $left] == 0}] $left
+    report "$name says why" [string match $pattern $output] $output
+}
+refused "missing GDS" facts_missing "*no GDS file*"
+refused "garbled GDS" facts_garbled "*does not begin with a GDS header*"
+refused "truncated GDS" facts_truncated "*is truncated*"
+refused "GDS without the cell" facts_misnamed "*holds no structure named facts_misnamed*"
+refused "low-voltage tile types" $lvcell "*unknown tile type*"
+refused "subcells" $parentcell "*holds subcells*"
+refused "NMOS body between two substrate nets" $twocell "*no body net: its substrate joins the nets SUBA, SUBB*"
+refused "deep n-well without a p-well" $emptycell "*p-well of deep n-well d1*has no p-tap and no p-well*"
+
+lassign [run_facts -] status output
+report "no cells exits non-zero" [expr {$status != 0 && $status != -1}] "status $status"
+report "no cells prints the usage" [string match "*usage: CELLS=*" $output] $output
+set stale [file join $factsdir $cell.facts]
+set channel [open $stale w]
+puts $channel "stale"
+close $channel
+lassign [run_facts "$cell nokit/cell"] status output
+report "garbled cell name exits non-zero" [expr {$status != 0 && $status != -1}] "status $status"
+report "garbled cell name removes the stale facts of the others" [expr {![file exists $stale]}] $output
+lassign [run_facts $cell FACTS_OUT=nokit] status output
+report "output outside build refused" [expr {$status != 0 && $status != -1 && ![file exists nokit]}] $output
+
+# One failing cell fails the run but keeps the facts of the others
+file delete [file join $factsdir $cell.facts]
+lassign [run_facts "$cell facts_missing"] status output
+report "mixed run exits non-zero" [expr {$status != 0 && $status != -1}] "status $status"
+report "mixed run keeps the good facts" [file isfile [file join $factsdir $cell.facts]] $output
+report "mixed run writes no missing facts" [expr {![file exists [file join $factsdir facts_missing.facts]]}] $output
+
+puts "facts tests: $passed passed, $failed failed"
+if {[llength $misses]} {
+    puts "listed misses: [join $misses {, }]"
+}
+exit [expr {$failed > 0}]
