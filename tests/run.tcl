@@ -153,6 +153,9 @@ source [file join $root tests resarray.tcl]
 puts "MiM array"
 source [file join $root tests caparray.tcl]
 
+puts "layout checker"
+source [file join $root tests checker.tcl]
+
 puts "$passed passed, $failed failed"
 if {[llength $misses]} {
     puts "listed misses: [join $misses {, }]"

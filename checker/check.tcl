@@ -1,0 +1,906 @@
+#!/usr/bin/env tclsh
+# Arrolay layout checker
+
+namespace eval checker {
+    # Centroid limit in nm, one step of the 5 nm grid
+    variable limit 5
+    variable rules {centroid dummies orientation ring metal wells match}
+
+    # Record templates: a word is literal, a slot begins with @
+    variable facts_templates [dict create \
+        cell   {@name} \
+        gate   {@gid rect @int @int @int @int type @p|n axis @x|y w @int l @int
+                gate @net body @net region @substrate|nwell|dnpwell left @net right @net} \
+        tap    {@tid rect @int @int @int @int kind @ptap|ntap contact @0|1
+                region @substrate|nwell|dnpwell|dnring net @net} \
+        dnwell {@did rect @int @int @int @int ring @net pwell @net} \
+        over   {@oid layer @li1|metal1|metal2|metal3|metal4|metal5|mim rect @int @int @int @int gate @ref} \
+        end    {gates @int taps @int dnwells @int overs @int}]
+    variable match_templates [dict create \
+        cell   {@name} \
+        group  {@name type @p|n} \
+        member {@name @name drain @net gate @net source @net} \
+        ring   {@name @ptap|ntap @net} \
+        well   {@name @net} \
+        ground {@net} \
+        dnwell {@net @net}]
+}
+
+proc checker::unreadable {message} {
+    return -code error -errorcode {CHECKER INPUT} $message
+}
+
+# Match the fields of one line against a template, return the slot values
+proc checker::fields {template words} {
+    if {[llength $words] != [llength $template]} {
+        return -code error "[llength $words] fields after the keyword, expected [llength $template]"
+    }
+    set values {}
+    foreach want $template word $words {
+        if {[string index $want 0] ne "@"} {
+            if {$word ne $want} {
+                return -code error "'$word' where '$want' belongs"
+            }
+            continue
+        }
+        set slot [string range $want 1 end]
+        switch -- $slot {
+            int {
+                if {![regexp {^-?[0-9]+$} $word]} {
+                    return -code error "'$word' is not an integer"
+                }
+                # Read as decimal, so that a leading zero is not octal
+                scan $word %d word
+            }
+            gid - tid - did - oid {
+                set prefix [string index $slot 0]
+                if {![regexp "^${prefix}\[0-9\]+\$" $word]} {
+                    return -code error "'$word' is not an ID of the form ${prefix}N"
+                }
+            }
+            name - net - ref {
+                if {[regexp {[{}"\\]} $word]} {
+                    return -code error "'$word' holds a brace, quote or backslash"
+                }
+            }
+            default {
+                if {$word ni [split $slot |]} {
+                    return -code error "'$word' is not one of [join [split $slot |] {, }]"
+                }
+            }
+        }
+        lappend values $word
+    }
+    return $values
+}
+
+# Read a file into a list of {number words} for every record line
+proc checker::records {role path} {
+    if {[catch {open $path r} channel]} {
+        unreadable "$role file $path can't be read: $channel"
+    }
+    if {[catch {read $channel} text]} {
+        close $channel
+        unreadable "$role file $path can't be read: $text"
+    }
+    close $channel
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        lappend lines [list $number [regexp -all -inline {\S+} $line]]
+    }
+    return $lines
+}
+
+proc checker::rect_of {x1 y1 x2 y2 where} {
+    if {$x1 >= $x2 || $y1 >= $y2} {
+        unreadable "$where: rect $x1 $y1 $x2 $y2 needs x1 < x2 and y1 < y2"
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Facts file into a dict of cell, gates, taps, dnwells, overs and nets
+proc checker::read_facts {path} {
+    variable facts_templates
+    set facts [dict create cell "" gates {} taps {} dnwells {} overs {} nets {}]
+    set ids {}
+    set ended 0
+    set first 1
+    foreach record [records facts $path] {
+        lassign $record number words
+        set where "facts $path line $number"
+        set keyword [lindex $words 0]
+        if {$ended} {
+            unreadable "$where: '$keyword' after the end line"
+        }
+        if {![dict exists $facts_templates $keyword]} {
+            unreadable "$where: unknown record '$keyword'"
+        }
+        if {$first != ($keyword eq "cell")} {
+            unreadable [expr {$first ? "$where: first record is '$keyword', not cell" : "$where: a second cell record"}]
+        }
+        set first 0
+        if {[catch {fields [dict get $facts_templates $keyword] [lrange $words 1 end]} values]} {
+            unreadable "$where: $keyword record: $values"
+        }
+        if {$keyword ni {cell end}} {
+            set id [lindex $values 0]
+            if {$id in $ids} {
+                unreadable "$where: duplicate ID $id"
+            }
+            lappend ids $id
+            # Fields after the ID: an over record names its layer before its rect
+            if {$keyword eq "over"} {
+                set values [concat [list $id] [lrange $values 2 end] [list [lindex $values 1]]]
+            }
+            set rect [rect_of {*}[lrange $values 1 4] $where]
+        }
+        switch -- $keyword {
+            cell {
+                dict set facts cell [lindex $values 0]
+            }
+            gate {
+                lassign [lrange $values 5 end] type axis w l gate body region left right
+                lassign $rect x1 y1 x2 y2
+                set drawn [expr {$axis eq "x" ? [list [expr {$y2 - $y1}] [expr {$x2 - $x1}]] \
+                    : [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]}]
+                if {$drawn ne [list $w $l]} {
+                    unreadable "$where: gate $id has w $w l $l, its rect gives w [lindex $drawn 0] l [lindex $drawn 1]"
+                }
+                dict set facts gates $id [dict create id $id rect $rect type $type axis $axis w $w l $l \
+                    gate $gate body $body region $region left $left right $right]
+                foreach net [list $gate $body $left $right] {
+                    dict set facts nets $net 1
+                }
+            }
+            tap {
+                lassign [lrange $values 5 end] kind contact region net
+                dict set facts taps $id [dict create id $id rect $rect kind $kind contact $contact \
+                    region $region net $net]
+                dict set facts nets $net 1
+            }
+            dnwell {
+                lassign [lrange $values 5 end] ring pwell
+                dict set facts dnwells $id [dict create id $id rect $rect ring $ring pwell $pwell]
+                dict set facts nets $ring 1
+                dict set facts nets $pwell 1
+            }
+            over {
+                lassign [lrange $values 5 end] gate layer
+                dict set facts overs $id [dict create id $id layer $layer rect $rect gate $gate line $number]
+            }
+            end {
+                set ended 1
+                lassign $values gates taps dnwells overs
+                foreach kind {gates taps dnwells overs} {
+                    set found [dict size [dict get $facts $kind]]
+                    if {$found != [set $kind]} {
+                        unreadable "$where: end counts $kind [set $kind], the file holds $found"
+                    }
+                }
+            }
+        }
+    }
+    if {$first} {
+        unreadable "facts $path holds no record"
+    }
+    if {!$ended} {
+        unreadable "facts $path has no end line"
+    }
+
+    # Resolve the gate of every over record
+    dict for {id over} [dict get $facts overs] {
+        if {![dict exists $facts gates [dict get $over gate]]} {
+            unreadable "facts $path line [dict get $over line]: over $id names an unknown gate [dict get $over gate]"
+        }
+    }
+    return $facts
+}
+
+# Match file into a dict of cell, groups, ground and dnwell lines
+proc checker::read_match {path} {
+    variable match_templates
+    set match [dict create cell "" groups {} ground AVSS grounded 0 dnwells {}]
+    set first 1
+    foreach record [records match $path] {
+        lassign $record number words
+        set where "match $path line $number"
+        set keyword [lindex $words 0]
+        if {![dict exists $match_templates $keyword]} {
+            unreadable "$where: unknown keyword '$keyword'"
+        }
+        if {$first != ($keyword eq "cell")} {
+            unreadable [expr {$first ? "$where: first line is '$keyword', not cell" : "$where: a second cell line"}]
+        }
+        set first 0
+        if {[catch {fields [dict get $match_templates $keyword] [lrange $words 1 end]} values]} {
+            unreadable "$where: $keyword line: $values"
+        }
+        set name [lindex $values 0]
+        if {$keyword in {member ring well} && ![dict exists $match groups $name]} {
+            unreadable "$where: $keyword of the undeclared group $name"
+        }
+        switch -- $keyword {
+            cell {
+                dict set match cell $name
+            }
+            group {
+                if {[dict exists $match groups $name]} {
+                    unreadable "$where: group $name declared twice"
+                }
+                dict set match groups $name [dict create type [lindex $values 1] members {} rings {} well ""]
+            }
+            member {
+                lassign $values group member drain gate source
+                if {[dict exists $match groups $group members $member]} {
+                    unreadable "$where: member $member twice in group $group"
+                }
+                dict set match groups $group members $member \
+                    [dict create name $member drain $drain gate $gate source $source]
+            }
+            ring {
+                set rings [dict get $match groups $name rings]
+                lappend rings [list [lindex $values 1] [lindex $values 2]]
+                dict set match groups $name rings $rings
+            }
+            well {
+                if {[dict get $match groups $name type] ne "p"} {
+                    unreadable "$where: well on the type n group $name"
+                }
+                if {[dict get $match groups $name well] ne ""} {
+                    unreadable "$where: a second well for group $name"
+                }
+                dict set match groups $name well [lindex $values 1]
+            }
+            ground {
+                if {[dict get $match grounded]} {
+                    unreadable "$where: a second ground line"
+                }
+                dict set match ground $name
+                dict set match grounded 1
+            }
+            dnwell {
+                dict lappend match dnwells $values
+            }
+        }
+    }
+    if {$first} {
+        unreadable "match $path holds no line"
+    }
+    if {[dict size [dict get $match groups]] == 0} {
+        unreadable "match $path declares no group"
+    }
+    dict for {group spec} [dict get $match groups] {
+        if {[dict size [dict get $spec members]] == 0} {
+            unreadable "match $path: group $group has no member"
+        }
+        if {[dict get $spec type] eq "p" && [dict get $spec well] eq ""} {
+            unreadable "match $path: type p group $group has no well line"
+        }
+    }
+    return $match
+}
+
+# Geometry helpers
+proc checker::overlap {a1 a2 b1 b2} {
+    return [expr {$a1 < $b2 && $b1 < $a2}]
+}
+
+proc checker::rects_overlap {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [expr {[overlap $ax1 $ax2 $bx1 $bx2] && [overlap $ay1 $ay2 $by1 $by2]}]
+}
+
+# Interval across the current and twice the centre along it
+proc checker::across {gate} {
+    lassign [dict get $gate rect] x1 y1 x2 y2
+    return [expr {[dict get $gate axis] eq "x" ? [list $y1 $y2] : [list $x1 $x2]}]
+}
+
+proc checker::along2 {gate} {
+    lassign [dict get $gate rect] x1 y1 x2 y2
+    return [expr {[dict get $gate axis] eq "x" ? $x1 + $x2 : $y1 + $y2}]
+}
+
+# Half of an integer, exact
+proc checker::half {value} {
+    return [expr {$value % 2 ? $value / 2.0 : $value / 2}]
+}
+
+proc checker::bbox {rects} {
+    lassign [lindex $rects 0] x1 y1 x2 y2
+    foreach rect $rects {
+        lassign $rect a b c d
+        set x1 [expr {min($x1, $a)}]
+        set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]
+        set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Fingers, rows, row-end dummies and box of one group
+proc checker::group_layout {facts spec} {
+    set gates [dict get $facts gates]
+    set fingers [dict create]
+    set owner [dict create]
+    dict for {name member} [dict get $spec members] {
+        set ends [lsort [list [dict get $member drain] [dict get $member source]]]
+        set found {}
+        dict for {id gate} $gates {
+            if {[dict get $gate gate] eq [dict get $member gate] &&
+                [lsort [list [dict get $gate left] [dict get $gate right]]] eq $ends} {
+                lappend found $id
+                if {![dict exists $owner $id]} {
+                    dict set owner $id $name
+                }
+            }
+        }
+        dict set fingers $name $found
+    }
+
+    # Rows: member fingers of one axis and one interval across the current
+    set rows [dict create]
+    foreach id [dict keys $owner] {
+        set gate [dict get $gates $id]
+        dict lappend rows [list [dict get $gate axis] {*}[across $gate]] $id
+    }
+
+    # Gates of each row in order along the axis, and the nearest gate beyond each end
+    set ordered [dict create]
+    set dummies {}
+    dict for {key members} $rows {
+        lassign $key axis low high
+        set line {}
+        dict for {id gate} $gates {
+            if {[dict get $gate axis] eq $axis && [overlap {*}[across $gate] $low $high]} {
+                lappend line [list [along2 $gate] $id]
+            }
+        }
+        set line [lmap entry [lsort -integer -index 0 $line] {lindex $entry 1}]
+        set indices [lmap id $line {expr {[dict exists $owner $id] ? [lsearch -exact $line $id] : -1}}]
+        set indices [lsearch -all -inline -not $indices -1]
+        set firstindex [tcl::mathfunc::min {*}$indices]
+        set lastindex [tcl::mathfunc::max {*}$indices]
+        set before [expr {$firstindex > 0 ? [lindex $line [expr {$firstindex - 1}]] : ""}]
+        set after [expr {$lastindex < [llength $line] - 1 ? [lindex $line [expr {$lastindex + 1}]] : ""}]
+        foreach id [list $before $after] {
+            if {$id ne "" && $id ni $dummies} {
+                lappend dummies $id
+            }
+        }
+        dict set ordered $key [dict create order $line first $firstindex last $lastindex \
+            before $before after $after]
+    }
+
+    set box ""
+    set all [concat [dict keys $owner] $dummies]
+    if {[llength $all]} {
+        set box [bbox [lmap id $all {dict get $gates $id rect}]]
+    }
+    return [dict create fingers $fingers owner $owner rows $ordered dummies $dummies box $box]
+}
+
+# Centroid: gate-area weighted, compared exactly with the limit
+proc checker::rule_centroid {facts spec layout} {
+    variable limit
+    set gates [dict get $facts gates]
+    set sums {}
+    set names {}
+    set texts {}
+    set problems {}
+    dict for {name ids} [dict get $layout fingers] {
+        if {[llength $ids] == 0} {
+            lappend problems "$name has no fingers"
+            continue
+        }
+        set area 0
+        set sx 0
+        set sy 0
+        foreach id $ids {
+            lassign [dict get $gates $id rect] x1 y1 x2 y2
+            set a [expr {($x2 - $x1) * ($y2 - $y1)}]
+            incr area $a
+            incr sx [expr {$a * ($x1 + $x2)}]
+            incr sy [expr {$a * ($y1 + $y2)}]
+        }
+        lappend names $name
+        lappend sums [list $area $sx $sy]
+        lappend texts [format "%s at %.3f %.3f" $name [expr {double($sx) / (2 * $area)}] \
+            [expr {double($sy) / (2 * $area)}]]
+    }
+    if {[llength $problems]} {
+        return [list 0 [join $problems {, }]]
+    }
+
+    # Spread on each axis: the first pair in member order with the greatest difference
+    set ok 1
+    set spreads {}
+    foreach axis {x y} column {1 2} {
+        set best {0 1}
+        set top_numerator 0
+        set top_denominator 1
+        set count [llength $names]
+        for {set i 0} {$i < $count} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                lassign [lindex $sums $i] ai
+                lassign [lindex $sums $j] aj
+                set numerator [expr {abs([lindex $sums $i $column] * $aj - [lindex $sums $j $column] * $ai)}]
+                set denominator [expr {2 * $ai * $aj}]
+                if {$numerator * $top_denominator > $top_numerator * $denominator} {
+                    set best [list $i $j]
+                    set top_numerator $numerator
+                    set top_denominator $denominator
+                }
+            }
+        }
+        if {$count == 1} {
+            set best {0 0}
+        }
+        set pair [lmap index $best {lindex $names $index}]
+        lappend spreads [format "%s %.3f (%s)" $axis [expr {double($top_numerator) / $top_denominator}] $pair]
+        if {$top_numerator >= $limit * $top_denominator} {
+            set ok 0
+        }
+    }
+    set text "[join $texts {, }], spread [join $spreads {, }]"
+    if {!$ok} {
+        append text ", not under $limit nm"
+    }
+    return [list $ok $text]
+}
+
+proc checker::end_names {axis} {
+    return [expr {$axis eq "x" ? {left right} : {bottom top}}]
+}
+
+# Dummies: a closed run of member fingers at one pitch, ended by matching dummies
+proc checker::rule_dummies {facts spec layout} {
+    set gates [dict get $facts gates]
+    set owner [dict get $layout owner]
+    set members [dict get $spec members]
+    set problems {}
+    set notes {}
+    dict for {key row} [dict get $layout rows] {
+        lassign $key axis low high
+        set label "row $axis $low $high"
+        dict with row {}
+        set run [lrange $order $first $last]
+
+        # Name every gate inside the run that is not a member finger
+        set strangers [lmap id $run {
+            if {[dict exists $owner $id]} continue
+            set id
+        }]
+        if {[llength $strangers]} {
+            lappend problems "$label: [join $strangers { }] between the member fingers"
+        }
+
+        # Find one pitch between adjacent fingers, in doubled nm
+        set pitches [lsort -integer -unique [lmap a [lrange $run 0 end-1] b [lrange $run 1 end] {
+            expr {[along2 [dict get $gates $b]] - [along2 [dict get $gates $a]]}
+        }]]
+        set pitch ""
+        if {[llength $run] < 2} {
+            lappend problems "$label: one finger, so no pitch"
+        } elseif {[llength $pitches] > 1} {
+            lappend problems "$label: fingers at pitches [join [lmap p $pitches {half $p}] {, }]"
+        } else {
+            set pitch [lindex $pitches 0]
+        }
+
+        # Judge the nearest gate beyond each end against its neighbour finger
+        foreach side [end_names $axis] dummy [list $before $after] finger [list [lindex $run 0] [lindex $run end]] \
+            sign {-1 1} {
+            if {$dummy eq ""} {
+                lappend problems "$label: no gate beyond the $side end"
+                continue
+            }
+            set d [dict get $gates $dummy]
+            set f [dict get $gates $finger]
+            set source [dict get $members [dict get $owner $finger] source]
+            foreach size {w l} {
+                if {[dict get $d $size] != [dict get $f $size]} {
+                    lappend problems "$label: $side dummy $dummy [string toupper $size] [dict get $d $size], finger $finger [dict get $f $size]"
+                }
+            }
+            set distance [expr {$sign * ([along2 $d] - [along2 $f])}]
+            if {$pitch ne "" && $distance != $pitch} {
+                lappend problems "$label: $side dummy $dummy at [half $distance] from $finger, pitch [half $pitch]"
+            }
+            if {[dict get $d gate] ne $source} {
+                lappend problems "$label: $side dummy $dummy gate on [dict get $d gate], source $source"
+            }
+        }
+        lappend notes "$label pitch [expr {$pitch eq "" ? "none" : [half $pitch]}] dummies $before $after"
+    }
+    if {[llength $problems]} {
+        return [list 0 [join $problems {; }]]
+    }
+    return [list 1 [join $notes {; }]]
+}
+
+# Orientation: one axis and balanced current directions
+proc checker::rule_orientation {facts spec layout} {
+    set gates [dict get $facts gates]
+    set ids [concat [dict keys [dict get $layout owner]] [dict get $layout dummies]]
+    set axes [lsort -unique [lmap id $ids {dict get $gates $id axis}]]
+    set ok [expr {[llength $axes] == 1}]
+    set counts {}
+    dict for {name fingers} [dict get $layout fingers] {
+        set source [dict get $spec members $name source]
+        set left 0
+        foreach id $fingers {
+            incr left [expr {[dict get $gates $id left] eq $source}]
+        }
+        set right [expr {[llength $fingers] - $left}]
+        if {$left != $right} {
+            set ok 0
+        }
+        lappend counts "$name $left left $right right"
+    }
+    set text "[expr {[llength $axes] == 1 ? "axis" : "axes"}] [join $axes { and }], [join $counts {, }]"
+    return [list $ok $text]
+}
+
+# Closed loop test on the 5 nm grid: flood the free space from outside
+# Free space moves diagonally too, so taps that meet only at a corner leave a gap
+proc checker::enclosed {rects box} {
+    set all [concat $rects [list $box]]
+    set xs [lsort -integer -unique [concat {*}[lmap r $all {list [lindex $r 0] [lindex $r 2]}]]]
+    set ys [lsort -integer -unique [concat {*}[lmap r $all {list [lindex $r 1] [lindex $r 3]}]]]
+    set xi [dict create]
+    set yi [dict create]
+    set index 0
+    foreach x $xs {
+        dict set xi $x [incr index]
+    }
+    set index 0
+    foreach y $ys {
+        dict set yi $y [incr index]
+    }
+
+    # Cell i spans from coordinate i-1 to coordinate i, with open cells at both ends
+    set nx [llength $xs]
+    set ny [llength $ys]
+    set covered [dict create]
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        for {set i [dict get $xi $x1]} {$i < [dict get $xi $x2]} {incr i} {
+            for {set j [dict get $yi $y1]} {$j < [dict get $yi $y2]} {incr j} {
+                dict set covered $i,$j 1
+            }
+        }
+    }
+    lassign $box bx1 by1 bx2 by2
+    set bi1 [dict get $xi $bx1]
+    set bi2 [expr {[dict get $xi $bx2] - 1}]
+    set bj1 [dict get $yi $by1]
+    set bj2 [expr {[dict get $yi $by2] - 1}]
+
+    # Flood from the corner cell, which lies outside every rectangle
+    set seen [dict create 0,0 1]
+    set stack {{0 0}}
+    while {[llength $stack]} {
+        lassign [lindex $stack end] i j
+        set stack [lrange $stack 0 end-1]
+        foreach {di dj} {-1 -1 -1 0 -1 1 0 -1 0 1 1 -1 1 0 1 1} {
+            set a [expr {$i + $di}]
+            set b [expr {$j + $dj}]
+            if {$a < 0 || $b < 0 || $a > $nx || $b > $ny || [dict exists $seen $a,$b]} {
+                continue
+            }
+            if {$a >= $bi1 && $a <= $bi2 && $b >= $bj1 && $b <= $bj2} {
+                return 0
+            }
+            if {[dict exists $covered $a,$b]} {
+                continue
+            }
+            dict set seen $a,$b 1
+            lappend stack [list $a $b]
+        }
+    }
+    return 1
+}
+
+# Sides of the box that a contacted tap faces
+proc checker::contacted_sides {rects box} {
+    lassign $box bx1 by1 bx2 by2
+    set sides {}
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        set spans_y [overlap $y1 $y2 $by1 $by2]
+        set spans_x [overlap $x1 $x2 $bx1 $bx2]
+        if {$x2 <= $bx1 && $spans_y} {
+            lappend sides left
+        }
+        if {$x1 >= $bx2 && $spans_y} {
+            lappend sides right
+        }
+        if {$y2 <= $by1 && $spans_x} {
+            lappend sides bottom
+        }
+        if {$y1 >= $by2 && $spans_x} {
+            lappend sides top
+        }
+    }
+    return [lsort -unique $sides]
+}
+
+proc checker::rule_ring {facts spec layout} {
+    set box [dict get $layout box]
+    set rings [dict get $spec rings]
+    if {[llength $rings] == 0} {
+        return [list 1 "no ring line"]
+    }
+    set ok 1
+    set texts {}
+    foreach ring $rings {
+        lassign $ring kind net
+        set rects {}
+        set contacted {}
+        dict for {id tap} [dict get $facts taps] {
+            if {[dict get $tap kind] eq $kind && [dict get $tap net] eq $net} {
+                lappend rects [dict get $tap rect]
+                if {[dict get $tap contact]} {
+                    lappend contacted [dict get $tap rect]
+                }
+            }
+        }
+        if {[llength $rects] == 0} {
+            set ok 0
+            lappend texts "$kind $net: no $kind on $net"
+            continue
+        }
+        set problems {}
+        if {![enclosed $rects $box]} {
+            lappend problems "open, the outside reaches the box $box"
+        }
+        set sides [contacted_sides $contacted $box]
+        set missing [lmap side {left right bottom top} {
+            if {$side in $sides} continue
+            set side
+        }]
+        if {[llength $missing]} {
+            lappend problems "no contacted tap on the [join $missing { and }] side"
+        }
+        if {[llength $problems]} {
+            set ok 0
+            lappend texts "$kind $net: [join $problems {, }]"
+        } else {
+            lappend texts "$kind $net: [llength $rects] taps closed around $box, contacted on 4 sides"
+        }
+    }
+    return [list $ok [join $texts {; }]]
+}
+
+# Metal: no shape over a gate, by the intersection recomputed from the gate record
+proc checker::rule_metal {facts spec layout} {
+    set gates [dict get $facts gates]
+    set ids [concat [dict keys [dict get $layout owner]] [dict get $layout dummies]]
+    set problems {}
+    set named 0
+    dict for {id over} [dict get $facts overs] {
+        set gate [dict get $over gate]
+        if {$gate ni $ids} {
+            continue
+        }
+        incr named
+        lassign [dict get $over rect] ax1 ay1 ax2 ay2
+        lassign [dict get $gates $gate rect] bx1 by1 bx2 by2
+        set dx [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
+        set dy [expr {min($ay2, $by2) - max($ay1, $by1)}]
+        if {$dx > 0 && $dy > 0} {
+            lappend problems "$id [dict get $over layer] over $gate by $dx x $dy nm"
+        }
+    }
+    if {[llength $problems]} {
+        return [list 0 [join $problems {, }]]
+    }
+    return [list 1 "no shape over its [llength $ids] gates, $named over records name them"]
+}
+
+# Wells: device types, the clean well, substrate taps and deep n-wells
+proc checker::rule_wells {facts match spec layout} {
+    set gates [dict get $facts gates]
+    set type [dict get $spec type]
+    set well [dict get $spec well]
+    set ground [dict get $match ground]
+    set fingers [dict keys [dict get $layout owner]]
+    set problems {}
+
+    # Member fingers
+    foreach id $fingers {
+        set gate [dict get $gates $id]
+        if {[dict get $gate type] ne $type} {
+            lappend problems "finger $id is type [dict get $gate type], group type $type"
+        } elseif {$type eq "p"} {
+            if {[dict get $gate region] ne "nwell"} {
+                lappend problems "finger $id in region [dict get $gate region], not nwell"
+            }
+            if {[dict get $gate body] ne $well} {
+                lappend problems "finger $id body [dict get $gate body], well $well"
+            }
+        }
+    }
+
+    # Substrate taps
+    set substrate 0
+    dict for {id tap} [dict get $facts taps] {
+        if {[dict get $tap region] ne "substrate"} {
+            continue
+        }
+        incr substrate
+        if {[dict get $tap kind] ne "ptap"} {
+            lappend problems "substrate tap $id is [dict get $tap kind]"
+        }
+        if {[dict get $tap net] ne $ground} {
+            lappend problems "substrate tap $id on [dict get $tap net], ground $ground"
+        }
+    }
+
+    # Deep n-wells against the dnwell lines
+    set lines [dict get $match dnwells]
+    foreach line $lines {
+        if {[lindex $line 0] eq [lindex $line 1]} {
+            lappend problems "dnwell line [join $line { }] puts ring and p-well on one net"
+        }
+    }
+    set records [dict get $facts dnwells]
+    if {[llength $lines] != [dict size $records]} {
+        lappend problems "[llength $lines] dnwell lines for [dict size $records] deep n-wells"
+    }
+    dict for {id dnwell} $records {
+        set ring [dict get $dnwell ring]
+        set pwell [dict get $dnwell pwell]
+        set declared [lmap line $lines {
+            if {[lindex $line 0] ne $ring} continue
+            lindex $line 1
+        }]
+        if {[llength $declared] == 0} {
+            lappend problems "deep n-well $id ring $ring has no dnwell line"
+        } elseif {$pwell ni $declared} {
+            lappend problems "deep n-well $id p-well $pwell, dnwell line says [join $declared { or }]"
+        }
+        dict for {tapid tap} [dict get $facts taps] {
+            if {![rects_overlap [dict get $tap rect] [dict get $dnwell rect]]} {
+                continue
+            }
+            set region [dict get $tap region]
+            if {$region eq "dnring" && ([dict get $tap kind] ne "ntap" || [dict get $tap net] ne $ring)} {
+                lappend problems "deep n-well $id ring tap $tapid is [dict get $tap kind] on [dict get $tap net], ring $ring"
+            }
+            if {$region eq "dnpwell" && [dict get $tap net] ne $pwell} {
+                lappend problems "deep n-well $id p-well tap $tapid on [dict get $tap net], p-well $pwell"
+            }
+        }
+        foreach gateid $fingers {
+            set gate [dict get $gates $gateid]
+            if {[dict get $gate type] eq "n" && [rects_overlap [dict get $gate rect] [dict get $dnwell rect]] &&
+                [dict get $gate body] ne $pwell} {
+                lappend problems "finger $gateid in deep n-well $id has body [dict get $gate body], p-well $pwell"
+            }
+        }
+    }
+    if {[llength $problems]} {
+        return [list 0 [join $problems {, }]]
+    }
+    set text "[llength $fingers] fingers of type $type"
+    if {$type eq "p"} {
+        append text " in nwell on $well"
+    }
+    append text ", $substrate substrate taps on $ground, [dict size $records] deep n-wells"
+    return [list 1 $text]
+}
+
+# Match: every named net occurs in the facts
+proc checker::rule_match {facts match spec} {
+    set named {}
+    dict for {name member} [dict get $spec members] {
+        lappend named [dict get $member drain] [dict get $member gate] [dict get $member source]
+    }
+    foreach ring [dict get $spec rings] {
+        lappend named [lindex $ring 1]
+    }
+    if {[dict get $spec well] ne ""} {
+        lappend named [dict get $spec well]
+    }
+    if {[dict get $match grounded]} {
+        lappend named [dict get $match ground]
+    }
+    foreach line [dict get $match dnwells] {
+        lappend named {*}$line
+    }
+    set named [lsort -unique $named]
+    set missing [lmap net $named {
+        if {[dict exists $facts nets $net]} continue
+        set net
+    }]
+    if {[llength $missing]} {
+        return [list 0 "[join $missing {, }] not in the layout"]
+    }
+    return [list 1 "all [llength $named] nets found"]
+}
+
+# Judge every rule of every group, return the exit code and the lines
+proc checker::judge {facts match} {
+    variable rules
+    set cell [dict get $facts cell]
+    set lines [list "check: $cell"]
+    set failures 0
+    dict for {group spec} [dict get $match groups] {
+        set layout [group_layout $facts $spec]
+        set empty [expr {[dict size [dict get $layout owner]] == 0}]
+        foreach rule $rules {
+            if {$empty && $rule ne "match"} {
+                set result {0 "no member fingers in the layout"}
+            } else {
+                switch -- $rule {
+                    wells {
+                        set result [rule_wells $facts $match $spec $layout]
+                    }
+                    match {
+                        set result [rule_match $facts $match $spec]
+                    }
+                    default {
+                        set result [rule_$rule $facts $spec $layout]
+                    }
+                }
+            }
+            lassign $result ok text
+            if {$ok} {
+                lappend lines "$rule $group: pass, $text"
+            } else {
+                lappend lines "FAIL $rule $group: $text"
+                incr failures
+            }
+        }
+    }
+    if {$failures} {
+        lappend lines "check: $cell fails $failures rules"
+    } else {
+        lappend lines "check: $cell passes"
+    }
+    return [list [expr {$failures > 0}] $lines]
+}
+
+# Read both inputs and judge them; unreadable input gives exit code 2 and one ERROR line
+proc checker::run {facts_path match_path} {
+    set code [catch {
+        set facts [read_facts $facts_path]
+        set match [read_match $match_path]
+        if {[dict get $facts cell] ne [dict get $match cell]} {
+            unreadable "facts name cell [dict get $facts cell], match names cell [dict get $match cell]"
+        }
+    } message options]
+    if {$code} {
+        if {[dict get $options -errorcode] ne {CHECKER INPUT}} {
+            return [list 2 [list "ERROR: checker failed reading the inputs: $message"]]
+        }
+        return [list 2 [list "ERROR: $message"]]
+    }
+    if {[catch {judge $facts $match} result]} {
+        return [list 2 [list "ERROR: checker failed judging [dict get $facts cell]: $result"]]
+    }
+    return $result
+}
+
+proc checker::main {arguments} {
+    if {[llength $arguments] != 2} {
+        puts "ERROR: usage: tclsh checker/check.tcl FACTS MATCH"
+        return 2
+    }
+    lassign [run {*}$arguments] code lines
+    puts [join $lines \n]
+    return $code
+}
+
+if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
+    exit [checker::main $argv]
+}
