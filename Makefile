@@ -19,7 +19,7 @@ build/sweep.stamp: $(SOURCES)
 	@grep -q '^build: done' build/build.log || { tail -20 build/build.log; exit 1; }
 	@touch $@
 
-unit: build/sweep.stamp
+unit: build/facts.stamp
 	tclsh tests/run.tcl
 
 # Copy the match files that the group primitives write to layout/
@@ -37,8 +37,10 @@ check-resistors: build/sweep.stamp
 		tclsh scripts/resbody.tcl build/spice/$$cell.spice build/extracted/$$cell.spice || exit 1; \
 	done
 
+facts: build/facts.stamp
+
 # Layout facts of every swept pair, mirror and deep n-well cell, in one Magic run
-facts: build/sweep.stamp
+build/facts.stamp: build/sweep.stamp scripts/facts.tcl
 	@cells=$$(tclsh scripts/cells.tcl) || { echo "facts: scripts/cells.tcl failed"; exit 1; }; \
 	cells=$$(echo "$$cells" | grep -E '^(pair|mirror|dnwell)_'); \
 	[ -n "$$cells" ] || { echo "facts: no pair, mirror or dnwell cell in the sweep"; exit 1; }; \
@@ -49,7 +51,8 @@ facts: build/sweep.stamp
 	missing=""; \
 	for cell in $$cells; do [ -s build/facts/$$cell.facts ] || missing="$$missing $$cell"; done; \
 	[ -z "$$missing" ] || { echo "facts: no facts for$$missing"; exit 1; }; \
-	[ $$status -eq 0 ] || { echo "facts: Magic exited with status $$status"; exit 1; }
+	[ $$status -eq 0 ] || { echo "facts: Magic exited with status $$status"; exit 1; }; \
+	touch $@
 
 # Facts of a painted cell of known geometry, and the runs that must fail
 test-facts:
@@ -59,7 +62,7 @@ test-facts:
 	[ $$status -eq 0 ] && grep -q '^facts tests: [0-9]* passed, 0 failed' build/test-facts.log
 
 # Prove the matching rules of every swept group cell from its facts
-check-layout: facts
+check-layout: build/facts.stamp
 	@cells=$$(tclsh scripts/cells.tcl | grep -E '^(pair|mirror|dnwell)_') || { echo "check-layout: no group cell in the sweep"; exit 1; }; \
 	status=0; \
 	for cell in $$cells; do \

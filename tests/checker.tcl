@@ -153,3 +153,46 @@ set corner {{-100 -100 1000 0} {-100 1000 1000 1100} {-100 0 0 1000} {1000 0 110
 report "checker ring joined only at a corner is open" [expr {![checker::enclosed $corner {0 0 1000 1000}]}] $corner
 set inside {{200 200 300 300}}
 report "checker taps inside the box enclose nothing" [expr {![checker::enclosed $inside {0 0 1000 1000}]}] $inside
+
+# Centroids of two swept pairs against a hand figure from the drawn pitch
+puts "checker centroids of swept cells by hand"
+proc checker_centroids {cell} {
+    global root checker_script
+    set facts [file join $root build facts $cell.facts]
+    set match [file join $root layout $cell.match]
+    catch {exec tclsh $checker_script $facts $match 2>@1} output
+    set line [lsearch -inline -glob [split $output \n] "centroid pair: *"]
+    set centroids [dict create]
+    foreach {all member x y} [regexp -all -inline {(M[0-9]+) at (-?[0-9.]+) (-?[0-9.]+)} $line] {
+        dict set centroids $member [list $x $y]
+    }
+    return $centroids
+}
+
+proc checker_hand {name cell x y} {
+    set centroids [checker_centroids $cell]
+    set ok [expr {[dict size $centroids] == 2}]
+    dict for {member point} $centroids {
+        lassign $point cx cy
+        if {abs($cx - $x) > 0.5 || abs($cy - $y) > 0.5} {
+            set ok 0
+        }
+    }
+    report "checker $name" $ok "hand $x $y, checker $centroids"
+}
+
+# Fingers start one diffusion region in and repeat at L plus that region
+set region [expr {2 * [arrolay::rule licon_gate] + [arrolay::rule licon]}]
+set pitch [expr {500 + $region}]
+set finger_x [expr {$region + 500 / 2.0}]
+
+# One row of dummy, A A B B B B A A, dummy: both devices centre on finger 4.5
+checker_hand "abba pair centroids equal the hand figure" pair_p_w1_l0p5_u2_abba_d1_ptap \
+    [expr {$finger_x + 4.5 * $pitch}] 500
+
+# Two rows, A A B B over B B A A: centre on finger 2.5, halfway between the rows
+set gate_row [expr {1000 + [arrolay::rule pc_offset] + [arrolay::rule licon] / 2}]
+set top [expr {$gate_row + 2 * [arrolay::rule bus_pitch] + [arrolay::rule bus_width] / 2}]
+set second_row [expr {2 * $top + 1000 + [arrolay::rule bus_pitch]}]
+checker_hand "cross pair centroids equal the hand figure" pair_p_w1_l0p5_u2_cross_d1_ntap \
+    [expr {$finger_x + 2.5 * $pitch}] [expr {$second_row / 2.0}]
