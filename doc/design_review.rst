@@ -65,9 +65,9 @@ keep the channel or its flow from working as specified.
        refused", "mirror 1 1 in one row refused" and "mirror 1 3 4 in one
        row refused" keep refused unbalanced calls. The tests "fingers of
        each output" and "equal current directions in each output" count the
-       fingers of mirror 1 4 4 on the netlist of ``signoff extract``. The
-       checker run on every swept primitive is not built yet
-       (``checker:*``).
+       fingers of mirror 1 4 4 on the netlist of ``signoff extract``.
+       ``make check-layout`` runs the layout checker on every swept
+       primitive, whose centroid and orientation rules pass on each.
    * - R6
      - The co-simulation cannot fail
      - serious
@@ -81,14 +81,21 @@ keep the channel or its flow from working as specified.
      - The facts file records the body net and well region of every gate, the
        region and net of every tap and every deep n-well. The match file
        names the clean well net.
-     - Not built yet (``checker:wells``).
+     - The checker tests "NMOS pair in a deep n-well" (a correct deep
+       n-well, which passes), "p-well tap on the wrong net" and "PMOS in an
+       n-well on AVDD" (which fail wells), and the wells rule of ``make
+       check-layout`` on every swept cell.
    * - R8
      - A facts file cut off part way passes
      - serious
      - Magic writes the facts under a temporary name and renames the file
        when it is complete. The file ends with a count of each section, and
        the checker rejects it without one.
-     - Not built yet (``checker:*``).
+     - The checker tests "facts without end line" (a cut-off file),
+       "end counts disagree", "field missing" and "missing facts", each of
+       which must end in an ERROR line and exit 2, and the ``make
+       test-facts`` cases in which the facts script fails and leaves no
+       facts file.
    * - R9
      - The finger spacing fault can only break the build
      - serious
@@ -145,7 +152,9 @@ keep the channel or its flow from working as specified.
      - serious
      - The match file names two different nets for each deep n-well. The
        ring's n-taps must be on the first and the p-well taps on the second.
-     - Not built yet (``checker:wells``).
+     - The checker tests "deep n-well ring and p-well on one net" (declared
+       so in the match file) and "deep n-well shorted in the layout only",
+       which must fail wells.
    * - R17
      - The leak_baseline row can never pass
      - serious

@@ -10,7 +10,10 @@ You need Magic 8.3, netgen, ngspice 45, KLayout, tclsh 8.6 and the sky130A kit u
 |---|---|
 | `make` | draws every cell of the sweep in Magic and writes `build/mag/CELL.mag`, `build/gds/CELL.gds` and `build/spice/CELL.spice` |
 | `make check-resistors` | extracts every swept resistor array and compares its bodies with the schematic |
-| `make test` | runs the unit tests, the resistor body check, both sign-off runs (`signoff/primitives.toml` and `signoff/channel.toml`) and prints `signoff/pending` |
+| `make check-layout` | writes the layout facts of every swept cell and runs the layout checker on them |
+| `make match` | copies the match files that the primitives wrote to `layout/` |
+| `make test-facts` | checks the facts script on cells of known geometry |
+| `make test` | runs the unit tests, the facts tests, the resistor body check, the layout checker, both sign-off runs (`signoff/primitives.toml` and `signoff/channel.toml`) and prints `signoff/pending` |
 | `make clean` | removes `build/` |
 
 `make test` fails unless the primitives end in `SIGNOFF PASS`. The channel is not built yet, so its run ends in `SIGNOFF OPEN`, with every failure on the pending list. `.ci/run` installs the system packages it needs and calls `make test` with an empty home folder.
@@ -161,6 +164,68 @@ The kit draws this resistor only at five widths. `-l` is the length that the mod
 
 `signoff` does not compare resistor bodies in LVS, so `make check-resistors` extracts every swept array and runs `tclsh scripts/resbody.tcl SCHEMATIC EXTRACTED`. The check pairs the bodies sorted by width and length, prints each one and the worst width and length errors, and fails on any body more than 1 % off, on a count that differs, and on a missing or garbled netlist.
 
+## Layout checker
+
+The layout checker proves the matching rules from the signed-off layout, not from the parameters of the procs. `make check-layout` runs it on every swept cell in two steps. `scripts/facts.tcl` reads the cell's GDS in Magic and writes `build/facts/CELL.facts`, and `checker/check.tcl`, in plain tclsh, judges those facts against the cell's match file `layout/CELL.match`. The run fails on any violation.
+
+```
+tclsh checker/check.tcl build/facts/pair_p_w1_l0p5_u2_abba_d1_ptap.facts layout/pair_p_w1_l0p5_u2_abba_d1_ptap.match
+```
+
+### Match files
+
+A match file names each matched group of a cell by the nets of its members, and the nets that its rings, wells and taps must carry. Every primitive writes its own to `build/match/`, and `make match` copies them to `layout/`, where they are committed. The sign-off run compares the committed files with the built ones, so a changed primitive fails until you copy them again.
+
+| Line | Meaning |
+|---|---|
+| `cell CELL` | the cell, first and once |
+| `group GROUP type T` | a matched group of type `p`, `n` (transistors), `mim` or `res` |
+| `member GROUP M drain D gate G source S` | a transistor member, found by its gate net and its diffusion nets |
+| `member GROUP M top T bottom B` | a MiM member, found by its plate nets |
+| `member GROUP M ends A B` | a resistor member, the units on its path from A to B |
+| `ring GROUP KIND NET` | a closed loop of `ptap` or `ntap` on NET around the group |
+| `well GROUP NET` | the clean n-well net of a PMOS group |
+| `ground NET` | the net of every substrate tap (AVSS when absent) |
+| `dnwell RING PWELL` | a deep n-well's ring net and p-well net, which must differ |
+| `dummies GROUP none` | a passive group drawn without dummies |
+
+An NMOS group outside a deep n-well taps its body through the substrate, so its match file names B as the ground net. Tie B of such a group to AVSS where you place it.
+
+### Facts files
+
+A facts file records what Magic sees in the GDS, with coordinates in nm. Magic writes it under a temporary name and renames it when it is complete. Its last line counts the records of each kind, and the checker refuses a file without it.
+
+| Record | Contents |
+|---|---|
+| `gate` | rectangle, type, current axis, W, L, gate net, body net, well region, and the nets of the left and right diffusion |
+| `tap` | rectangle of each tap tile, kind, contact, region (substrate, n-well, deep n-well p-well or deep n-well ring) and net |
+| `dnwell` | rectangle, the net of its ring and the net of its p-well |
+| `over` | each li1, metal or MiM shape that overlaps a gate, with the gate |
+| `mim` | rectangle of each MiM unit, top and bottom plate nets |
+| `res` | rectangle of each resistor body, axis, W, L, end nets and body net |
+| `end` | the count of each record kind |
+
+### Rules
+
+| Rule | Holds when |
+|---|---|
+| centroid | the area-weighted centroids of all members of a group differ by less than 5 nm (one grid step) on both axes |
+| dummies | every row of a group has, beyond its first and last member unit, a dummy of the member's W and L at the row's pitch, with its gate on the member's source net (a MiM dummy's top on its bottom, a resistor dummy's ends on the body net) |
+| orientation | every gate or resistor body of a group runs along one axis, and each transistor member has as many fingers with the source on the left as on the right |
+| ring | each ring line's taps form one closed loop around the group, contacted on all four sides |
+| metal | no li1, metal or MiM shape overlaps a gate of the group |
+| wells | PMOS members sit in an n-well on the group's clean net, substrate taps are on the ground net, and each deep n-well has its ring taps on the ring net and its p-well taps and NMOS bodies on the p-well net |
+| match | every net that the match file names is in the layout |
+
+The checker prints one line per rule and group, with the figures it judged (each member's centroid, the row pitch, the finger counts of each current direction). A failing rule's line begins with `FAIL`. It exits with 0 when every rule holds, 1 on a violation, and 2 with a line beginning `ERROR` when a file is missing, cut off, has a line it can't parse, or names a different cell.
+
+The tests in `tests/checker.tcl` run the checker on the cases `tests/cases/layout_*`, one that passes and one just past each rule. `make test-facts` paints cells of known geometry and checks their facts field by field. Two faults in `signoff/primitives.toml` plant a bug in a copy of the library and expect `make check-layout` to catch it.
+
+| Fault | Planted bug | Caught by |
+|---|---|---|
+| `no_guard_ring` | the guard ring of a group is not painted | `FAIL ring pair` |
+| `finger_off_centroid` | in a one-row pair, the first unit of device 1 trades places with the first unit of device 2 | `FAIL centroid pair` |
+
 ## The sweep
 
 `layout/sweep.tcl` lists the swept cells once, as calls. `signoff/primitives.toml` names the same cells, and a unit test checks that the two lists agree.
@@ -195,14 +260,15 @@ The resistor reads above 2 kohm per square because the model narrows the body by
 
 ## Not built yet
 
-The layout checker and the channel are not written yet. `signoff/pending` lists every open sign-off item with its reason, and `doc/design_review.rst` maps each design-review finding to its test or pending row. `docs/runs.md` records the timed runs.
+The channel is not written yet. `signoff/pending` lists every open sign-off item with its reason, and `doc/design_review.rst` maps each design-review finding to its test or pending row. `docs/runs.md` records the timed runs.
 
 | Folder | Contents |
 |---|---|
 | `lib/arrolay/` | the primitive package |
-| `layout/` | the sweep |
-| `scripts/` | Magic build scripts, the netlist reader and the resistor body check |
+| `layout/` | the sweep and the match files |
+| `scripts/` | Magic build and facts scripts, the netlist reader and the resistor body check |
+| `checker/` | the layout checker |
 | `benches/` | sign-off decks |
 | `signoff/` | configurations, locked limits, pending list |
-| `tests/` | unit tests, `cases/` with the project's own inputs |
+| `tests/` | unit tests, `cases/` with the project's own inputs, `faults/` with the planted bugs |
 | `doc/`, `docs/` | the design review table and the timed runs |
