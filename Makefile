@@ -22,9 +22,10 @@ build/sweep.stamp: $(SOURCES)
 unit: build/facts.stamp
 	tclsh tests/run.tcl
 
-# Copy the match files that the group primitives write to layout/
+# Copy the match files that the primitives write to layout/
 match: build/sweep.stamp
-	@for cell in $$(tclsh scripts/cells.tcl | grep -E '^(pair|mirror|dnwell)_'); do \
+	@cells=$$(tclsh scripts/cells.tcl) && [ -n "$$cells" ] || { echo "match: scripts/cells.tcl gave no cell"; exit 1; }; \
+	for cell in $$cells; do \
 		cp build/match/$$cell.match layout/$$cell.match || exit 1; \
 	done
 
@@ -61,9 +62,9 @@ test-facts:
 	grep -E '^(pass|FAIL|miss|facts|listed)' build/test-facts.log; \
 	[ $$status -eq 0 ] && grep -q '^facts tests: [0-9]* passed, 0 failed' build/test-facts.log
 
-# Prove the matching rules of every swept group cell from its facts
+# Prove the matching rules of every swept cell from its facts
 check-layout: build/facts.stamp
-	@cells=$$(tclsh scripts/cells.tcl | grep -E '^(pair|mirror|dnwell)_') || { echo "check-layout: no group cell in the sweep"; exit 1; }; \
+	@cells=$$(tclsh scripts/cells.tcl) && [ -n "$$cells" ] || { echo "check-layout: scripts/cells.tcl gave no cell"; exit 1; }; \
 	status=0; \
 	for cell in $$cells; do \
 		tclsh checker/check.tcl build/facts/$$cell.facts layout/$$cell.match > build/facts/$$cell.check 2>&1 || status=1; \

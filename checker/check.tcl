@@ -15,15 +15,26 @@ namespace eval checker {
                 region @substrate|nwell|dnpwell|dnring net @net} \
         dnwell {@did rect @int @int @int @int ring @net pwell @net} \
         over   {@oid layer @li1|metal1|metal2|metal3|metal4|metal5|mim rect @int @int @int @int gate @ref} \
-        end    {gates @int taps @int dnwells @int overs @int}]
+        mim    {@mid rect @int @int @int @int top @net bottom @net} \
+        res    {@rid rect @int @int @int @int axis @x|y w @int l @int left @net right @net body @net} \
+        end    {gates @int taps @int dnwells @int overs @int mims @int resistors @int}]
+    variable facts_kinds [dict create gate gates tap taps dnwell dnwells over overs mim mims res resistors]
     variable match_templates [dict create \
-        cell   {@name} \
-        group  {@name type @p|n} \
-        member {@name @name drain @net gate @net source @net} \
-        ring   {@name @ptap|ntap @net} \
-        well   {@name @net} \
-        ground {@net} \
-        dnwell {@net @net}]
+        cell    {@name} \
+        group   {@name type @p|n|mim|res} \
+        member  {@name @name drain @net gate @net source @net} \
+        ring    {@name @ptap|ntap @net} \
+        well    {@name @net} \
+        dummies {@name none} \
+        ground  {@net} \
+        dnwell  {@net @net}]
+
+    # Member forms by group type, with the names of their net fields
+    variable member_forms [dict create \
+        p   {{@name @name drain @net gate @net source @net} {drain gate source}} \
+        n   {{@name @name drain @net gate @net source @net} {drain gate source}} \
+        mim {{@name @name top @net bottom @net} {top bottom}} \
+        res {{@name @name ends @net @net} {first second}}]
 }
 
 proc checker::unreadable {message} {
@@ -52,7 +63,7 @@ proc checker::fields {template words} {
                 # Read as decimal, so that a leading zero is not octal
                 scan $word %d word
             }
-            gid - tid - did - oid {
+            gid - tid - did - oid - mid - rid {
                 set prefix [string index $slot 0]
                 if {![regexp "^${prefix}\[0-9\]+\$" $word]} {
                     return -code error "'$word' is not an ID of the form ${prefix}N"
@@ -97,6 +108,16 @@ proc checker::records {role path} {
     return $lines
 }
 
+# Check w and l against the rect: l runs along the axis, w across it
+proc checker::drawn_size {keyword id rect axis w l where} {
+    lassign $rect x1 y1 x2 y2
+    set drawn [expr {$axis eq "x" ? [list [expr {$y2 - $y1}] [expr {$x2 - $x1}]] \
+        : [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]}]
+    if {$drawn ne [list $w $l]} {
+        unreadable "$where: $keyword $id has w $w l $l, its rect gives w [lindex $drawn 0] l [lindex $drawn 1]"
+    }
+}
+
 proc checker::rect_of {x1 y1 x2 y2 where} {
     if {$x1 >= $x2 || $y1 >= $y2} {
         unreadable "$where: rect $x1 $y1 $x2 $y2 needs x1 < x2 and y1 < y2"
@@ -104,10 +125,11 @@ proc checker::rect_of {x1 y1 x2 y2 where} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# Facts file into a dict of cell, gates, taps, dnwells, overs and nets
+# Facts file into a dict of cell, gates, taps, dnwells, overs, mims, resistors and nets
 proc checker::read_facts {path} {
     variable facts_templates
-    set facts [dict create cell "" gates {} taps {} dnwells {} overs {} nets {}]
+    variable facts_kinds
+    set facts [dict create cell "" gates {} taps {} dnwells {} overs {} mims {} resistors {} nets {}]
     set ids {}
     set ended 0
     set first 1
@@ -146,12 +168,7 @@ proc checker::read_facts {path} {
             }
             gate {
                 lassign [lrange $values 5 end] type axis w l gate body region left right
-                lassign $rect x1 y1 x2 y2
-                set drawn [expr {$axis eq "x" ? [list [expr {$y2 - $y1}] [expr {$x2 - $x1}]] \
-                    : [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]}]
-                if {$drawn ne [list $w $l]} {
-                    unreadable "$where: gate $id has w $w l $l, its rect gives w [lindex $drawn 0] l [lindex $drawn 1]"
-                }
+                drawn_size gate $id $rect $axis $w $l $where
                 dict set facts gates $id [dict create id $id rect $rect type $type axis $axis w $w l $l \
                     gate $gate body $body region $region left $left right $right]
                 foreach net [list $gate $body $left $right] {
@@ -174,13 +191,27 @@ proc checker::read_facts {path} {
                 lassign [lrange $values 5 end] gate layer
                 dict set facts overs $id [dict create id $id layer $layer rect $rect gate $gate line $number]
             }
+            mim {
+                lassign [lrange $values 5 end] top bottom
+                dict set facts mims $id [dict create id $id rect $rect top $top bottom $bottom]
+                dict set facts nets $top 1
+                dict set facts nets $bottom 1
+            }
+            res {
+                lassign [lrange $values 5 end] axis w l left right body
+                drawn_size res $id $rect $axis $w $l $where
+                dict set facts resistors $id [dict create id $id rect $rect axis $axis w $w l $l \
+                    left $left right $right body $body]
+                foreach net [list $left $right $body] {
+                    dict set facts nets $net 1
+                }
+            }
             end {
                 set ended 1
-                lassign $values gates taps dnwells overs
-                foreach kind {gates taps dnwells overs} {
+                foreach kind [dict values $facts_kinds] count $values {
                     set found [dict size [dict get $facts $kind]]
-                    if {$found != [set $kind]} {
-                        unreadable "$where: end counts $kind [set $kind], the file holds $found"
+                    if {$found != $count} {
+                        unreadable "$where: end counts $kind $count, the file holds $found"
                     }
                 }
             }
@@ -205,6 +236,7 @@ proc checker::read_facts {path} {
 # Match file into a dict of cell, groups, ground and dnwell lines
 proc checker::read_match {path} {
     variable match_templates
+    variable member_forms
     set match [dict create cell "" groups {} ground AVSS grounded 0 dnwells {}]
     set first 1
     foreach record [records match $path] {
@@ -218,11 +250,18 @@ proc checker::read_match {path} {
             unreadable [expr {$first ? "$where: first line is '$keyword', not cell" : "$where: a second cell line"}]
         }
         set first 0
-        if {[catch {fields [dict get $match_templates $keyword] [lrange $words 1 end]} values]} {
+
+        # Read a member in the form of its group's type
+        set template [dict get $match_templates $keyword]
+        set group [lindex $words 1]
+        if {$keyword eq "member" && [dict exists $match groups $group]} {
+            lassign [dict get $member_forms [dict get $match groups $group type]] template slots
+        }
+        if {[catch {fields $template [lrange $words 1 end]} values]} {
             unreadable "$where: $keyword line: $values"
         }
         set name [lindex $values 0]
-        if {$keyword in {member ring well} && ![dict exists $match groups $name]} {
+        if {$keyword in {member ring well dummies} && ![dict exists $match groups $name]} {
             unreadable "$where: $keyword of the undeclared group $name"
         }
         switch -- $keyword {
@@ -233,15 +272,20 @@ proc checker::read_match {path} {
                 if {[dict exists $match groups $name]} {
                     unreadable "$where: group $name declared twice"
                 }
-                dict set match groups $name [dict create type [lindex $values 1] members {} rings {} well ""]
+                dict set match groups $name [dict create type [lindex $values 1] members {} rings {} well "" \
+                    none 0]
             }
             member {
-                lassign $values group member drain gate source
+                set member [lindex $values 1]
                 if {[dict exists $match groups $group members $member]} {
                     unreadable "$where: member $member twice in group $group"
                 }
-                dict set match groups $group members $member \
-                    [dict create name $member drain $drain gate $gate source $source]
+                set nets [lrange $values 2 end]
+                set entry [dict create name $member nets $nets]
+                foreach slot $slots net $nets {
+                    dict set entry $slot $net
+                }
+                dict set match groups $group members $member $entry
             }
             ring {
                 set rings [dict get $match groups $name rings]
@@ -249,13 +293,24 @@ proc checker::read_match {path} {
                 dict set match groups $name rings $rings
             }
             well {
-                if {[dict get $match groups $name type] ne "p"} {
-                    unreadable "$where: well on the type n group $name"
+                set type [dict get $match groups $name type]
+                if {$type ne "p"} {
+                    unreadable "$where: well on the type $type group $name"
                 }
                 if {[dict get $match groups $name well] ne ""} {
                     unreadable "$where: a second well for group $name"
                 }
                 dict set match groups $name well [lindex $values 1]
+            }
+            dummies {
+                set type [dict get $match groups $name type]
+                if {$type ni {mim res}} {
+                    unreadable "$where: dummies none on the type $type group $name"
+                }
+                if {[dict get $match groups $name none]} {
+                    unreadable "$where: a second dummies line for group $name"
+                }
+                dict set match groups $name none 1
             }
             ground {
                 if {[dict get $match grounded]} {
@@ -384,27 +439,37 @@ proc checker::group_layout {facts spec} {
     if {[llength $all]} {
         set box [bbox [lmap id $all {dict get $gates $id rect}]]
     }
-    return [dict create fingers $fingers owner $owner rows $ordered dummies $dummies box $box]
+
+    # Finger rectangles of each member for the centroid
+    set units [dict create]
+    set absent [dict create]
+    dict for {name ids} $fingers {
+        dict set units $name [lmap id $ids {dict get $gates $id rect}]
+        if {[llength $ids] == 0} {
+            dict set absent $name "$name has no fingers"
+        }
+    }
+    return [dict create fingers $fingers owner $owner rows $ordered dummies $dummies box $box \
+        units $units absent $absent]
 }
 
-# Centroid: gate-area weighted, compared exactly with the limit
-proc checker::rule_centroid {facts spec layout} {
+# Centroid: area weighted over each member's rectangles, compared exactly with the limit
+proc checker::rule_centroid {layout} {
     variable limit
-    set gates [dict get $facts gates]
     set sums {}
     set names {}
     set texts {}
     set problems {}
-    dict for {name ids} [dict get $layout fingers] {
-        if {[llength $ids] == 0} {
-            lappend problems "$name has no fingers"
+    dict for {name rects} [dict get $layout units] {
+        if {[dict exists $layout absent $name]} {
+            lappend problems [dict get $layout absent $name]
             continue
         }
         set area 0
         set sx 0
         set sy 0
-        foreach id $ids {
-            lassign [dict get $gates $id rect] x1 y1 x2 y2
+        foreach rect $rects {
+            lassign $rect x1 y1 x2 y2
             set a [expr {($x2 - $x1) * ($y2 - $y1)}]
             incr area $a
             incr sx [expr {$a * ($x1 + $x2)}]
@@ -706,6 +771,25 @@ proc checker::rule_metal {facts spec layout} {
     return [list 1 "no shape over its [llength $ids] gates, $named over records name them"]
 }
 
+# Count the substrate taps and name those that are no p-tap on the ground net
+proc checker::substrate_taps {facts ground} {
+    set substrate 0
+    set problems {}
+    dict for {id tap} [dict get $facts taps] {
+        if {[dict get $tap region] ne "substrate"} {
+            continue
+        }
+        incr substrate
+        if {[dict get $tap kind] ne "ptap"} {
+            lappend problems "substrate tap $id is [dict get $tap kind]"
+        }
+        if {[dict get $tap net] ne $ground} {
+            lappend problems "substrate tap $id on [dict get $tap net], ground $ground"
+        }
+    }
+    return [list $substrate $problems]
+}
+
 # Wells: device types, the clean well, substrate taps and deep n-wells
 proc checker::rule_wells {facts match spec layout} {
     set gates [dict get $facts gates]
@@ -731,19 +815,8 @@ proc checker::rule_wells {facts match spec layout} {
     }
 
     # Substrate taps
-    set substrate 0
-    dict for {id tap} [dict get $facts taps] {
-        if {[dict get $tap region] ne "substrate"} {
-            continue
-        }
-        incr substrate
-        if {[dict get $tap kind] ne "ptap"} {
-            lappend problems "substrate tap $id is [dict get $tap kind]"
-        }
-        if {[dict get $tap net] ne $ground} {
-            lappend problems "substrate tap $id on [dict get $tap net], ground $ground"
-        }
-    }
+    lassign [substrate_taps $facts $ground] substrate found
+    lappend problems {*}$found
 
     # Deep n-wells against the dnwell lines
     set lines [dict get $match dnwells]
@@ -803,7 +876,7 @@ proc checker::rule_wells {facts match spec layout} {
 proc checker::rule_match {facts match spec} {
     set named {}
     dict for {name member} [dict get $spec members] {
-        lappend named [dict get $member drain] [dict get $member gate] [dict get $member source]
+        lappend named {*}[dict get $member nets]
     }
     foreach ring [dict get $spec rings] {
         lappend named [lindex $ring 1]
@@ -828,6 +901,386 @@ proc checker::rule_match {facts match spec} {
     return [list 1 "all [llength $named] nets found"]
 }
 
+# Interval of a rectangle on one coordinate, and twice its centre there
+proc checker::span {rect coordinate} {
+    lassign $rect x1 y1 x2 y2
+    return [expr {$coordinate eq "x" ? [list $x1 $x2] : [list $y1 $y2]}]
+}
+
+proc checker::centre2 {rect coordinate} {
+    return [tcl::mathop::+ {*}[span $rect $coordinate]]
+}
+
+proc checker::other {coordinate} {
+    return [expr {$coordinate eq "x" ? "y" : "x"}]
+}
+
+# Resistor bodies on the path from the first end net to the second
+# Branches are followed through free nets only: no member's end and no body net
+proc checker::resistor_path {bodies first second stops} {
+    set ends [list $first $second]
+    set edges [dict create]
+    dict for {id body} $bodies {
+        set pair [list [dict get $body left] [dict get $body right]]
+        if {[lindex $pair 0] eq [lindex $pair 1]} {
+            continue
+        }
+        set blocked [lmap net $pair {
+            if {$net in $ends || $net ni $stops} continue
+            set net
+        }]
+        if {[llength $blocked] == 0} {
+            dict set edges $id $pair
+        }
+    }
+
+    # Prune dead ends: a free net that only one body reaches
+    set pruned 1
+    while {$pruned} {
+        set pruned 0
+        set degree [dict create]
+        dict for {id pair} $edges {
+            foreach net $pair {
+                dict incr degree $net
+            }
+        }
+        dict for {id pair} $edges {
+            foreach net $pair {
+                if {$net ni $ends && [dict get $degree $net] == 1} {
+                    dict unset edges $id
+                    set pruned 1
+                    break
+                }
+            }
+        }
+    }
+
+    # Grow from the first end; the second end takes bodies in but leads nowhere
+    set reached [list $first]
+    set found [dict create]
+    set grown 1
+    while {$grown} {
+        set grown 0
+        dict for {id pair} $edges {
+            if {[dict exists $found $id]} {
+                continue
+            }
+            foreach net $pair {
+                if {$net in $reached && $net ne $second} {
+                    dict set found $id 1
+                    foreach end $pair {
+                        if {$end ni $reached} {
+                            lappend reached $end
+                        }
+                    }
+                    set grown 1
+                    break
+                }
+            }
+        }
+    }
+    if {$second ni $reached} {
+        return {}
+    }
+    return [lmap id [dict keys $bodies] {
+        if {![dict exists $found $id]} continue
+        set id
+    }]
+}
+
+# Member units, lines, line-end dummies and box of a MiM or resistor group
+proc checker::passive_layout {facts spec} {
+    set type [dict get $spec type]
+    set units [dict get $facts [expr {$type eq "mim" ? "mims" : "resistors"}]]
+    set members [dict get $spec members]
+
+    # Units of each member
+    set found [dict create]
+    set absent [dict create]
+    if {$type eq "mim"} {
+        dict for {name member} $members {
+            dict set found $name [lmap {id unit} $units {
+                if {[dict get $unit top] ne [dict get $member top] ||
+                    [dict get $unit bottom] ne [dict get $member bottom]} continue
+                set id
+            }]
+            if {[llength [dict get $found $name]] == 0} {
+                dict set absent $name "$name has no units"
+            }
+        }
+    } else {
+        set stops [lmap {id unit} $units {dict get $unit body}]
+        dict for {name member} $members {
+            lappend stops {*}[dict get $member nets]
+        }
+        dict for {name member} $members {
+            lassign [dict get $member nets] first second
+            dict set found $name [resistor_path $units $first $second [lsort -unique $stops]]
+            if {[llength [dict get $found $name]] == 0} {
+                dict set absent $name "$name path from $first does not reach $second"
+            }
+        }
+    }
+    set owner [dict create]
+    set rects [dict create]
+    dict for {name ids} $found {
+        foreach id $ids {
+            if {![dict exists $owner $id]} {
+                dict set owner $id $name
+            }
+        }
+        dict set rects $name [lmap id $ids {dict get $units $id rect}]
+    }
+
+    # Lines: member units grouped by their interval on one coordinate
+    # MiM units form rows and columns, resistor bodies rows across their current
+    set keys {}
+    dict for {id name} $owner {
+        set unit [dict get $units $id]
+        set coordinates [expr {$type eq "mim" ? {y x} : [dict get $unit axis]}]
+        foreach coordinate $coordinates {
+            set key [list $coordinate {*}[span [dict get $unit rect] $coordinate]]
+            if {$key ni $keys} {
+                lappend keys $key
+            }
+        }
+    }
+
+    # Units of each line in order along it, and the units beyond each end
+    set lines [dict create]
+    set dummies {}
+    foreach key $keys {
+        lassign $key coordinate low high
+        set along [other $coordinate]
+        set line {}
+        dict for {id unit} $units {
+            if {[overlap {*}[span [dict get $unit rect] $coordinate] $low $high]} {
+                lappend line [list [centre2 [dict get $unit rect] $along] $id]
+            }
+        }
+        set line [lmap entry [lsort -integer -index 0 $line] {lindex $entry 1}]
+        set indices [lmap id $line {expr {[dict exists $owner $id] ? [lsearch -exact $line $id] : -1}}]
+        set indices [lsearch -all -inline -not $indices -1]
+        set first [tcl::mathfunc::min {*}$indices]
+        set last [tcl::mathfunc::max {*}$indices]
+        set outside_before [lreverse [lrange $line 0 [expr {$first - 1}]]]
+        set outside_after [lrange $line [expr {$last + 1}] end]
+        set before [lindex $outside_before 0]
+        set after [lindex $outside_after 0]
+        if {![dict get $spec none]} {
+            foreach id [list $before $after] {
+                if {$id ne "" && $id ni $dummies} {
+                    lappend dummies $id
+                }
+            }
+        }
+        dict set lines $key [dict create order $line first $first last $last before $before after $after \
+            outside_before $outside_before outside_after $outside_after]
+    }
+
+    # Box of every unit, dummies beyond the line ends included
+    set box ""
+    if {[dict size $units]} {
+        set box [bbox [lmap {id unit} $units {dict get $unit rect}]]
+    }
+    return [dict create owner $owner dummies $dummies lines $lines box $box units $rects absent $absent]
+}
+
+proc checker::line_label {type key} {
+    lassign $key coordinate low high
+    set name [expr {$type eq "mim" && $coordinate eq "x" ? "column" : "row"}]
+    return "$name $coordinate $low $high"
+}
+
+# W across the current and L along it; a MiM unit's W lies on x
+proc checker::unit_size {type unit} {
+    if {$type eq "res"} {
+        return [list W [dict get $unit w] L [dict get $unit l]]
+    }
+    lassign [dict get $unit rect] x1 y1 x2 y2
+    return [list W [expr {$x2 - $x1}] L [expr {$y2 - $y1}]]
+}
+
+# Dummies of a MiM or resistor group: a matching unit beyond both ends of every line, or none declared
+proc checker::rule_passive_dummies {facts spec layout} {
+    set type [dict get $spec type]
+    set units [dict get $facts [expr {$type eq "mim" ? "mims" : "resistors"}]]
+    set members [dict get $spec members]
+    set owner [dict get $layout owner]
+    set noun [expr {$type eq "mim" ? "unit" : "body"}]
+    set lines [dict get $layout lines]
+    set problems {}
+
+    # Declared without dummies: no unit of the members' size beyond an end
+    if {[dict get $spec none]} {
+        dict for {key line} $lines {
+            set label [line_label $type $key]
+            dict with line {}
+            foreach side [end_names [other [lindex $key 0]]] beyond [list $outside_before $outside_after] \
+                neighbour [list [lindex $order $first] [lindex $order $last]] {
+                set size [unit_size $type [dict get $units $neighbour]]
+                foreach id $beyond {
+                    if {[unit_size $type [dict get $units $id]] eq $size} {
+                        lappend problems "$label: $noun $id of the members' size beyond the $side end"
+                    }
+                }
+            }
+        }
+        if {[llength $problems]} {
+            return [list 0 "none declared, but [join $problems {; }]"]
+        }
+        return {1 "none declared"}
+    }
+
+    # Spacing of adjacent units inside the members' run of each line, in doubled nm
+    set scopes [dict create]
+    dict for {key line} $lines {
+        set along [other [lindex $key 0]]
+        set run [lrange [dict get $line order] [dict get $line first] [dict get $line last]]
+        set scope [expr {$type eq "mim" ? $along : $key}]
+        dict lappend scopes $scope {*}[lmap a [lrange $run 0 end-1] b [lrange $run 1 end] {
+            expr {[centre2 [dict get $units $b rect] $along] - [centre2 [dict get $units $a rect] $along]}
+        }]
+        if {![dict exists $scopes $scope]} {
+            dict set scopes $scope {}
+        }
+    }
+
+    # One pitch per scope: the array's in each direction for MiM units, each row's for resistors
+    set pitches [dict create]
+    dict for {scope spacings} $scopes {
+        set spacings [lsort -integer -unique $spacings]
+        set label [expr {$type eq "mim" ? ($scope eq "x" ? "rows" : "columns") : [line_label $type $scope]}]
+        dict set pitches $scope ""
+        if {[llength $spacings] > 1} {
+            lappend problems "$label: ${noun}s at pitches [join [lmap p $spacings {half $p}] {, }]"
+        } elseif {[llength $spacings] == 1} {
+            dict set pitches $scope [lindex $spacings 0]
+        }
+    }
+
+    # Judge the nearest unit beyond each end against its neighbour member unit
+    set notes {}
+    set distances [dict create]
+    dict for {key line} $lines {
+        set label [line_label $type $key]
+        set along [other [lindex $key 0]]
+        set scope [expr {$type eq "mim" ? $along : $key}]
+        set pitch [dict get $pitches $scope]
+        dict with line {}
+        foreach side [end_names $along] dummy [list $before $after] \
+            neighbour [list [lindex $order $first] [lindex $order $last]] sign {-1 1} {
+            if {$dummy eq ""} {
+                lappend problems "$label: no $noun beyond the $side end"
+                continue
+            }
+            set d [dict get $units $dummy]
+            set n [dict get $units $neighbour]
+            set dummy_size [unit_size $type $d]
+            set member_size [unit_size $type $n]
+            foreach size {W L} {
+                if {[dict get $dummy_size $size] != [dict get $member_size $size]} {
+                    lappend problems "$label: $side dummy $dummy $size [dict get $dummy_size $size],\
+                        $noun $neighbour [dict get $member_size $size]"
+                }
+            }
+            set distance [expr {$sign * ([centre2 [dict get $d rect] $along] - [centre2 [dict get $n rect] $along])}]
+            dict lappend distances $scope $distance
+            if {$pitch ne "" && $distance != $pitch} {
+                lappend problems "$label: $side dummy $dummy at [half $distance] from $neighbour, pitch [half $pitch]"
+            }
+            if {$type eq "mim"} {
+                set bottom [dict get $members [dict get $owner $neighbour] bottom]
+                if {[dict get $d top] ne [dict get $d bottom]} {
+                    lappend problems "$label: $side dummy $dummy top on [dict get $d top], bottom [dict get $d bottom]"
+                } elseif {[dict get $d bottom] ne $bottom} {
+                    lappend problems "$label: $side dummy $dummy on [dict get $d bottom], member bottom $bottom"
+                }
+            } elseif {[dict get $d left] ne [dict get $d body] || [dict get $d right] ne [dict get $d body]} {
+                lappend problems "$label: $side dummy $dummy ends [dict get $d left] [dict get $d right], body [dict get $d body]"
+            }
+        }
+        lappend notes "$label pitch [expr {$pitch eq "" ? "none" : [half $pitch]}] dummies $before $after"
+    }
+
+    # Without two adjacent member units, the dummies set the pitch and must agree
+    dict for {scope pitch} $pitches {
+        if {$pitch ne "" || ![dict exists $distances $scope]} {
+            continue
+        }
+        set found [lsort -integer -unique [dict get $distances $scope]]
+        if {[llength $found] > 1} {
+            set label [expr {$type eq "mim" ? ($scope eq "x" ? "rows" : "columns") : [line_label $type $scope]}]
+            lappend problems "$label: no two adjacent member ${noun}s, dummies at [join [lmap p $found {half $p}] {, }]"
+        }
+    }
+    if {[llength $problems]} {
+        return [list 0 [join $problems {; }]]
+    }
+    return [list 1 [join $notes {; }]]
+}
+
+# Orientation of resistor bodies: members and line-end dummies on one axis
+proc checker::rule_passive_orientation {facts spec layout} {
+    set bodies [dict get $facts resistors]
+    set ids [concat [dict keys [dict get $layout owner]] [dict get $layout dummies]]
+    set axes [lsort -unique [lmap id $ids {dict get $bodies $id axis}]]
+    set text "[expr {[llength $axes] == 1 ? "axis" : "axes"}] [join $axes { and }],\
+        [dict size [dict get $layout owner]] member bodies and [llength [dict get $layout dummies]] dummies"
+    return [list [expr {[llength $axes] == 1}] $text]
+}
+
+# Wells of a MiM or resistor group: substrate taps, and resistor bodies on the ground net
+proc checker::rule_passive_wells {facts match spec layout} {
+    set ground [dict get $match ground]
+    lassign [substrate_taps $facts $ground] substrate problems
+    set text "$substrate substrate taps on $ground"
+    if {[dict get $spec type] eq "res"} {
+        set bodies [dict get $facts resistors]
+        dict for {id body} $bodies {
+            if {[dict get $body body] ne $ground} {
+                lappend problems "body $id on [dict get $body body], ground $ground"
+            }
+        }
+        append text ", [dict size $bodies] bodies on $ground"
+    }
+    if {[llength $problems]} {
+        return [list 0 [join $problems {, }]]
+    }
+    return [list 1 $text]
+}
+
+# Judge one rule of a MiM or resistor group
+proc checker::passive_rule {rule facts match spec layout} {
+    set type [dict get $spec type]
+    switch -- $rule {
+        centroid {
+            return [rule_centroid $layout]
+        }
+        dummies {
+            return [rule_passive_dummies $facts $spec $layout]
+        }
+        orientation {
+            if {$type eq "mim"} {
+                return {1 "not applicable to MiM units"}
+            }
+            return [rule_passive_orientation $facts $spec $layout]
+        }
+        ring {
+            return [rule_ring $facts $spec $layout]
+        }
+        metal {
+            return [list 1 [expr {$type eq "mim" ? "not applicable to MiM units" : "not applicable to resistor bodies"}]]
+        }
+        wells {
+            return [rule_passive_wells $facts $match $spec $layout]
+        }
+        match {
+            return [rule_match $facts $match $spec]
+        }
+    }
+}
+
 # Judge every rule of every group, return the exit code and the lines
 proc checker::judge {facts match} {
     variable rules
@@ -835,13 +1288,29 @@ proc checker::judge {facts match} {
     set lines [list "check: $cell"]
     set failures 0
     dict for {group spec} [dict get $match groups] {
-        set layout [group_layout $facts $spec]
+        set passive [expr {[dict get $spec type] in {mim res}}]
+        if {$passive} {
+            set layout [passive_layout $facts $spec]
+            set nothing "no member units in the layout"
+            set reasons [dict values [dict get $layout absent]]
+            if {[llength $reasons]} {
+                append nothing " ([join $reasons {, }])"
+            }
+        } else {
+            set layout [group_layout $facts $spec]
+            set nothing "no member fingers in the layout"
+        }
         set empty [expr {[dict size [dict get $layout owner]] == 0}]
         foreach rule $rules {
             if {$empty && $rule ne "match"} {
-                set result {0 "no member fingers in the layout"}
+                set result [list 0 $nothing]
+            } elseif {$passive} {
+                set result [passive_rule $rule $facts $match $spec $layout]
             } else {
                 switch -- $rule {
+                    centroid {
+                        set result [rule_centroid $layout]
+                    }
                     wells {
                         set result [rule_wells $facts $match $spec $layout]
                     }

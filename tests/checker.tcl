@@ -112,6 +112,58 @@ checker_fail "match naming a net the layout lacks" layout_pair_dnw.facts layout_
 checker_fail "member without fingers" layout_pair_p.facts layout_member_absent.match \
     centroid pair "M2 has no fingers" 2
 
+puts "checker passes on MiM and resistor groups"
+checker_pass "MiM array of 5 x 5 with a dummy ring" layout_mim.facts layout_mim.match caps
+checker_pass "MiM centroids 3.75 nm apart" layout_mim_substep.facts layout_mim.match caps
+checker_pass "MiM array declared without dummies" layout_mim_none.facts layout_mim_none.match caps
+checker_pass "resistor row of parallel groups" layout_res_parallel.facts layout_res_parallel.match resistors
+checker_pass "resistor row of series groups" layout_res_series.facts layout_res_series.match resistors
+lassign [checker_run layout_mim_none.facts layout_mim_none.match] code lines
+report "checker MiM dummies none declared" [expr {"dummies caps: pass, none declared" in $lines}] [join $lines { | }]
+lassign [checker_run layout_mim.facts layout_mim.match] code lines
+report "checker MiM orientation and metal not applicable" \
+    [expr {"orientation caps: pass, not applicable to MiM units" in $lines &&
+        "metal caps: pass, not applicable to MiM units" in $lines}] [join $lines { | }]
+lassign [checker_run layout_res_series.facts layout_res_series.match] code lines
+report "checker resistor metal not applicable" \
+    [expr {"metal resistors: pass, not applicable to resistor bodies" in $lines}] [join $lines { | }]
+
+puts "checker MiM and resistor rules just past their limits"
+checker_fail "MiM centroids one grid step apart" layout_mim_step.facts layout_mim.match \
+    centroid caps "*spread x 5.000 (Cf Cinj)*" 1
+checker_fail "MiM centroids one grid step apart the other way" layout_mim_step_reverse.facts layout_mim.match \
+    centroid caps "*spread x 5.000 (Cf Cinj)*" 1
+checker_fail "MiM row-end dummy of another W" layout_mim_dummy_w.facts layout_mim.match \
+    dummies caps "*row y -41200 -31200: left dummy m11 W 9990, unit m12 10000*" 1
+checker_fail "MiM dummy with its top on a member net" layout_mim_dummy_top.facts layout_mim.match \
+    dummies caps "*row y -41200 -31200: no unit beyond the right end*" 2
+checker_fail "MiM dummy with its top off the bottom plate" layout_mim_dummy_float.facts layout_mim.match \
+    dummies caps "*right dummy m15 top on a_9600_n7240#, bottom BOT*" 1
+checker_fail "MiM stray unit beside an array without dummies" layout_mim_none_stray.facts layout_mim_none.match \
+    dummies caps "none declared, but *unit m5 of the members' size beyond the right end*" 1
+checker_fail "MiM centroid outlier first of three" layout_mim_outlier_first.facts layout_mim_outlier.match \
+    centroid caps "*spread x 9600.000 (A B)*" 1
+checker_fail "MiM centroid outlier last of three" layout_mim_outlier_last.facts layout_mim_outlier.match \
+    centroid caps "*spread x 9600.000 (A C)*" 1
+checker_fail "resistor series chain broken" layout_res_broken.facts layout_res_series.match \
+    centroid resistors "R1 path from A1 does not reach B1" 2
+checker_fail "resistor group whose only path is broken" layout_res_broken.facts layout_res_broken_r1.match \
+    wells resistors "no member units in the layout (R1 path from A1 does not reach B1)" 6
+checker_fail "resistor dummy of another L" layout_res_dummy_l.facts layout_res_parallel.match \
+    dummies resistors "*right dummy r11 L 9850, body r10 9840*" 1
+checker_fail "resistor dummy at another axis" layout_res_axis.facts layout_res_parallel.match \
+    orientation resistors "axes x and y*" 2
+checker_fail "resistor unit at another axis" layout_res_axis_unit.facts layout_res_parallel.match \
+    orientation resistors "axes x and y*" 2
+checker_fail "resistor body off the ground net" layout_res_body.facts layout_res_parallel.match \
+    wells resistors "*body r5 on AVSS, ground SUB*" 1
+checker_fail "resistor ring without its right side" layout_res_ring_open.facts layout_res_parallel.match \
+    ring resistors "*ptap SUB: open*" 1
+checker_fail "resistor centroid outlier first of three" layout_res_outlier_first.facts layout_res_outlier.match \
+    centroid resistors "*spread x 2490.000 (R1 R2)*" 1
+checker_fail "resistor centroid outlier last of three" layout_res_outlier_last.facts layout_res_outlier.match \
+    centroid resistors "*spread x 2490.000 (R1 R3)*" 1
+
 puts "checker unreadable inputs"
 checker_error "missing facts" layout_missing.facts layout_pair_p.match "facts file *layout_missing.facts can't be read*"
 checker_error "missing match" layout_pair_p.facts layout_missing.match "match file *layout_missing.match can't be read*"
@@ -141,6 +193,30 @@ checker_error "match type p group without a well" layout_pair_p.facts layout_err
 checker_error "match member line short" layout_pair_p.facts layout_error_fields.match "*6 fields after the keyword, expected 8"
 checker_error "match member named twice" layout_pair_p.facts layout_error_twice.match "*member M1 twice in group pair"
 checker_error "match without its cell line" layout_pair_p.facts layout_error_nocell.match "*not cell"
+
+puts "checker unreadable MiM and resistor inputs"
+checker_error "mim fields in the wrong order" layout_error_mim.facts layout_mim_none.match "*'bottom' where 'top' belongs"
+checker_error "mim ID of a resistor" layout_error_mim_id.facts layout_mim_none.match "*'r3' is not an ID of the form mN"
+checker_error "end counts of MiM units disagree" layout_error_mim_count.facts layout_mim_none.match \
+    "*end counts mims 5, the file holds 4"
+checker_error "end line without MiM and resistor counts" layout_error_end_short.facts layout_mim_none.match \
+    "*end record: 8 fields after the keyword, expected 12"
+checker_error "res record without its body net" layout_error_res.facts layout_res_series.match \
+    "*res record: 16 fields after the keyword, expected 18"
+checker_error "res size against its rect" layout_error_res_size.facts layout_res_series.match "*res r4 has w 2850 l 4845*"
+checker_error "res unknown axis" layout_error_res_axis.facts layout_res_series.match "*'z' is not one of x, y"
+checker_error "match MiM member in transistor form" layout_mim_none.facts layout_error_member_mim.match \
+    "*member line: 8 fields after the keyword, expected 6"
+checker_error "match resistor member in MiM form" layout_res_series.facts layout_error_member_res.match \
+    "*member line: 6 fields after the keyword, expected 5"
+checker_error "match resistor member keyword" layout_res_series.facts layout_error_ends.match "*'end' where 'ends' belongs"
+checker_error "match dummies none on a transistor group" layout_pair_p.facts layout_error_dummies_type.match \
+    "*dummies none on the type p group pair"
+checker_error "match dummies of an undeclared group" layout_mim_none.facts layout_error_dummies_undeclared.match \
+    "*dummies of the undeclared group capacitors"
+checker_error "match dummies other than none" layout_mim_none.facts layout_error_dummies_word.match "*'0' where 'none' belongs"
+checker_error "match dummies none twice" layout_mim_none.facts layout_error_dummies_twice.match "*a second dummies line for group caps"
+checker_error "match well on a MiM group" layout_mim_none.facts layout_error_well_mim.match "*well on the type mim group caps"
 
 # The procs judge directly, without a subprocess
 puts "checker closed loop on the grid"
@@ -196,3 +272,22 @@ set top [expr {$gate_row + 2 * [arrolay::rule bus_pitch] + [arrolay::rule bus_wi
 set second_row [expr {2 * $top + 1000 + [arrolay::rule bus_pitch]}]
 checker_hand "cross pair centroids equal the hand figure" pair_p_w1_l0p5_u2_cross_d1_ntap \
     [expr {$finger_x + 2.5 * $pitch}] [expr {$second_row / 2.0}]
+
+# Match files of the passive arrays, read back by the checker
+puts "checker match files of MiM and resistor arrays"
+set lines [arrolay::caparray_match [arrolay::caparray_check {-w 30 -l 30 -rows 2 -columns 2 -groups {A 2 B 2} -dummies 0}]]
+report "checker MiM match without dummies declares none" \
+    [expr {[lrange $lines 1 end] eq [list "cell caparray_w30_l30_r2_c2_A2_B2_d0" "group caps type mim" \
+        "member caps A top A bottom BOT" "member caps B top B bottom BOT" "dummies caps none"]}] [join $lines { | }]
+set lines [arrolay::caparray_match [arrolay::caparray_check {-w 2 -l 5 -rows 3 -columns 4 -groups {C 12} -dummies 1 -bottom VREF}]]
+report "checker MiM match with dummies on its own bottom plate" \
+    [expr {[lrange $lines 2 end] eq [list "group caps type mim" "member caps C top C bottom VREF"]}] [join $lines { | }]
+set lines [arrolay::resarray_match [arrolay::resarray_check {-w 0.35 -l 2 -units 2 -groups 3 -connect parallel -dummies 1}]]
+report "checker resistor match of three groups" \
+    [expr {[lrange $lines 2 end] eq [list "group resistors type res" "member resistors R1 ends A1 B1" \
+        "member resistors R2 ends A2 B2" "member resistors R3 ends A3 B3" "ring resistors ptap SUB" "ground SUB"]}] \
+    [join $lines { | }]
+foreach path [lsort [glob -directory [file join $root layout] *.match]] {
+    set code [catch {checker::read_match $path} message]
+    report "checker reads [file tail $path]" [expr {$code == 0}] $message
+}

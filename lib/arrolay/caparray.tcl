@@ -240,7 +240,21 @@ proc arrolay::caparray {args} {
 
     save_cell $cell
     write_spice $cell $ports [caparray_devices $values $grid]
+    write_view match $cell.match [caparray_match $values]
     return $cell
+}
+
+# Match file: one member a group on the shared bottom plate
+proc arrolay::caparray_match {values} {
+    dict with values {}
+    set lines [list "# $name MiM array, written by arrolay::caparray_match" "cell $name" "group caps type mim"]
+    foreach group $names {
+        lappend lines "member caps $group top $group bottom $bottom"
+    }
+    if {!$dummies} {
+        lappend lines "dummies caps none"
+    }
+    return $lines
 }
 
 # SPICE devices: one kit instance a unit, top plate first, dummies shorted to the bottom plate

@@ -228,7 +228,20 @@ proc arrolay::resarray {args} {
 
     save_cell $cell
     write_spice $cell $ports [resarray_devices $values $order $ends]
+    write_view match $cell.match [resarray_match $values]
     return $cell
+}
+
+# Match file: one member a group from its A end to its B end, inside the substrate ring
+proc arrolay::resarray_match {values} {
+    dict with values {}
+    set lines [list "# $name resistor array, written by arrolay::resarray_match" "cell $name" \
+        "group resistors type res"]
+    for {set group 1} {$group <= $groups} {incr group} {
+        lappend lines "member resistors R$group ends A$group B$group"
+    }
+    lappend lines "ring resistors ptap SUB" "ground SUB"
+    return $lines
 }
 
 # SPICE devices: one kit body a unit, dummies with both ends on SUB
