@@ -39,11 +39,10 @@ check-resistors: build/sweep.stamp
 
 facts: build/facts.stamp
 
-# Layout facts of every swept pair, mirror and deep n-well cell, in one Magic run
+# Layout facts of every swept cell, in one Magic run
 build/facts.stamp: build/sweep.stamp scripts/facts.tcl
 	@cells=$$(tclsh scripts/cells.tcl) || { echo "facts: scripts/cells.tcl failed"; exit 1; }; \
-	cells=$$(echo "$$cells" | grep -E '^(pair|mirror|dnwell)_'); \
-	[ -n "$$cells" ] || { echo "facts: no pair, mirror or dnwell cell in the sweep"; exit 1; }; \
+	[ -n "$$cells" ] || { echo "facts: no cell in the sweep"; exit 1; }; \
 	mkdir -p build/facts; \
 	for cell in $$cells; do rm -f build/facts/$$cell.facts; done; \
 	CELLS="$$cells" $(MAGIC_BATCH) scripts/facts.tcl < /dev/null > build/facts.log 2>&1; status=$$?; \

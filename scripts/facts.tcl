@@ -412,6 +412,25 @@ proc facts::region_net {region} {
     return $net
 }
 
+# Body net of a rectangle outside every n-well: the p-well under its centre, or its region's net
+# Returns the net, or the word ambiguous and the reason
+proc facts::pwell_body {rect well} {
+    upvar 1 parent parent tiles tiles names names probes probes bytype bytype dnwells dnwells regions regions pwells pwells
+    set body ""
+    foreach index $pwells {
+        if {[holds_centre [lindex $tiles $index] $rect]} {
+            set body [net_of $index]
+            break
+        }
+    }
+
+    # Name an untapped p-well part after its region, which joins all its parts
+    if {$body eq "" || [generated $body]} {
+        set body [region_net $well]
+    }
+    return $body
+}
+
 proc facts::scaled {rect scale} {
     return [lmap value [lrange $rect 0 3] {expr {$value * $scale}}]
 }
@@ -504,6 +523,24 @@ proc facts::describe {cell gdsdir outdir} {
                     join_groups parent $high $low
                 }
             }
+        }
+    }
+
+    # Join each resistor end to the mcon cuts on it
+    # Magic writes those stacked contacts as cuts inside the end's rectangle, which share no edge with it,
+    # and probing every end of a large net on its own would take most of the run
+    set cuts [lsort -integer -index 0 [lmap index [of_types $bytype viali] {list {*}[lrange [lindex $tiles $index] 0 3] $index}]]
+    set starts [lmap cut $cuts {lindex $cut 0}]
+    set widest [tcl::mathfunc::max 0 {*}[lmap cut $cuts {expr {[lindex $cut 2] - [lindex $cut 0]}}]]
+    foreach index [of_types $bytype xpolycontact] {
+        lassign [lindex $tiles $index] x1 y1 x2 y2
+        set position [lsearch -sorted -integer -bisect $starts [expr {$x2 - 1}]]
+        while {$position >= 0 && [lindex $starts $position] > $x1 - $widest} {
+            lassign [lindex $cuts $position] cx1 cy1 cx2 cy2 cut
+            if {$cx2 > $x1 && $cy2 > $y1 && $cy1 < $y2} {
+                join_groups parent $index $cut
+            }
+            incr position -1
         }
     }
     set names [dict create]
@@ -625,20 +662,9 @@ proc facts::describe {cell gdsdir outdir} {
             }
             set well [dnwell_of $dnwells $rect]
             set region [expr {$well < 0 ? "substrate" : "dnpwell"}]
-            set body ""
-            foreach index $pwells {
-                if {[holds_centre [lindex $tiles $index] $rect]} {
-                    set body [net_of $index]
-                    break
-                }
-            }
-
-            # Name an untapped p-well part after its region, which joins all its parts
-            if {$body eq "" || [generated $body]} {
-                set body [region_net $well]
-                if {[llength $body] != 1} {
-                    error "NMOS gate $id at [scaled $rect $scale] has no body net: its [expr {$well < 0 ? "substrate" : "deep n-well"}] [lindex $body 1]"
-                }
+            set body [pwell_body $rect $well]
+            if {[llength $body] != 1} {
+                error "NMOS gate $id at [scaled $rect $scale] has no body net: its [expr {$well < 0 ? "substrate" : "deep n-well"}] [lindex $body 1]"
             }
         }
         lappend gate_lines [format "gate %s rect %d %d %d %d type %s axis %s w %d l %d gate %s body %s region %s left %s right %s" \
@@ -711,6 +737,153 @@ proc facts::describe {cell gdsdir outdir} {
         }
     }
 
+    # Refuse the second MiM plate, which no record describes
+    set second [of_types $bytype {mimcap2 mimcap2contact}]
+    if {[llength $second]} {
+        error "a mimcap2 shape at [scaled [lindex $tiles [lindex $second 0]] $scale] is a unit of sky130_fd_pr__cap_mim_m3_2, which the facts do not describe"
+    }
+
+    # MiM units: joined mimcap and mimcapcontact tiles, whose areas fill the bounding box of a rectangle
+    # Both types lie in one plane, so their tiles never overlap
+    set indices [of_types $bytype {mimcap mimcapcontact}]
+    set groups [dict create]
+    foreach index $indices label [components [lmap index $indices {lrange [lindex $tiles $index] 0 3}]] {
+        dict lappend groups [lindex $indices $label] $index
+    }
+    set units {}
+    dict for {first group} $groups {
+        set rects [lmap index $group {lrange [lindex $tiles $index] 0 3}]
+        set x1 [tcl::mathfunc::min {*}[lmap rect $rects {lindex $rect 0}]]
+        set y1 [tcl::mathfunc::min {*}[lmap rect $rects {lindex $rect 1}]]
+        set x2 [tcl::mathfunc::max {*}[lmap rect $rects {lindex $rect 2}]]
+        set y2 [tcl::mathfunc::max {*}[lmap rect $rects {lindex $rect 3}]]
+        set area [tcl::mathop::+ {*}[lmap rect $rects {
+            lassign $rect rx1 ry1 rx2 ry2
+            expr {($rx2 - $rx1) * ($ry2 - $ry1)}
+        }]]
+        if {$area != ($x2 - $x1) * ($y2 - $y1)} {
+            error "a MiM region within [scaled [list $x1 $y1 $x2 $y2] $scale] is not a rectangle"
+        }
+        lappend units [list $x1 $y1 $x2 $y2 $first]
+    }
+    set units [lsort -integer -index 1 [lsort -integer -index 0 $units]]
+
+    # Bottom plate: the metal3 under the unit, on one net
+    # Magic reads a mimcap only where CAPM lies over MET3, so metal3 covers every unit
+    set plates [of_types $bytype {metal3 via2 via3}]
+    set mim_lines {}
+    set number 0
+    foreach unit $units {
+        incr number
+        set rect [lrange $unit 0 3]
+        set bottoms {}
+        foreach index $plates {
+            if {[overlaps [lindex $tiles $index] $rect]} {
+                lappend bottoms [net_of $index]
+            }
+        }
+        set bottoms [lsort -unique $bottoms]
+        if {[llength $bottoms] != 1} {
+            error "MiM unit m$number at [scaled $rect $scale] has [expr {[llength $bottoms] ? "the nets [join $bottoms {, }]" : "no metal3"}] under it"
+        }
+        lappend mim_lines [format "mim m%d rect %d %d %d %d top %s bottom %s" \
+            $number {*}[scaled $rect $scale] [net_of [lindex $unit 4]] [lindex $bottoms 0]]
+    }
+
+    # Resistor bodies, each a rectangle of xpolyres
+    set entries [lmap index [of_types $bytype xpolyres] {list {*}[lrange [lindex $tiles $index] 0 3] $index}]
+    set bodies [rectangles $entries "resistor body"]
+    set bodies [lsort -integer -index 1 [lsort -integer -index 0 $bodies]]
+    set terminals [dict create]
+    foreach index [of_types $bytype xpolycontact] {
+        lassign [lindex $tiles $index] x1 y1 x2 y2
+        dict lappend terminals left,$x1 $index
+        dict lappend terminals right,$x2 $index
+        dict lappend terminals below,$y1 $index
+        dict lappend terminals above,$y2 $index
+    }
+
+    # Resistors: the contacted ends on two opposite sides, each across the whole body
+    set end_names {left left right right below lower above upper}
+    set res_lines {}
+    set number 0
+    foreach body $bodies {
+        incr number
+        lassign $body x1 y1 x2 y2 tile
+        set rect [list $x1 $y1 $x2 $y2]
+        set id r$number
+        set sides [dict create]
+        set spans [dict create]
+        foreach {side key low high} [list left right,$x1 $y1 $y2 right left,$x2 $y1 $y2 \
+                below above,$y1 $x1 $x2 above below,$y2 $x1 $x2] {
+            set found {}
+            set total 0
+            if {[dict exists $terminals $key]} {
+                foreach index [dict get $terminals $key] {
+                    lassign [lindex $tiles $index] tx1 ty1 tx2 ty2
+                    if {$side in {left right}} {
+                        set span [expr {min($high, $ty2) - max($low, $ty1)}]
+                    } else {
+                        set span [expr {min($high, $tx2) - max($low, $tx1)}]
+                    }
+                    if {$span > 0} {
+                        lappend found $index
+                        incr total $span
+                    }
+                }
+            }
+            dict set sides $side $found
+            dict set spans $side [list $total [expr {$high - $low}]]
+        }
+        set has [dict map {side found} $sides {expr {[llength $found] > 0}}]
+        if {[dict get $has left] && [dict get $has right] && ![dict get $has below] && ![dict get $has above]} {
+            set axis x
+            set ends {left right}
+            set length [expr {($x2 - $x1) * $scale}]
+            set width [expr {($y2 - $y1) * $scale}]
+        } elseif {[dict get $has below] && [dict get $has above] && ![dict get $has left] && ![dict get $has right]} {
+            set axis y
+            set ends {below above}
+            set length [expr {($y2 - $y1) * $scale}]
+            set width [expr {($x2 - $x1) * $scale}]
+        } else {
+            set touched [lmap side [dict keys [dict filter $has value 1]] {dict get $end_names $side}]
+            set where [expr {[llength $touched] == 0 ? "no side" : "its [join $touched { and }] side[expr {[llength $touched] > 1 ? "s" : ""}]"}]
+            error "resistor $id at [scaled $rect $scale] has xpolycontact on $where, not on exactly two opposite sides"
+        }
+        set end_nets {}
+        foreach side $ends {
+            set end [dict get $end_names $side]
+            lassign [dict get $spans $side] total edge
+            if {$total != $edge} {
+                error "resistor $id at [scaled $rect $scale] has xpolycontact on [expr {$total * $scale}] of the [expr {$edge * $scale}] nm of its $end end"
+            }
+            set side_nets [lsort -unique [lmap index [dict get $sides $side] {net_of $index}]]
+            if {[llength $side_nets] != 1} {
+                error "resistor $id at [scaled $rect $scale] has the nets [join $side_nets {, }] on its $end end"
+            }
+            lappend end_nets [lindex $side_nets 0]
+        }
+
+        # Body: the n-well under the centre, else the p-well or the region's net
+        set body ""
+        foreach index $nwells {
+            if {[holds_centre [lindex $tiles $index] $rect]} {
+                set body [net_of $index]
+                break
+            }
+        }
+        if {$body eq ""} {
+            set well [dnwell_of $dnwells $rect]
+            set body [pwell_body $rect $well]
+            if {[llength $body] != 1} {
+                error "resistor $id at [scaled $rect $scale] has no body net: its [expr {$well < 0 ? "substrate" : "deep n-well"}] [lindex $body 1]"
+            }
+        }
+        lappend res_lines [format "res %s rect %d %d %d %d axis %s w %d l %d left %s right %s body %s" \
+            $id {*}[scaled $rect $scale] $axis $width $length {*}$end_nets $body]
+    }
+
     # Write under a temporary name, then rename
     set part [file join $outdir $cell.facts.part]
     set channel [open $part w]
@@ -721,11 +894,12 @@ proc facts::describe {cell gdsdir outdir} {
     }
     puts $channel "# generated by scripts/facts.tcl from $source"
     puts $channel "cell $cell"
-    foreach line [concat $gate_lines $tap_lines $dnwell_lines $over_lines] {
+    foreach line [concat $gate_lines $tap_lines $dnwell_lines $over_lines $mim_lines $res_lines] {
         puts $channel $line
     }
-    set counts [list [llength $gate_lines] [llength $tap_lines] [llength $dnwell_lines] [llength $over_lines]]
-    puts $channel [format "end gates %d taps %d dnwells %d overs %d" {*}$counts]
+    set counts [list [llength $gate_lines] [llength $tap_lines] [llength $dnwell_lines] [llength $over_lines] \
+        [llength $mim_lines] [llength $res_lines]]
+    puts $channel [format "end gates %d taps %d dnwells %d overs %d mims %d resistors %d" {*}$counts]
     close $channel
     file rename -force $part [file join $outdir $cell.facts]
     return $counts
@@ -779,7 +953,7 @@ proc facts::main {root} {
             file delete [file join $outdir $cell.facts] [file join $outdir $cell.facts.part]
             incr failed
         } else {
-            puts [format "facts: %s gates %d taps %d dnwells %d overs %d" $cell {*}$result]
+            puts [format "facts: %s gates %d taps %d dnwells %d overs %d mims %d resistors %d" $cell {*}$result]
         }
     }
     file delete -force [file join $outdir work]

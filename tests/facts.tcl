@@ -128,6 +128,99 @@ frame mvnsd 200 200 7800 7800 410
 contact mvnsc 4000 320 DNR
 gds write [file join $gdsdir $emptycell.gds]
 
+# MiM unit of 3 x 2 um with its top plate led out on metal4 to a label above it
+proc mim_unit {x y net} {
+    rect mimcap $x $y [expr {$x + 3000}] [expr {$y + 2000}]
+    rect mimcc [expr {$x + 200}] [expr {$y + 200}] [expr {$x + 2800}] [expr {$y + 1800}]
+    rect metal4 [expr {$x + 160}] [expr {$y + 160}] [expr {$x + 2840}] [expr {$y + 1840}]
+    rect metal4 [expr {$x + 1000}] [expr {$y + 1840}] [expr {$x + 2000}] [expr {$y + 4000}]
+    name $net metal4 [expr {$x + 1000}] [expr {$y + 3500}] [expr {$x + 2000}] [expr {$y + 4000}]
+}
+
+# Resistor body with contacted ends of 2.16 um, each led out on li1 to a label
+proc resistor {axis x1 y1 x2 y2 first second} {
+    rect xpolyres $x1 $y1 $x2 $y2
+    if {$axis eq "y"} {
+        set ends [list $x1 [expr {$y1 - 2160}] $x2 $y1 $x1 $y2 $x2 [expr {$y2 + 2160}]]
+        set leads [list $x1 [expr {$y1 - 2500}] $x2 [expr {$y1 - 2160}] $x1 [expr {$y2 + 2160}] $x2 [expr {$y2 + 2500}]]
+    } else {
+        set ends [list [expr {$x1 - 2160}] $y1 $x1 $y2 $x2 $y1 [expr {$x2 + 2160}] $y2]
+        set leads [list [expr {$x1 - 2500}] $y1 [expr {$x1 - 2160}] $y2 [expr {$x2 + 2160}] $y1 [expr {$x2 + 2500}] $y2]
+    }
+    foreach {ex1 ey1 ex2 ey2} $ends {lx1 ly1 lx2 ly2} $leads net [list $first $second] {
+        rect xpc $ex1 $ey1 $ex2 $ey2
+        rect locali $lx1 $ly1 $lx2 $ly2
+        name $net locali $lx1 $ly1 $lx2 $ly2
+    }
+}
+
+# Known passive cell: two MiM units of different top nets on one metal3 plate, flush with its left
+# edge, a resistor along y with its ends named against alphabetical order, one along x wider than
+# long, both over the substrate, and one along y in an n-well
+set passivecell facts_passive
+load $passivecell -silent
+rect metal3 500 0 8000 4000
+name CBOT metal3 7000 0 8000 300
+mim_unit 500 1000 CTA
+mim_unit 4500 1000 CTB
+resistor y 10000 0 10350 2000 RB RA
+resistor x 14000 500 15000 1910 XA XB
+rect mvpsd 20000 0 20410 2000
+contact mvpsc 20120 900 RSUB
+rect nwell 23000 -3000 27500 5000
+resistor y 24000 0 24350 2000 RC RD
+rect mvnsd 26500 0 26910 2000
+contact mvnsc 26620 900 RW
+gds write [file join $gdsdir $passivecell.gds]
+
+# A MiM unit whose metal3 plate stops one grid step short of its left edge
+set clippedcell facts_mimclipped
+load $clippedcell -silent
+rect metal3 505 0 4000 4000
+name CB metal3 3000 0 4000 300
+mim_unit 500 1000 CT
+gds write [file join $gdsdir $clippedcell.gds]
+
+# An L-shaped MiM region
+set shapecell facts_mimshape
+load $shapecell -silent
+rect metal3 0 0 6000 6000
+rect mimcap 1000 1000 5000 3000
+rect mimcap 1000 3000 3000 5000
+gds write [file join $gdsdir $shapecell.gds]
+
+# A unit of the second MiM layer over metal4
+set secondcell facts_mim2
+load $secondcell -silent
+rect metal4 0 0 5000 5000
+rect mimcap2 1000 1000 4000 4000
+gds write [file join $gdsdir $secondcell.gds]
+
+# A resistor body with its upper end missing
+set opencell facts_resopen
+load $opencell -silent
+rect xpolyres 0 0 350 2000
+rect xpc 0 -2160 350 0
+gds write [file join $gdsdir $opencell.gds]
+
+# A resistor whose upper end is one grid step narrower than its body
+set narrowcell facts_resnarrow
+load $narrowcell -silent
+rect xpolyres 0 0 350 2000
+rect xpc 0 -2160 350 0
+rect xpc 0 2000 345 4160
+gds write [file join $gdsdir $narrowcell.gds]
+
+# A resistor body in a substrate of two tap nets
+set subcell facts_restwosubstrates
+load $subcell -silent
+resistor y 0 0 350 2000 RB RA
+rect mvpsd 3000 0 3410 1000
+contact mvpsc 3120 400 SUBA
+rect mvpsd -3410 0 -3000 1000
+contact mvpsc -3290 400 SUBB
+gds write [file join $gdsdir $subcell.gds]
+
 # A cell that places another as a subcell
 set parentcell facts_parent
 load $parentcell -silent
@@ -180,6 +273,33 @@ proc fields {record} {
     return [lrange $record 7 end]
 }
 
+# Count of each record kind in the order of the end record
+proc counts {lines} {
+    set counts {}
+    foreach {key kind} {gates gate taps tap dnwells dnwell overs over mims mim resistors res} {
+        lappend counts $key [llength [records $lines $kind]]
+    }
+    return $counts
+}
+
+# Check the one record of a kind at a rectangle, field by field and in order
+proc check_record {lines kind rect expected} {
+    set found [lsearch -all -inline $lines "$kind * rect $rect *"]
+    set label "$kind at $rect"
+    report "$label found once" [expr {[llength $found] == 1}] $found
+    if {[llength $found] != 1} {
+        return
+    }
+    set record [lindex $found 0]
+    set actual [fields $record]
+    foreach {key value} $expected {
+        set index [lsearch -exact $actual $key]
+        set got [expr {$index < 0 ? "missing" : [lindex $actual [expr {$index + 1}]]}]
+        report "$label $key $value" [expr {$got eq $value}] "got $got"
+    }
+    report "$label fields in order" [expr {$actual eq $expected}] $record
+}
+
 puts "facts of the known cell"
 lassign [run_facts $cell] status output
 puts $output
@@ -189,10 +309,10 @@ report "known cell writes its facts" [file isfile $path] $path
 report "no part file left" [expr {![file exists $path.part]}] $path.part
 set lines [expr {[file isfile $path] ? [read_facts $path] : {}}]
 report "cell record first" [expr {[lindex $lines 0] eq "cell $cell"}] [lindex $lines 0]
-set counts [list gates [llength [records $lines gate]] taps [llength [records $lines tap]] \
-    dnwells [llength [records $lines dnwell]] overs [llength [records $lines over]]]
+set counts [counts $lines]
 report "end record last with the counts" [expr {[lindex $lines end] eq "end $counts"}] \
     "[lindex $lines end] against $counts"
+report "no MiM units and no resistors" [expr {[dict get $counts mims] == 0 && [dict get $counts resistors] == 0}] $counts
 report "three gates" [expr {[dict get $counts gates] == 3}] $counts
 
 # Gate by its rectangle: the expected fields in file order
@@ -262,6 +382,41 @@ report "over record of the li1 step" \
     [expr {[lrange [lindex $overs 0] 2 end] eq "layer li1 rect 450 50 605 200 gate $pmos"}] [lindex $overs 0]
 report "no over record of metal1" [expr {[llength [lsearch -all $overs "* metal1 *"]] == 0}] $overs
 
+puts "facts of the known passive cell"
+lassign [run_facts $passivecell] status output
+puts $output
+set path [file join $factsdir $passivecell.facts]
+report "passive cell exits 0" [expr {$status == 0}] "status $status"
+report "passive cell writes its facts" [file isfile $path] $path
+set lines [expr {[file isfile $path] ? [read_facts $path] : {}}]
+report "passive cell record first" [expr {[lindex $lines 0] eq "cell $passivecell"}] [lindex $lines 0]
+set counts [counts $lines]
+report "passive end record last with the counts" [expr {[lindex $lines end] eq "end $counts"}] \
+    "[lindex $lines end] against $counts"
+report "two MiM units, three resistors, no gates, deep n-wells or overs" \
+    [expr {[dict get $counts mims] == 2 && [dict get $counts resistors] == 3 && [dict get $counts gates] == 0
+        && [dict get $counts dnwells] == 0 && [dict get $counts overs] == 0}] $counts
+report "MiM IDs m1 and m2" [expr {[lsort [lmap record [records $lines mim] {lindex $record 1}]] eq {m1 m2}}] \
+    [records $lines mim]
+report "resistor IDs r1 to r3" [expr {[lsort [lmap record [records $lines res] {lindex $record 1}]] eq {r1 r2 r3}}] \
+    [records $lines res]
+
+# Units by their rectangle: 3 um along x, 2 um along y, the first flush with the plate's left edge
+check_record $lines mim {500 1000 3500 3000} {top CTA bottom CBOT}
+check_record $lines mim {4500 1000 7500 3000} {top CTB bottom CBOT}
+
+# Bodies by their rectangle: the lower end first along y, the left end first along x
+check_record $lines res {10000 0 10350 2000} {axis y w 350 l 2000 left RB right RA body RSUB}
+check_record $lines res {14000 500 15000 1910} {axis x w 1410 l 1000 left XA right XB body RSUB}
+check_record $lines res {24000 0 24350 2000} {axis y w 350 l 2000 left RC right RD body RW}
+
+# Magic reads a mimcap only where CAPM lies over MET3, so capm beyond the plate is lost
+lassign [run_facts $clippedcell] status output
+set path [file join $factsdir $clippedcell.facts]
+set lines [expr {[file isfile $path] ? [read_facts $path] : {}}]
+report "MiM unit beyond its plate exits 0" [expr {$status == 0}] $output
+check_record $lines mim {505 1000 3500 3000} {top CT bottom CB}
+
 puts "facts runs that must fail"
 proc refused {name cells pattern args} {
     global factsdir
@@ -292,6 +447,11 @@ refused "low-voltage tile types" $lvcell "*unknown tile type*"
 refused "subcells" $parentcell "*holds subcells*"
 refused "NMOS body between two substrate nets" $twocell "*no body net: its substrate joins the nets SUBA, SUBB*"
 refused "deep n-well without a p-well" $emptycell "*p-well of deep n-well d1*has no p-tap and no p-well*"
+refused "L-shaped MiM region" $shapecell "*MiM region within 1000 1000 5000 5000 is not a rectangle*"
+refused "second MiM layer" $secondcell "*mimcap2 shape at 1000 1000 4000 4000*sky130_fd_pr__cap_mim_m3_2*"
+refused "resistor with one end" $opencell "*resistor r1 at 0 0 350 2000 has xpolycontact on its lower side, not on exactly two opposite sides*"
+refused "resistor end one step narrow" $narrowcell "*resistor r1 at 0 0 350 2000 has xpolycontact on 345 of the 350 nm of its upper end*"
+refused "resistor body between two substrate nets" $subcell "*resistor r1 at 0 0 350 2000 has no body net: its substrate joins the nets SUBA, SUBB*"
 
 lassign [run_facts -] status output
 report "no cells exits non-zero" [expr {$status != 0 && $status != -1}] "status $status"
