@@ -381,6 +381,34 @@ proc checker::bbox {rects} {
 }
 
 # Fingers, rows, row-end dummies and box of one group
+# Further dummies beyond the nearest one, from the end finger outwards: gates
+# equal to their inner neighbour at the spacing of the nearest dummy to the finger
+proc checker::dummy_run {gates line} {
+    set run {}
+    if {[llength $line] < 3} {
+        return $run
+    }
+    set spacing [expr {abs([along2 [dict get $gates [lindex $line 1]]] - [along2 [dict get $gates [lindex $line 0]]])}]
+    for {set index 2} {$index < [llength $line]} {incr index} {
+        set inner [dict get $gates [lindex $line [expr {$index - 1}]]]
+        set gate [dict get $gates [lindex $line $index]]
+        if {abs([along2 $gate] - [along2 $inner]) != $spacing} {
+            break
+        }
+        set same 1
+        foreach key {w l gate} {
+            if {[dict get $gate $key] ne [dict get $inner $key]} {
+                set same 0
+            }
+        }
+        if {!$same} {
+            break
+        }
+        lappend run [lindex $line $index]
+    }
+    return $run
+}
+
 proc checker::group_layout {facts spec} {
     set gates [dict get $facts gates]
     set fingers [dict create]
@@ -425,8 +453,10 @@ proc checker::group_layout {facts spec} {
         set lastindex [tcl::mathfunc::max {*}$indices]
         set before [expr {$firstindex > 0 ? [lindex $line [expr {$firstindex - 1}]] : ""}]
         set after [expr {$lastindex < [llength $line] - 1 ? [lindex $line [expr {$lastindex + 1}]] : ""}]
-        foreach id [list $before $after] {
-            if {$id ne "" && $id ni $dummies} {
+        set outer [concat [dummy_run $gates [lreverse [lrange $line 0 $firstindex]]] \
+            [dummy_run $gates [lrange $line $lastindex end]]]
+        foreach id [concat $before $after $outer] {
+            if {$id ni $dummies} {
                 lappend dummies $id
             }
         }

@@ -93,6 +93,10 @@ checker_fail "metal over a gate by one step" layout_metal_over.facts layout_pair
     metal pair "*o1 li1 over g2 by 5 x 880 nm*" 1
 checker_fail "metal over a dummy by one step" layout_metal_dummy.facts layout_pair_p.match \
     metal pair "*o1 metal1 over g10 by 5 x 1000 nm*" 1
+checker_pass "second dummy beyond the first" layout_dummy_outer.facts layout_pair_p.match pair
+checker_fail "metal over the second dummy by one step" layout_metal_outer.facts layout_pair_p.match \
+    metal pair "*o1 metal1 over g11 by 5 x 1000 nm*" 1
+checker_pass "metal over a gate one step past the dummy pitch" layout_metal_beyond.facts layout_pair_p.match pair
 checker_fail "finger of the wrong current direction" layout_direction.facts layout_pair_p.match \
     orientation pair "*M1 3 left 1 right*" 1
 checker_fail "PMOS in an n-well on AVDD" layout_nwell_avdd.facts layout_pair_p.match \

@@ -9,10 +9,7 @@ set failed 0
 set misses {}
 # Known misses: cases that fail now, listed and not counted as failures
 # The swept cells' facts lack the end counts of MiM units and resistors until the facts script writes them
-set known_miss {
-    "checker abba pair centroids equal the hand figure"
-    "checker cross pair centroids equal the hand figure"
-}
+set known_miss {}
 
 proc report {name ok detail} {
     global passed failed misses known_miss
