@@ -435,6 +435,18 @@ proc facts::scaled {rect scale} {
     return [lmap value [lrange $rect 0 3] {expr {$value * $scale}}]
 }
 
+# Current axis from the sides that carry diffusion or contact: axis, ends, length and width
+proc facts::current_axis {has rect scale} {
+    lassign $rect x1 y1 x2 y2
+    if {[dict get $has left] && [dict get $has right] && ![dict get $has below] && ![dict get $has above]} {
+        return [list x {left right} [expr {($x2 - $x1) * $scale}] [expr {($y2 - $y1) * $scale}]]
+    }
+    if {[dict get $has below] && [dict get $has above] && ![dict get $has left] && ![dict get $has right]} {
+        return [list y {below above} [expr {($y2 - $y1) * $scale}] [expr {($x2 - $x1) * $scale}]]
+    }
+    return ""
+}
+
 proc facts::describe {cell gdsdir outdir} {
     variable planes
     variable roles
@@ -619,16 +631,9 @@ proc facts::describe {cell gdsdir outdir} {
             dict set sides $side $found
         }
         set has [dict map {side found} $sides {expr {[llength $found] > 0}}]
-        if {[dict get $has left] && [dict get $has right] && ![dict get $has below] && ![dict get $has above]} {
-            set axis x
-            set ends {left right}
-            set length [expr {($x2 - $x1) * $scale}]
-            set width [expr {($y2 - $y1) * $scale}]
-        } elseif {[dict get $has below] && [dict get $has above] && ![dict get $has left] && ![dict get $has right]} {
-            set axis y
-            set ends {below above}
-            set length [expr {($y2 - $y1) * $scale}]
-            set width [expr {($x2 - $x1) * $scale}]
+        set shape [current_axis $has $rect $scale]
+        if {$shape ne ""} {
+            lassign $shape axis ends length width
         } else {
             error "gate $id at [scaled $rect $scale] has diffusion on [join [dict keys [dict filter $has value 1]] { and }], not on exactly two opposite sides"
         }
@@ -836,16 +841,9 @@ proc facts::describe {cell gdsdir outdir} {
             dict set spans $side [list $total [expr {$high - $low}]]
         }
         set has [dict map {side found} $sides {expr {[llength $found] > 0}}]
-        if {[dict get $has left] && [dict get $has right] && ![dict get $has below] && ![dict get $has above]} {
-            set axis x
-            set ends {left right}
-            set length [expr {($x2 - $x1) * $scale}]
-            set width [expr {($y2 - $y1) * $scale}]
-        } elseif {[dict get $has below] && [dict get $has above] && ![dict get $has left] && ![dict get $has right]} {
-            set axis y
-            set ends {below above}
-            set length [expr {($y2 - $y1) * $scale}]
-            set width [expr {($x2 - $x1) * $scale}]
+        set shape [current_axis $has $rect $scale]
+        if {$shape ne ""} {
+            lassign $shape axis ends length width
         } else {
             set touched [lmap side [dict keys [dict filter $has value 1]] {dict get $end_names $side}]
             set where [expr {[llength $touched] == 0 ? "no side" : "its [join $touched { and }] side[expr {[llength $touched] > 1 ? "s" : ""}]"}]

@@ -8,25 +8,7 @@ set factsdir [file join $out facts]
 file delete -force $out
 file mkdir $gdsdir $factsdir
 
-set passed 0
-set failed 0
-set misses {}
-# Known misses: cases that fail now, listed and not counted as failures
-set known_miss {}
-
-proc report {name ok detail} {
-    global passed failed misses known_miss
-    if {$ok} {
-        incr passed
-        puts "pass: $name"
-    } elseif {$name in $known_miss} {
-        lappend misses $name
-        puts "miss: $name ($detail)"
-    } else {
-        incr failed
-        puts "FAIL: $name ($detail)"
-    }
-}
+source [file join $root tests report.tcl]
 
 # Paint a rectangle given in nm
 proc rect {layer x1 y1 x2 y2} {
@@ -473,8 +455,4 @@ report "mixed run exits non-zero" [expr {$status != 0 && $status != -1}] "status
 report "mixed run keeps the good facts" [file isfile [file join $factsdir $cell.facts]] $output
 report "mixed run writes no missing facts" [expr {![file exists [file join $factsdir facts_missing.facts]]}] $output
 
-puts "facts tests: $passed passed, $failed failed"
-if {[llength $misses]} {
-    puts "listed misses: [join $misses {, }]"
-}
-exit [expr {$failed > 0}]
+exit [summary "facts tests: "]

@@ -4,26 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require arrolay
 
-set passed 0
-set failed 0
-set misses {}
-# Known misses: cases that fail now, listed and not counted as failures
-# The swept cells' facts lack the end counts of MiM units and resistors until the facts script writes them
-set known_miss {}
-
-proc report {name ok detail} {
-    global passed failed misses known_miss
-    if {$ok} {
-        incr passed
-        puts "pass: $name"
-    } elseif {$name in $known_miss} {
-        lappend misses $name
-        puts "miss: $name ($detail)"
-    } else {
-        incr failed
-        puts "FAIL: $name ($detail)"
-    }
-}
+source [file join $root tests report.tcl]
 
 # Expect a refusal that names the parameter and writes no file
 proc refused {name param arguments {command pair}} {
@@ -157,8 +138,4 @@ source [file join $root tests caparray.tcl]
 puts "layout checker"
 source [file join $root tests checker.tcl]
 
-puts "$passed passed, $failed failed"
-if {[llength $misses]} {
-    puts "listed misses: [join $misses {, }]"
-}
-exit [expr {$failed > 0}]
+exit [summary ""]

@@ -1,0 +1,31 @@
+# Test tally
+
+set passed 0
+set failed 0
+set misses {}
+# Known misses: cases that fail now, listed and not counted as failures
+set known_miss {}
+
+proc report {name ok detail} {
+    global passed failed misses known_miss
+    if {$ok} {
+        incr passed
+        puts "pass: $name"
+    } elseif {$name in $known_miss} {
+        lappend misses $name
+        puts "miss: $name ($detail)"
+    } else {
+        incr failed
+        puts "FAIL: $name ($detail)"
+    }
+}
+
+# Print the tally and return the exit status
+proc summary {prefix} {
+    global passed failed misses
+    puts "$prefix$passed passed, $failed failed"
+    if {[llength $misses]} {
+        puts "listed misses: [join $misses {, }]"
+    }
+    return [expr {$failed > 0}]
+}
