@@ -435,6 +435,33 @@ proc facts::scaled {rect scale} {
     return [lmap value [lrange $rect 0 3] {expr {$value * $scale}}]
 }
 
+# Tiles whose edge lies on each side of a rectangle: indices, length shared and side length
+proc facts::side_tiles {edges prefix rect tiles} {
+    lassign $rect x1 y1 x2 y2
+    set sides [dict create]
+    foreach {side key low high} [list left right,$x1 $y1 $y2 right left,$x2 $y1 $y2 \
+            below above,$y1 $x1 $x2 above below,$y2 $x1 $x2] {
+        set found {}
+        set total 0
+        if {[dict exists $edges $prefix$key]} {
+            foreach index [dict get $edges $prefix$key] {
+                lassign [lindex $tiles $index] tx1 ty1 tx2 ty2
+                if {$side in {left right}} {
+                    set span [expr {min($high, $ty2) - max($low, $ty1)}]
+                } else {
+                    set span [expr {min($high, $tx2) - max($low, $tx1)}]
+                }
+                if {$span > 0} {
+                    lappend found $index
+                    incr total $span
+                }
+            }
+        }
+        dict set sides $side [list $found $total [expr {$high - $low}]]
+    }
+    return $sides
+}
+
 # Current axis from the sides that carry diffusion or contact: axis, ends, length and width
 proc facts::current_axis {has rect scale} {
     lassign $rect x1 y1 x2 y2
@@ -611,25 +638,7 @@ proc facts::describe {cell gdsdir outdir} {
         set id g$number
 
         # Diffusion on each side: left of the gate is the right edge of a tile
-        set sides [dict create]
-        foreach {side key low high} [list left right,$x1 $y1 $y2 right left,$x2 $y1 $y2 \
-                below above,$y1 $x1 $x2 above below,$y2 $x1 $x2] {
-            set found {}
-            if {[dict exists $edges $polarity,$key]} {
-                foreach index [dict get $edges $polarity,$key] {
-                    lassign [lindex $tiles $index] tx1 ty1 tx2 ty2
-                    if {$side in {left right}} {
-                        set span [expr {min($high, $ty2) - max($low, $ty1)}]
-                    } else {
-                        set span [expr {min($high, $tx2) - max($low, $tx1)}]
-                    }
-                    if {$span > 0} {
-                        lappend found $index
-                    }
-                }
-            }
-            dict set sides $side $found
-        }
+        set sides [dict map {side touching} [side_tiles $edges $polarity, $rect $tiles] {lindex $touching 0}]
         set has [dict map {side found} $sides {expr {[llength $found] > 0}}]
         set shape [current_axis $has $rect $scale]
         if {$shape ne ""} {
@@ -819,26 +828,10 @@ proc facts::describe {cell gdsdir outdir} {
         set id r$number
         set sides [dict create]
         set spans [dict create]
-        foreach {side key low high} [list left right,$x1 $y1 $y2 right left,$x2 $y1 $y2 \
-                below above,$y1 $x1 $x2 above below,$y2 $x1 $x2] {
-            set found {}
-            set total 0
-            if {[dict exists $terminals $key]} {
-                foreach index [dict get $terminals $key] {
-                    lassign [lindex $tiles $index] tx1 ty1 tx2 ty2
-                    if {$side in {left right}} {
-                        set span [expr {min($high, $ty2) - max($low, $ty1)}]
-                    } else {
-                        set span [expr {min($high, $tx2) - max($low, $tx1)}]
-                    }
-                    if {$span > 0} {
-                        lappend found $index
-                        incr total $span
-                    }
-                }
-            }
+        dict for {side touching} [side_tiles $terminals "" $rect $tiles] {
+            lassign $touching found total edge
             dict set sides $side $found
-            dict set spans $side [list $total [expr {$high - $low}]]
+            dict set spans $side [list $total $edge]
         }
         set has [dict map {side found} $sides {expr {[llength $found] > 0}}]
         set shape [current_axis $has $rect $scale]
