@@ -4,6 +4,10 @@ Each run below was timed with `time` on a fresh clone of the named commit beside
 
 | Run | Commit | Wall time | Note |
 |---|---|---|---|
+| `.ci/run` with an empty `HOME` and `CI=true` | 2b89b3e | 84.7 s | 452 unit tests and 149 facts tests passed, 38 cells passed the layout checker, primitives SIGNOFF PASS over 38 cells with both checker faults caught, channel SIGNOFF OPEN. A review helper ran on the other cores at the time |
+| `make facts` (facts of 38 cells in one Magic run) | 2b89b3e | 6.9 s | |
+| `make check-layout` once the facts are written | 2b89b3e | 1.7 s | 38 cells pass |
+| `make test-facts` | 2b89b3e | 7.1 s | 149 passed |
 | `.ci/run` with an empty `HOME` and `CI=true` | 7a3d0c6 | 54.5 s | 309 unit tests passed, 72 resistor bodies within 1 %, primitives SIGNOFF PASS over 38 cells, channel SIGNOFF OPEN |
 | `tclsh tests/run.tcl` (unit tests, with their extractions and ngspice runs) | 7a3d0c6 | 29.5 s | 309 passed |
 | `signoff run signoff/primitives.toml` | 7a3d0c6 | 24.6 s | SIGNOFF PASS over 38 cells |
