@@ -258,6 +258,13 @@ The passive arrays are compared with their hand figures in the unit tests, on ex
 
 The resistor reads above 2 kohm per square because the model narrows the body by 56 nm and adds a head resistance at each end. At 0.35 um the body formula of the model gives about 29 % more than 2 kohm per square (an effective width of 0.271 um), so size narrow resistors on the model.
 
+Every swept cell passes the layout checker in the CI run of commit 2b89b3e, listed in `docs/runs.md`. The unit tests compare the checker's centroids of two pairs with a hand figure from the drawn pitch (L plus 0.39 um of diffusion between gates, the first gate 0.39 um in from the row's edge, and for two rows the second row's offset from the bus pitch).
+
+| Cell | Members' fingers | Hand centroid (x, y) | Checker, both members |
+|---|---|---|---|
+| pair_p_w1_l0p5_u2_abba_d1_ptap | 1, 2, 7, 8 and 3 to 6 of one row | 4645 nm, 500 nm | 4645.000 nm, 500.000 nm |
+| pair_p_w1_l0p5_u2_cross_d1_ntap | 1 to 4 over two rows | 2865 nm, 3295 nm | 2865.000 nm, 3295.000 nm |
+
 ## Not built yet
 
 The channel is not written yet. `signoff/pending` lists every open sign-off item with its reason, and `doc/design_review.rst` maps each design-review finding to its test or pending row. `docs/runs.md` records the timed runs.
