@@ -262,8 +262,8 @@ Every swept cell passes the layout checker in the CI run of commit 2b89b3e, list
 
 | Cell | Members' fingers | Hand centroid (x, y) | Checker, both members |
 |---|---|---|---|
-| pair_p_w1_l0p5_u2_abba_d1_ptap | 1, 2, 7, 8 and 3 to 6 of one row | 4645 nm, 500 nm | 4645.000 nm, 500.000 nm |
-| pair_p_w1_l0p5_u2_cross_d1_ntap | 1 to 4 over two rows | 2865 nm, 3295 nm | 2865.000 nm, 3295.000 nm |
+| pair_p_w1_l0p5_u2_abba_d1_ptap | 1, 2, 7, 8 and 3 to 6, counted from the first dummy as 0 | 4645 nm, 500 nm | 4645.000 nm, 500.000 nm |
+| pair_p_w1_l0p5_u2_cross_d1_ntap | 1, 2 of the first row with 3, 4 of the second, and the reverse | 2865 nm, 3295 nm | 2865.000 nm, 3295.000 nm |
 
 ## Not built yet
 
