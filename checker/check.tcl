@@ -6,6 +6,13 @@ namespace eval checker {
     variable limit 5
     variable rules {centroid dummies orientation ring metal wells match}
 
+    # Rule procs of transistor groups and of MiM and resistor groups
+    variable rule_procs [dict create \
+        gate    {centroid rule_centroid dummies rule_dummies orientation rule_orientation ring rule_ring
+                 metal rule_metal wells rule_wells match rule_match} \
+        passive {centroid rule_centroid dummies rule_passive_dummies orientation rule_passive_orientation
+                 ring rule_ring metal rule_passive_metal wells rule_passive_wells match rule_match}]
+
     # Record templates: a word is literal, a slot begins with @
     variable facts_templates [dict create \
         cell   {@name} \
@@ -28,6 +35,9 @@ namespace eval checker {
         dummies {@name none} \
         ground  {@net} \
         dnwell  {@net @net}]
+
+    # Regions of a tap of each kind, outside and inside a deep n-well
+    variable tap_regions {ptap {substrate dnpwell} ntap {nwell dnring}}
 
     # Member forms by group type, with the names of their net fields
     variable member_forms [dict create \
@@ -60,8 +70,9 @@ proc checker::fields {template words} {
                 if {![regexp {^-?[0-9]+$} $word]} {
                     return -code error "'$word' is not an integer"
                 }
-                # Read as decimal, so that a leading zero is not octal
-                scan $word %d word
+                # Read as decimal and exact: a leading zero is not octal, and a
+                # long number must not wrap to a small one
+                scan $word %lld word
             }
             gid - tid - did - oid - mid - rid {
                 set prefix [string index $slot 0]
@@ -129,6 +140,7 @@ proc checker::rect_of {x1 y1 x2 y2 where} {
 proc checker::read_facts {path} {
     variable facts_templates
     variable facts_kinds
+    variable tap_regions
     set facts [dict create cell "" gates {} taps {} dnwells {} overs {} mims {} resistors {} nets {}]
     set ids {}
     set ended 0
@@ -169,16 +181,22 @@ proc checker::read_facts {path} {
             gate {
                 lassign [lrange $values 5 end] type axis w l gate body region left right
                 drawn_size gate $id $rect $axis $w $l $where
+                if {$type eq "p" && $region eq "dnpwell"} {
+                    unreadable "$where: gate $id of type p in region dnpwell, which only an NMOS has"
+                }
                 dict set facts gates $id [dict create id $id rect $rect type $type axis $axis w $w l $l \
-                    gate $gate body $body region $region left $left right $right]
+                    gate $gate body $body region $region left $left right $right line $number]
                 foreach net [list $gate $body $left $right] {
                     dict set facts nets $net 1
                 }
             }
             tap {
                 lassign [lrange $values 5 end] kind contact region net
+                if {$region ni [dict get $tap_regions $kind]} {
+                    unreadable "$where: tap $id is a $kind in region $region"
+                }
                 dict set facts taps $id [dict create id $id rect $rect kind $kind contact $contact \
-                    region $region net $net]
+                    region $region net $net line $number]
                 dict set facts nets $net 1
             }
             dnwell {
@@ -228,6 +246,26 @@ proc checker::read_facts {path} {
     dict for {id over} [dict get $facts overs] {
         if {![dict exists $facts gates [dict get $over gate]]} {
             unreadable "facts $path line [dict get $over line]: over $id names an unknown gate [dict get $over gate]"
+        }
+    }
+
+    # Check each region against the deep n-wells: a tap or NMOS gate inside one is
+    # in dnpwell or dnring, outside every one in substrate or nwell
+    foreach {kind keyword} {gates gate taps tap} {
+        dict for {id record} [dict get $facts $kind] {
+            set region [dict get $record region]
+            if {$kind eq "gates" && ([dict get $record type] eq "p" || $region eq "nwell")} {
+                continue
+            }
+            set inside [lmap {dnid dnwell} [dict get $facts dnwells] {
+                if {![rects_overlap [dict get $record rect] [dict get $dnwell rect]]} continue
+                set dnid
+            }]
+            set places [expr {$kind eq "gates" ? {substrate dnpwell} : [dict get $tap_regions [dict get $record kind]]}]
+            if {$region ne [lindex $places [expr {[llength $inside] > 0}]]} {
+                set place [expr {[llength $inside] ? "lies in deep n-well [join $inside { and }]" : "lies in no deep n-well"}]
+                unreadable "facts $path line [dict get $record line]: $keyword $id in region $region $place"
+            }
         }
     }
     return $facts
@@ -352,15 +390,27 @@ proc checker::rects_overlap {a b} {
     return [expr {[overlap $ax1 $ax2 $bx1 $bx2] && [overlap $ay1 $ay2 $by1 $by2]}]
 }
 
-# Interval across the current and twice the centre along it
+# Interval of a rectangle on one coordinate, and twice its centre there
+proc checker::span {rect coordinate} {
+    lassign $rect x1 y1 x2 y2
+    return [expr {$coordinate eq "x" ? [list $x1 $x2] : [list $y1 $y2]}]
+}
+
+proc checker::centre2 {rect coordinate} {
+    return [tcl::mathop::+ {*}[span $rect $coordinate]]
+}
+
+proc checker::other {coordinate} {
+    return [expr {$coordinate eq "x" ? "y" : "x"}]
+}
+
+# Interval of a gate across the current and twice its centre along it
 proc checker::across {gate} {
-    lassign [dict get $gate rect] x1 y1 x2 y2
-    return [expr {[dict get $gate axis] eq "x" ? [list $y1 $y2] : [list $x1 $x2]}]
+    return [span [dict get $gate rect] [other [dict get $gate axis]]]
 }
 
 proc checker::along2 {gate} {
-    lassign [dict get $gate rect] x1 y1 x2 y2
-    return [expr {[dict get $gate axis] eq "x" ? $x1 + $x2 : $y1 + $y2}]
+    return [centre2 [dict get $gate rect] [dict get $gate axis]]
 }
 
 # Half of an integer, exact
@@ -378,6 +428,60 @@ proc checker::bbox {rects} {
         set y2 [expr {max($y2, $d)}]
     }
     return [list $x1 $y1 $x2 $y2]
+}
+
+# Owner of each unit, the first member that claims it, and the units that more than one member claims
+proc checker::claims {found} {
+    set owner [dict create]
+    set claimants [dict create]
+    dict for {name ids} $found {
+        foreach id $ids {
+            if {![dict exists $owner $id]} {
+                dict set owner $id $name
+            }
+            dict lappend claimants $id $name
+        }
+    }
+
+    # Name the shared units, grouped by the members that claim them
+    set shared [dict create]
+    dict for {id names} $claimants {
+        if {[llength $names] > 1} {
+            dict lappend shared $names $id
+        }
+    }
+    set texts [lmap {names ids} $shared {
+        format "%s and %s share %s" [join [lrange $names 0 end-1] {, }] [lindex $names end] [join $ids { }]
+    }]
+    return [list $owner $texts]
+}
+
+# Units of one line in order along it, with the members' first and last and the units beyond each end
+proc checker::line_order {entries owner} {
+    set order [lmap entry [lsort -integer -index 0 $entries] {lindex $entry 1}]
+    set indices {}
+    set index 0
+    foreach id $order {
+        if {[dict exists $owner $id]} {
+            lappend indices $index
+        }
+        incr index
+    }
+    set first [lindex $indices 0]
+    set last [lindex $indices end]
+    set outside_before [lreverse [lrange $order 0 [expr {$first - 1}]]]
+    set outside_after [lrange $order [expr {$last + 1}] end]
+    return [dict create order $order first $first last $last \
+        before [lindex $outside_before 0] after [lindex $outside_after 0] \
+        outside_before $outside_before outside_after $outside_after]
+}
+
+# A line is keyed by the coordinate of its interval, so a row of gates with
+# current along x is "row y LOW HIGH"; MiM lines on x are columns
+proc checker::line_label {type key} {
+    lassign $key coordinate low high
+    set name [expr {$type eq "mim" && $coordinate eq "x" ? "column" : "row"}]
+    return "$name $coordinate $low $high"
 }
 
 # Fingers, rows, row-end dummies and box of one group
@@ -409,59 +513,51 @@ proc checker::dummy_run {gates line} {
     return $run
 }
 
-proc checker::group_layout {facts spec} {
+proc checker::gate_layout {facts spec} {
     set gates [dict get $facts gates]
     set fingers [dict create]
-    set owner [dict create]
     dict for {name member} [dict get $spec members] {
         set ends [lsort [list [dict get $member drain] [dict get $member source]]]
-        set found {}
-        dict for {id gate} $gates {
-            if {[dict get $gate gate] eq [dict get $member gate] &&
-                [lsort [list [dict get $gate left] [dict get $gate right]]] eq $ends} {
-                lappend found $id
-                if {![dict exists $owner $id]} {
-                    dict set owner $id $name
-                }
-            }
-        }
-        dict set fingers $name $found
+        dict set fingers $name [lmap {id gate} $gates {
+            if {[dict get $gate gate] ne [dict get $member gate] ||
+                [lsort [list [dict get $gate left] [dict get $gate right]]] ne $ends} continue
+            set id
+        }]
     }
+    lassign [claims $fingers] owner shared
 
     # Rows: member fingers of one axis and one interval across the current
-    set rows [dict create]
-    foreach id [dict keys $owner] {
+    set keys {}
+    dict for {id name} $owner {
         set gate [dict get $gates $id]
-        dict lappend rows [list [dict get $gate axis] {*}[across $gate]] $id
+        set key [list [other [dict get $gate axis]] {*}[across $gate]]
+        if {$key ni $keys} {
+            lappend keys $key
+        }
     }
 
-    # Gates of each row in order along the axis, and the nearest gate beyond each end
-    set ordered [dict create]
+    # Gates of each row in order along the axis, the nearest gate beyond each end and the run beyond it
+    set lines [dict create]
     set dummies {}
-    dict for {key members} $rows {
-        lassign $key axis low high
-        set line {}
+    foreach key $keys {
+        lassign $key coordinate low high
+        set entries {}
         dict for {id gate} $gates {
-            if {[dict get $gate axis] eq $axis && [overlap {*}[across $gate] $low $high]} {
-                lappend line [list [along2 $gate] $id]
+            if {[dict get $gate axis] eq [other $coordinate] && [overlap {*}[across $gate] $low $high]} {
+                lappend entries [list [along2 $gate] $id]
             }
         }
-        set line [lmap entry [lsort -integer -index 0 $line] {lindex $entry 1}]
-        set indices [lmap id $line {expr {[dict exists $owner $id] ? [lsearch -exact $line $id] : -1}}]
-        set indices [lsearch -all -inline -not $indices -1]
-        set firstindex [tcl::mathfunc::min {*}$indices]
-        set lastindex [tcl::mathfunc::max {*}$indices]
-        set before [expr {$firstindex > 0 ? [lindex $line [expr {$firstindex - 1}]] : ""}]
-        set after [expr {$lastindex < [llength $line] - 1 ? [lindex $line [expr {$lastindex + 1}]] : ""}]
-        set outer [concat [dummy_run $gates [lreverse [lrange $line 0 $firstindex]]] \
-            [dummy_run $gates [lrange $line $lastindex end]]]
-        foreach id [concat $before $after $outer] {
+        set line [line_order $entries $owner]
+        set order [dict get $line order]
+        set outer [concat \
+            [dummy_run $gates [list [lindex $order [dict get $line first]] {*}[dict get $line outside_before]]] \
+            [dummy_run $gates [list [lindex $order [dict get $line last]] {*}[dict get $line outside_after]]]]
+        foreach id [concat [dict get $line before] [dict get $line after] $outer] {
             if {$id ni $dummies} {
                 lappend dummies $id
             }
         }
-        dict set ordered $key [dict create order $line first $firstindex last $lastindex \
-            before $before after $after]
+        dict set lines $key $line
     }
 
     set box ""
@@ -479,12 +575,13 @@ proc checker::group_layout {facts spec} {
             dict set absent $name "$name has no fingers"
         }
     }
-    return [dict create fingers $fingers owner $owner rows $ordered dummies $dummies box $box \
-        units $units absent $absent]
+    return [dict create fingers $fingers owner $owner lines $lines dummies $dummies box $box \
+        units $units absent $absent shared $shared]
 }
 
 # Centroid: area weighted over each member's rectangles, compared exactly with the limit
-proc checker::rule_centroid {layout} {
+# A unit that two members claim would pull both centroids alike, so it fails the rule
+proc checker::rule_centroid {facts match spec layout} {
     variable limit
     set sums {}
     set names {}
@@ -510,6 +607,7 @@ proc checker::rule_centroid {layout} {
         lappend texts [format "%s at %.3f %.3f" $name [expr {double($sx) / (2 * $area)}] \
             [expr {double($sy) / (2 * $area)}]]
     }
+    lappend problems {*}[dict get $layout shared]
     if {[llength $problems]} {
         return [list 0 [join $problems {, }]]
     }
@@ -555,17 +653,44 @@ proc checker::end_names {axis} {
     return [expr {$axis eq "x" ? {left right} : {bottom top}}]
 }
 
+# W across the current and L along it; a MiM unit's W lies on x
+proc checker::unit_size {type unit} {
+    if {$type ne "mim"} {
+        return [list W [dict get $unit w] L [dict get $unit l]]
+    }
+    lassign [dict get $unit rect] x1 y1 x2 y2
+    return [list W [expr {$x2 - $x1}] L [expr {$y2 - $y1}]]
+}
+
+# Compare the unit beyond one end of a line with its neighbour member unit: W, L and distance
+proc checker::end_problems {type label side dummy neighbour noun units distance pitch} {
+    set dummy_size [unit_size $type [dict get $units $dummy]]
+    set member_size [unit_size $type [dict get $units $neighbour]]
+    set problems {}
+    foreach size {W L} {
+        if {[dict get $dummy_size $size] != [dict get $member_size $size]} {
+            lappend problems "$label: $side dummy $dummy $size [dict get $dummy_size $size],\
+                $noun $neighbour [dict get $member_size $size]"
+        }
+    }
+    if {$pitch ne "" && $distance != $pitch} {
+        lappend problems "$label: $side dummy $dummy at [half $distance] from $neighbour, pitch [half $pitch]"
+    }
+    return $problems
+}
+
 # Dummies: a closed run of member fingers at one pitch, ended by matching dummies
-proc checker::rule_dummies {facts spec layout} {
+proc checker::rule_dummies {facts match spec layout} {
+    set type [dict get $spec type]
     set gates [dict get $facts gates]
     set owner [dict get $layout owner]
     set members [dict get $spec members]
     set problems {}
     set notes {}
-    dict for {key row} [dict get $layout rows] {
-        lassign $key axis low high
-        set label "row $axis $low $high"
-        dict with row {}
+    dict for {key line} [dict get $layout lines] {
+        set label [line_label $type $key]
+        set along [other [lindex $key 0]]
+        dict with line {}
         set run [lrange $order $first $last]
 
         # Name every gate inside the run that is not a member finger
@@ -591,26 +716,17 @@ proc checker::rule_dummies {facts spec layout} {
         }
 
         # Judge the nearest gate beyond each end against its neighbour finger
-        foreach side [end_names $axis] dummy [list $before $after] finger [list [lindex $run 0] [lindex $run end]] \
+        foreach side [end_names $along] dummy [list $before $after] finger [list [lindex $run 0] [lindex $run end]] \
             sign {-1 1} {
             if {$dummy eq ""} {
                 lappend problems "$label: no gate beyond the $side end"
                 continue
             }
-            set d [dict get $gates $dummy]
-            set f [dict get $gates $finger]
+            set distance [expr {$sign * ([along2 [dict get $gates $dummy]] - [along2 [dict get $gates $finger]])}]
+            lappend problems {*}[end_problems $type $label $side $dummy $finger finger $gates $distance $pitch]
             set source [dict get $members [dict get $owner $finger] source]
-            foreach size {w l} {
-                if {[dict get $d $size] != [dict get $f $size]} {
-                    lappend problems "$label: $side dummy $dummy [string toupper $size] [dict get $d $size], finger $finger [dict get $f $size]"
-                }
-            }
-            set distance [expr {$sign * ([along2 $d] - [along2 $f])}]
-            if {$pitch ne "" && $distance != $pitch} {
-                lappend problems "$label: $side dummy $dummy at [half $distance] from $finger, pitch [half $pitch]"
-            }
-            if {[dict get $d gate] ne $source} {
-                lappend problems "$label: $side dummy $dummy gate on [dict get $d gate], source $source"
+            if {[dict get $gates $dummy gate] ne $source} {
+                lappend problems "$label: $side dummy $dummy gate on [dict get $gates $dummy gate], source $source"
             }
         }
         lappend notes "$label pitch [expr {$pitch eq "" ? "none" : [half $pitch]}] dummies $before $after"
@@ -621,12 +737,17 @@ proc checker::rule_dummies {facts spec layout} {
     return [list 1 [join $notes {; }]]
 }
 
-# Orientation: one axis and balanced current directions
-proc checker::rule_orientation {facts spec layout} {
-    set gates [dict get $facts gates]
+# Axes of the group's members and line-end dummies, as the orientation rules print them
+proc checker::group_axes {records layout} {
     set ids [concat [dict keys [dict get $layout owner]] [dict get $layout dummies]]
-    set axes [lsort -unique [lmap id $ids {dict get $gates $id axis}]]
-    set ok [expr {[llength $axes] == 1}]
+    set axes [lsort -unique [lmap id $ids {dict get $records $id axis}]]
+    return [list [expr {[llength $axes] == 1}] "[expr {[llength $axes] == 1 ? "axis" : "axes"}] [join $axes { and }]"]
+}
+
+# Orientation: one axis and balanced current directions
+proc checker::rule_orientation {facts match spec layout} {
+    set gates [dict get $facts gates]
+    lassign [group_axes $gates $layout] ok text
     set counts {}
     dict for {name fingers} [dict get $layout fingers] {
         set source [dict get $spec members $name source]
@@ -640,14 +761,14 @@ proc checker::rule_orientation {facts spec layout} {
         }
         lappend counts "$name $left left $right right"
     }
-    set text "[expr {[llength $axes] == 1 ? "axis" : "axes"}] [join $axes { and }], [join $counts {, }]"
-    return [list $ok $text]
+    return [list $ok "$text, [join $counts {, }]"]
 }
 
-# Closed loop test on the 5 nm grid: flood the free space from outside
-# Free space moves diagonally too, so taps that meet only at a corner leave a gap
-proc checker::enclosed {rects box} {
-    set all [concat $rects [list $box]]
+# Cells of the grid that the rectangle edges cut, each covered cell naming the
+# rectangles over it; the edges of the cutting rectangles cut the grid but cover nothing
+# Cell i spans from coordinate i-1 to coordinate i, with open cells at both ends
+proc checker::grid {rects {cutting {}}} {
+    set all [concat $rects $cutting]
     set xs [lsort -integer -unique [concat {*}[lmap r $all {list [lindex $r 0] [lindex $r 2]}]]]
     set ys [lsort -integer -unique [concat {*}[lmap r $all {list [lindex $r 1] [lindex $r 3]}]]]
     set xi [dict create]
@@ -660,19 +781,25 @@ proc checker::enclosed {rects box} {
     foreach y $ys {
         dict set yi $y [incr index]
     }
-
-    # Cell i spans from coordinate i-1 to coordinate i, with open cells at both ends
-    set nx [llength $xs]
-    set ny [llength $ys]
     set covered [dict create]
+    set index 0
     foreach rect $rects {
         lassign $rect x1 y1 x2 y2
         for {set i [dict get $xi $x1]} {$i < [dict get $xi $x2]} {incr i} {
             for {set j [dict get $yi $y1]} {$j < [dict get $yi $y2]} {incr j} {
-                dict set covered $i,$j 1
+                dict lappend covered $i,$j $index
             }
         }
+        incr index
     }
+    return [dict create xi $xi yi $yi nx [llength $xs] ny [llength $ys] covered $covered]
+}
+
+# Closed loop test on the 5 nm grid: flood the free space from outside
+# Free space moves diagonally too, so taps that meet only at a corner leave a gap
+proc checker::enclosed {rects box} {
+    set grid [grid $rects [list $box]]
+    dict with grid {}
     lassign $box bx1 by1 bx2 by2
     set bi1 [dict get $xi $bx1]
     set bi2 [expr {[dict get $xi $bx2] - 1}]
@@ -704,6 +831,42 @@ proc checker::enclosed {rects box} {
     return 1
 }
 
+# Groups of rectangles joined by overlap or a shared stretch of edge, as lists of indices
+# Covered cells join only through a side, not a corner, because free space passes a corner
+proc checker::joined {rects} {
+    set count [llength $rects]
+    for {set index 0} {$index < $count} {incr index} {
+        set parent($index) $index
+    }
+    set covered [dict get [grid $rects] covered]
+    dict for {cell indices} $covered {
+        lassign [split $cell ,] i j
+        set neighbours [list $i,[expr {$j + 1}] [expr {$i + 1}],$j]
+        foreach other [concat [lrange $indices 1 end] {*}[lmap next $neighbours {
+            if {![dict exists $covered $next]} continue
+            lindex [dict get $covered $next] 0
+        }]] {
+            set a [join_root parent [lindex $indices 0]]
+            set b [join_root parent $other]
+            set parent([expr {max($a, $b)}]) [expr {min($a, $b)}]
+        }
+    }
+    set groups [dict create]
+    for {set index 0} {$index < $count} {incr index} {
+        dict lappend groups [join_root parent $index] $index
+    }
+    return [dict values $groups]
+}
+
+proc checker::join_root {arrayname index} {
+    upvar 1 $arrayname parent
+    while {$parent($index) != $index} {
+        set parent($index) $parent($parent($index))
+        set index $parent($index)
+    }
+    return $index
+}
+
 # Sides of the box that a contacted tap faces
 proc checker::contacted_sides {rects box} {
     lassign $box bx1 by1 bx2 by2
@@ -728,77 +891,93 @@ proc checker::contacted_sides {rects box} {
     return [lsort -unique $sides]
 }
 
-proc checker::rule_ring {facts spec layout} {
+# Ring: the taps of each ring line close around the box, and the loop that closes
+# is contacted on every side; contacts on taps off that loop do not count
+proc checker::rule_ring {facts match spec layout} {
     set box [dict get $layout box]
     set rings [dict get $spec rings]
     if {[llength $rings] == 0} {
         return [list 1 "no ring line"]
     }
+    lassign $box bx1 by1 bx2 by2
     set ok 1
     set texts {}
     foreach ring $rings {
         lassign $ring kind net
-        set rects {}
-        set contacted {}
-        dict for {id tap} [dict get $facts taps] {
-            if {[dict get $tap kind] eq $kind && [dict get $tap net] eq $net} {
-                lappend rects [dict get $tap rect]
-                if {[dict get $tap contact]} {
-                    lappend contacted [dict get $tap rect]
-                }
-            }
-        }
+        set taps [lmap {id tap} [dict get $facts taps] {
+            if {[dict get $tap kind] ne $kind || [dict get $tap net] ne $net} continue
+            set tap
+        }]
+        set rects [lmap tap $taps {dict get $tap rect}]
         if {[llength $rects] == 0} {
             set ok 0
             lappend texts "$kind $net: no $kind on $net"
             continue
         }
-        set problems {}
         if {![enclosed $rects $box]} {
-            lappend problems "open, the outside reaches the box $box"
-        }
-        set sides [contacted_sides $contacted $box]
-        set missing [lmap side {left right bottom top} {
-            if {$side in $sides} continue
-            set side
-        }]
-        if {[llength $missing]} {
-            lappend problems "no contacted tap on the [join $missing { and }] side"
-        }
-        if {[llength $problems]} {
             set ok 0
-            lappend texts "$kind $net: [join $problems {, }]"
+            lappend texts "$kind $net: open, the outside reaches the box $box"
+            continue
+        }
+
+        # Find the joined taps that close around the box alone, and keep the one with most contacted sides
+        set best ""
+        set missing {}
+        foreach group [joined $rects] {
+            set loop [lmap index $group {lindex $rects $index}]
+            lassign [bbox $loop] x1 y1 x2 y2
+            if {$x1 > $bx1 || $y1 > $by1 || $x2 < $bx2 || $y2 < $by2 || ![enclosed $loop $box]} {
+                continue
+            }
+            set contacted [lmap index $group {
+                if {![dict get [lindex $taps $index] contact]} continue
+                lindex $rects $index
+            }]
+            set sides [contacted_sides $contacted $box]
+            set lacking [lmap side {left right bottom top} {
+                if {$side in $sides} continue
+                set side
+            }]
+            if {$best eq "" || [llength $lacking] < [llength $missing]} {
+                set best $loop
+                set missing $lacking
+            }
+        }
+        if {$best eq ""} {
+            set ok 0
+            lappend texts "$kind $net: the taps close around the box $box only together, in no single loop"
+        } elseif {[llength $missing]} {
+            set ok 0
+            lappend texts "$kind $net: no contacted tap on the [join $missing { and }] side of its loop"
         } else {
-            lappend texts "$kind $net: [llength $rects] taps closed around $box, contacted on 4 sides"
+            lappend texts "$kind $net: loop of [llength $best] taps closed around $box, contacted on 4 sides"
         }
     }
     return [list $ok [join $texts {; }]]
 }
 
-# Metal: no shape over a gate, by the intersection recomputed from the gate record
-proc checker::rule_metal {facts spec layout} {
+# Metal: no shape over a gate of the group, by the intersection recomputed from
+# the gate record, whichever gate the over record names
+proc checker::rule_metal {facts match spec layout} {
     set gates [dict get $facts gates]
     set ids [concat [dict keys [dict get $layout owner]] [dict get $layout dummies]]
+    set overs [dict get $facts overs]
     set problems {}
-    set named 0
-    dict for {id over} [dict get $facts overs] {
-        set gate [dict get $over gate]
-        if {$gate ni $ids} {
-            continue
-        }
-        incr named
+    dict for {id over} $overs {
         lassign [dict get $over rect] ax1 ay1 ax2 ay2
-        lassign [dict get $gates $gate rect] bx1 by1 bx2 by2
-        set dx [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
-        set dy [expr {min($ay2, $by2) - max($ay1, $by1)}]
-        if {$dx > 0 && $dy > 0} {
-            lappend problems "$id [dict get $over layer] over $gate by $dx x $dy nm"
+        foreach gate $ids {
+            lassign [dict get $gates $gate rect] bx1 by1 bx2 by2
+            set dx [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
+            set dy [expr {min($ay2, $by2) - max($ay1, $by1)}]
+            if {$dx > 0 && $dy > 0} {
+                lappend problems "$id [dict get $over layer] over $gate by $dx x $dy nm"
+            }
         }
     }
     if {[llength $problems]} {
         return [list 0 [join $problems {, }]]
     }
-    return [list 1 "no shape over its [llength $ids] gates, $named over records name them"]
+    return [list 1 "none of the [dict size $overs] shapes over gates overlaps its [llength $ids] gates"]
 }
 
 # Count the substrate taps and name those that are no p-tap on the ground net
@@ -848,7 +1027,7 @@ proc checker::rule_wells {facts match spec layout} {
     lassign [substrate_taps $facts $ground] substrate found
     lappend problems {*}$found
 
-    # Deep n-wells against the dnwell lines
+    # Deep n-wells against the dnwell lines, each line matched by one deep n-well only
     set lines [dict get $match dnwells]
     foreach line $lines {
         if {[lindex $line 0] eq [lindex $line 1]} {
@@ -859,17 +1038,33 @@ proc checker::rule_wells {facts match spec layout} {
     if {[llength $lines] != [dict size $records]} {
         lappend problems "[llength $lines] dnwell lines for [dict size $records] deep n-wells"
     }
+    set unmatched $lines
     dict for {id dnwell} $records {
         set ring [dict get $dnwell ring]
         set pwell [dict get $dnwell pwell]
-        set declared [lmap line $lines {
-            if {[lindex $line 0] ne $ring} continue
-            lindex $line 1
-        }]
-        if {[llength $declared] == 0} {
-            lappend problems "deep n-well $id ring $ring has no dnwell line"
-        } elseif {$pwell ni $declared} {
-            lappend problems "deep n-well $id p-well $pwell, dnwell line says [join $declared { or }]"
+
+        # Take the first unmatched line with both nets of the deep n-well
+        set index 0
+        foreach line $unmatched {
+            if {[lindex $line 0] eq $ring && [lindex $line 1] eq $pwell} {
+                break
+            }
+            incr index
+        }
+        if {$index < [llength $unmatched]} {
+            set unmatched [lreplace $unmatched $index $index]
+        } else {
+            set declared [lmap line $unmatched {
+                if {[lindex $line 0] ne $ring} continue
+                lindex $line 1
+            }]
+            if {[llength $declared]} {
+                lappend problems "deep n-well $id p-well $pwell, dnwell line says [join $declared { or }]"
+            } elseif {[lsearch -exact -index 0 $lines $ring] >= 0} {
+                lappend problems "deep n-well $id ring $ring p-well $pwell, its dnwell line matches another deep n-well"
+            } else {
+                lappend problems "deep n-well $id ring $ring has no dnwell line"
+            }
         }
         dict for {tapid tap} [dict get $facts taps] {
             if {![rects_overlap [dict get $tap rect] [dict get $dnwell rect]]} {
@@ -903,7 +1098,7 @@ proc checker::rule_wells {facts match spec layout} {
 }
 
 # Match: every named net occurs in the facts
-proc checker::rule_match {facts match spec} {
+proc checker::rule_match {facts match spec layout} {
     set named {}
     dict for {name member} [dict get $spec members] {
         lappend named {*}[dict get $member nets]
@@ -929,20 +1124,6 @@ proc checker::rule_match {facts match spec} {
         return [list 0 "[join $missing {, }] not in the layout"]
     }
     return [list 1 "all [llength $named] nets found"]
-}
-
-# Interval of a rectangle on one coordinate, and twice its centre there
-proc checker::span {rect coordinate} {
-    lassign $rect x1 y1 x2 y2
-    return [expr {$coordinate eq "x" ? [list $x1 $x2] : [list $y1 $y2]}]
-}
-
-proc checker::centre2 {rect coordinate} {
-    return [tcl::mathop::+ {*}[span $rect $coordinate]]
-}
-
-proc checker::other {coordinate} {
-    return [expr {$coordinate eq "x" ? "y" : "x"}]
 }
 
 # Resistor bodies on the path from the first end net to the second
@@ -1051,16 +1232,10 @@ proc checker::passive_layout {facts spec} {
             }
         }
     }
-    set owner [dict create]
-    set rects [dict create]
-    dict for {name ids} $found {
-        foreach id $ids {
-            if {![dict exists $owner $id]} {
-                dict set owner $id $name
-            }
-        }
-        dict set rects $name [lmap id $ids {dict get $units $id rect}]
-    }
+    lassign [claims $found] owner shared
+    set rects [dict map {name ids} $found {
+        lmap id $ids {dict get $units $id rect}
+    }]
 
     # Lines: member units grouped by their interval on one coordinate
     # MiM units form rows and columns, resistor bodies rows across their current
@@ -1082,30 +1257,21 @@ proc checker::passive_layout {facts spec} {
     foreach key $keys {
         lassign $key coordinate low high
         set along [other $coordinate]
-        set line {}
+        set entries {}
         dict for {id unit} $units {
             if {[overlap {*}[span [dict get $unit rect] $coordinate] $low $high]} {
-                lappend line [list [centre2 [dict get $unit rect] $along] $id]
+                lappend entries [list [centre2 [dict get $unit rect] $along] $id]
             }
         }
-        set line [lmap entry [lsort -integer -index 0 $line] {lindex $entry 1}]
-        set indices [lmap id $line {expr {[dict exists $owner $id] ? [lsearch -exact $line $id] : -1}}]
-        set indices [lsearch -all -inline -not $indices -1]
-        set first [tcl::mathfunc::min {*}$indices]
-        set last [tcl::mathfunc::max {*}$indices]
-        set outside_before [lreverse [lrange $line 0 [expr {$first - 1}]]]
-        set outside_after [lrange $line [expr {$last + 1}] end]
-        set before [lindex $outside_before 0]
-        set after [lindex $outside_after 0]
+        set line [line_order $entries $owner]
         if {![dict get $spec none]} {
-            foreach id [list $before $after] {
+            foreach id [list [dict get $line before] [dict get $line after]] {
                 if {$id ne "" && $id ni $dummies} {
                     lappend dummies $id
                 }
             }
         }
-        dict set lines $key [dict create order $line first $first last $last before $before after $after \
-            outside_before $outside_before outside_after $outside_after]
+        dict set lines $key $line
     }
 
     # Box of every unit, dummies beyond the line ends included
@@ -1113,26 +1279,12 @@ proc checker::passive_layout {facts spec} {
     if {[dict size $units]} {
         set box [bbox [lmap {id unit} $units {dict get $unit rect}]]
     }
-    return [dict create owner $owner dummies $dummies lines $lines box $box units $rects absent $absent]
-}
-
-proc checker::line_label {type key} {
-    lassign $key coordinate low high
-    set name [expr {$type eq "mim" && $coordinate eq "x" ? "column" : "row"}]
-    return "$name $coordinate $low $high"
-}
-
-# W across the current and L along it; a MiM unit's W lies on x
-proc checker::unit_size {type unit} {
-    if {$type eq "res"} {
-        return [list W [dict get $unit w] L [dict get $unit l]]
-    }
-    lassign [dict get $unit rect] x1 y1 x2 y2
-    return [list W [expr {$x2 - $x1}] L [expr {$y2 - $y1}]]
+    return [dict create owner $owner dummies $dummies lines $lines box $box units $rects absent $absent \
+        shared $shared]
 }
 
 # Dummies of a MiM or resistor group: a matching unit beyond both ends of every line, or none declared
-proc checker::rule_passive_dummies {facts spec layout} {
+proc checker::rule_passive_dummies {facts match spec layout} {
     set type [dict get $spec type]
     set units [dict get $facts [expr {$type eq "mim" ? "mims" : "resistors"}]]
     set members [dict get $spec members]
@@ -1205,20 +1357,10 @@ proc checker::rule_passive_dummies {facts spec layout} {
                 continue
             }
             set d [dict get $units $dummy]
-            set n [dict get $units $neighbour]
-            set dummy_size [unit_size $type $d]
-            set member_size [unit_size $type $n]
-            foreach size {W L} {
-                if {[dict get $dummy_size $size] != [dict get $member_size $size]} {
-                    lappend problems "$label: $side dummy $dummy $size [dict get $dummy_size $size],\
-                        $noun $neighbour [dict get $member_size $size]"
-                }
-            }
-            set distance [expr {$sign * ([centre2 [dict get $d rect] $along] - [centre2 [dict get $n rect] $along])}]
+            set distance [expr {$sign * ([centre2 [dict get $d rect] $along] - \
+                [centre2 [dict get $units $neighbour rect] $along])}]
             dict lappend distances $scope $distance
-            if {$pitch ne "" && $distance != $pitch} {
-                lappend problems "$label: $side dummy $dummy at [half $distance] from $neighbour, pitch [half $pitch]"
-            }
+            lappend problems {*}[end_problems $type $label $side $dummy $neighbour $noun $units $distance $pitch]
             if {$type eq "mim"} {
                 set bottom [dict get $members [dict get $owner $neighbour] bottom]
                 if {[dict get $d top] ne [dict get $d bottom]} {
@@ -1251,13 +1393,17 @@ proc checker::rule_passive_dummies {facts spec layout} {
 }
 
 # Orientation of resistor bodies: members and line-end dummies on one axis
-proc checker::rule_passive_orientation {facts spec layout} {
-    set bodies [dict get $facts resistors]
-    set ids [concat [dict keys [dict get $layout owner]] [dict get $layout dummies]]
-    set axes [lsort -unique [lmap id $ids {dict get $bodies $id axis}]]
-    set text "[expr {[llength $axes] == 1 ? "axis" : "axes"}] [join $axes { and }],\
-        [dict size [dict get $layout owner]] member bodies and [llength [dict get $layout dummies]] dummies"
-    return [list [expr {[llength $axes] == 1}] $text]
+proc checker::rule_passive_orientation {facts match spec layout} {
+    if {[dict get $spec type] eq "mim"} {
+        return {1 "not applicable to MiM units"}
+    }
+    lassign [group_axes [dict get $facts resistors] $layout] ok text
+    append text ", [dict size [dict get $layout owner]] member bodies and [llength [dict get $layout dummies]] dummies"
+    return [list $ok $text]
+}
+
+proc checker::rule_passive_metal {facts match spec layout} {
+    return [list 1 [expr {[dict get $spec type] eq "mim" ? "not applicable to MiM units" : "not applicable to resistor bodies"}]]
 }
 
 # Wells of a MiM or resistor group: substrate taps, and resistor bodies on the ground net
@@ -1280,77 +1426,31 @@ proc checker::rule_passive_wells {facts match spec layout} {
     return [list 1 $text]
 }
 
-# Judge one rule of a MiM or resistor group
-proc checker::passive_rule {rule facts match spec layout} {
-    set type [dict get $spec type]
-    switch -- $rule {
-        centroid {
-            return [rule_centroid $layout]
-        }
-        dummies {
-            return [rule_passive_dummies $facts $spec $layout]
-        }
-        orientation {
-            if {$type eq "mim"} {
-                return {1 "not applicable to MiM units"}
-            }
-            return [rule_passive_orientation $facts $spec $layout]
-        }
-        ring {
-            return [rule_ring $facts $spec $layout]
-        }
-        metal {
-            return [list 1 [expr {$type eq "mim" ? "not applicable to MiM units" : "not applicable to resistor bodies"}]]
-        }
-        wells {
-            return [rule_passive_wells $facts $match $spec $layout]
-        }
-        match {
-            return [rule_match $facts $match $spec]
-        }
-    }
-}
-
 # Judge every rule of every group, return the exit code and the lines
 proc checker::judge {facts match} {
     variable rules
+    variable rule_procs
     set cell [dict get $facts cell]
     set lines [list "check: $cell"]
     set failures 0
     dict for {group spec} [dict get $match groups] {
-        set passive [expr {[dict get $spec type] in {mim res}}]
-        if {$passive} {
-            set layout [passive_layout $facts $spec]
+        set kind [expr {[dict get $spec type] in {mim res} ? "passive" : "gate"}]
+        set layout [${kind}_layout $facts $spec]
+        if {$kind eq "passive"} {
             set nothing "no member units in the layout"
             set reasons [dict values [dict get $layout absent]]
             if {[llength $reasons]} {
                 append nothing " ([join $reasons {, }])"
             }
         } else {
-            set layout [group_layout $facts $spec]
             set nothing "no member fingers in the layout"
         }
         set empty [expr {[dict size [dict get $layout owner]] == 0}]
         foreach rule $rules {
             if {$empty && $rule ne "match"} {
                 set result [list 0 $nothing]
-            } elseif {$passive} {
-                set result [passive_rule $rule $facts $match $spec $layout]
             } else {
-                switch -- $rule {
-                    centroid {
-                        set result [rule_centroid $layout]
-                    }
-                    wells {
-                        set result [rule_wells $facts $match $spec $layout]
-                    }
-                    match {
-                        set result [rule_match $facts $match $spec]
-                    }
-                    default {
-                        set result [rule_$rule $facts $spec $layout]
-                    }
-                }
+                set result [[dict get $rule_procs $kind $rule] $facts $match $spec $layout]
             }
             lassign $result ok text
             if {$ok} {

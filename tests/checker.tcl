@@ -115,6 +115,18 @@ checker_fail "match naming a net the layout lacks" layout_pair_dnw.facts layout_
     match pair "GND not in the layout" 1
 checker_fail "member without fingers" layout_pair_p.facts layout_member_absent.match \
     centroid pair "M2 has no fingers" 2
+checker_fail "two members claiming the same fingers" layout_pair_p.facts layout_shared.match \
+    centroid pair "M1 and M3 share g2 g3 g8 g9" 1
+checker_fail "ring contacted on one side only by a tap outside it" layout_ring_contact_outside.facts \
+    layout_pair_p.match ring pair "*ptap AVSS: no contacted tap on the right side of its loop" 1
+checker_fail "ring contacted on one side only by a tap inside it" layout_ring_contact_inside.facts \
+    layout_pair_p.match ring pair "*ptap AVSS: no contacted tap on the right side of its loop" 1
+checker_fail "metal over a dummy whose over record names a gate outside the group" layout_metal_named.facts \
+    layout_pair_p.match metal pair "o1 metal1 over g10 by 5 x 1000 nm" 1
+checker_fail "two deep n-wells matching one dnwell line" layout_dnwell_twice.facts layout_dnwell_twice.match \
+    wells pair "deep n-well d2 p-well B, dnwell line says B2" 1
+checker_fail "two deep n-wells on the ring net of one dnwell line" layout_dnwell_twice.facts \
+    layout_dnwell_twice_ring.match wells pair "deep n-well d2 ring DVDD p-well B, its dnwell line matches another*" 2
 
 puts "checker passes on MiM and resistor groups"
 checker_pass "MiM array of 5 x 5 with a dummy ring" layout_mim.facts layout_mim.match caps
@@ -145,6 +157,8 @@ checker_fail "MiM dummy with its top off the bottom plate" layout_mim_dummy_floa
     dummies caps "*right dummy m15 top on a_9600_n7240#, bottom BOT*" 1
 checker_fail "MiM stray unit beside an array without dummies" layout_mim_none_stray.facts layout_mim_none.match \
     dummies caps "none declared, but *unit m5 of the members' size beyond the right end*" 1
+checker_fail "MiM members claiming the same units" layout_mim.facts layout_mim_shared.match \
+    centroid caps "Cf and Cf2 share m8 m12 m14 m18" 1
 checker_fail "MiM centroid outlier first of three" layout_mim_outlier_first.facts layout_mim_outlier.match \
     centroid caps "*spread x 9600.000 (A B)*" 1
 checker_fail "MiM centroid outlier last of three" layout_mim_outlier_last.facts layout_mim_outlier.match \
@@ -187,6 +201,15 @@ checker_error "unknown kind" layout_error_kind.facts layout_pair_p.match "*'ptab
 checker_error "gate size against its rect" layout_error_size.facts layout_pair_p.match "*gate g5 has w 1000 l 505*"
 checker_error "duplicate ID" layout_error_duplicate.facts layout_pair_p.match "*duplicate ID g4"
 checker_error "over naming an unknown gate" layout_error_over.facts layout_pair_p.match "*unknown gate g11"
+checker_error "integer past 64 bits" layout_error_bignum.facts layout_pair_p.match \
+    "*end counts gates -18446744073709551606, the file holds 10"
+checker_error "p-tap in region nwell" layout_error_tap_region.facts layout_pair_p.match "*tap t23 is a ptap in region nwell"
+checker_error "PMOS in region dnpwell" layout_error_gate_region.facts layout_pair_p.match \
+    "*gate g4 of type p in region dnpwell, which only an NMOS has"
+checker_error "region dnpwell outside every deep n-well" layout_error_dnpwell.facts layout_dnwell_undeclared.match \
+    "*line 5: gate g1 in region dnpwell lies in no deep n-well"
+checker_error "region substrate inside a deep n-well" layout_error_tap_inside.facts layout_pair_dnw.match \
+    "*tap t1 in region substrate lies in deep n-well d1"
 checker_error "cells differ" layout_error_cell.facts layout_pair_p.match "facts name cell *, match names cell *"
 checker_error "match keyword unknown" layout_pair_p.facts layout_error_keyword.match "*unknown keyword 'pin'"
 checker_error "match member of an undeclared group" layout_pair_p.facts layout_error_undeclared.match "*undeclared group pairs"
@@ -233,6 +256,12 @@ set corner {{-100 -100 1000 0} {-100 1000 1000 1100} {-100 0 0 1000} {1000 0 110
 report "checker ring joined only at a corner is open" [expr {![checker::enclosed $corner {0 0 1000 1000}]}] $corner
 set inside {{200 200 300 300}}
 report "checker taps inside the box enclose nothing" [expr {![checker::enclosed $inside {0 0 1000 1000}]}] $inside
+set groups [checker::joined {{0 0 10 10} {10 10 20 20}}]
+report "checker taps meeting at a corner stay apart" [expr {$groups eq {0 1}}] $groups
+set groups [checker::joined {{0 0 10 10} {10 5 20 20} {30 0 40 10}}]
+report "checker taps sharing a stretch of edge join" [expr {$groups eq {{0 1} 2}}] $groups
+set groups [checker::joined {{0 0 10 10} {30 0 40 10} {5 5 35 6}}]
+report "checker overlapping taps join" [expr {$groups eq {{0 1 2}}}] $groups
 
 # Centroids of two swept pairs against a hand figure from the drawn pitch
 puts "checker centroids of swept cells by hand"
