@@ -676,6 +676,17 @@ proc checker::end_problems {type label side dummy neighbour noun units distance 
     if {$pitch ne "" && $distance != $pitch} {
         lappend problems "$label: $side dummy $dummy at [half $distance] from $neighbour, pitch [half $pitch]"
     }
+
+    # Require a dummy finger or body in line with its neighbour across the row; the label names that coordinate
+    if {$type ne "mim"} {
+        set across [lindex $label 1]
+        set dummy_across [span [dict get $units $dummy rect] $across]
+        set member_across [span [dict get $units $neighbour rect] $across]
+        if {$dummy_across ne $member_across} {
+            lappend problems "$label: $side dummy $dummy spans [join $dummy_across { to }] across the row,\
+                $noun $neighbour [join $member_across { to }]"
+        }
+    }
     return $problems
 }
 
@@ -1020,6 +1031,8 @@ proc checker::rule_wells {facts match spec layout} {
             if {[dict get $gate body] ne $well} {
                 lappend problems "finger $id body [dict get $gate body], well $well"
             }
+        } elseif {[dict get $gate region] eq "substrate" && [dict get $gate body] ne $ground} {
+            lappend problems "finger $id body [dict get $gate body] in the substrate, ground $ground"
         }
     }
 

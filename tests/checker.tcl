@@ -97,6 +97,10 @@ checker_pass "second dummy beyond the first" layout_dummy_outer.facts layout_pai
 checker_fail "metal over the second dummy by one step" layout_metal_outer.facts layout_pair_p.match \
     metal pair "*o1 metal1 over g11 by 5 x 1000 nm*" 1
 checker_pass "metal over a gate one step past the dummy pitch" layout_metal_beyond.facts layout_pair_p.match pair
+checker_fail "dummy one step out of line" layout_dummy_shifted.facts layout_pair_p.match \
+    dummies pair "*right dummy g10 spans 5 to 1005 across the row, finger g9 0 to 1000*" 1
+checker_fail "NMOS body in the substrate off the ground net" layout_centroid_substep.facts layout_centroid_noground.match \
+    wells pair "*finger g2 body VSUB in the substrate, ground AVSS*" 1
 checker_fail "finger of the wrong current direction" layout_direction.facts layout_pair_p.match \
     orientation pair "*M1 3 left 1 right*" 1
 checker_fail "PMOS in an n-well on AVDD" layout_nwell_avdd.facts layout_pair_p.match \

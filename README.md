@@ -210,11 +210,11 @@ A facts file records what Magic sees in the GDS, with coordinates in nm. Magic w
 | Rule | Holds when |
 |---|---|
 | centroid | the area-weighted centroids of all members of a group differ by less than 5 nm (one grid step) on both axes, and no unit belongs to two members |
-| dummies | every row of a group has, beyond its first and last member unit, a dummy of the member's W and L at the row's pitch, with its gate on the member's source net (a MiM dummy's top on its bottom, a resistor dummy's ends on the body net) |
+| dummies | every row of a group has, beyond its first and last member unit, a dummy of the member's W and L at the row's pitch, with its gate on the member's source net (a MiM dummy's top on its bottom, a resistor dummy's ends on the body net). A dummy finger or resistor body must also lie in line with its neighbour across the row |
 | orientation | every gate or resistor body of a group runs along one axis, and each transistor member has as many fingers with the source on the left as on the right |
 | ring | each ring line's taps form one closed loop around the group, contacted on all four sides |
 | metal | no li1, metal or MiM shape overlaps a gate of the group |
-| wells | PMOS members sit in an n-well on the group's clean net, substrate taps are on the ground net, and each deep n-well matches a dnwell line of its own and has its ring taps on the ring net and its p-well taps and NMOS bodies on the p-well net |
+| wells | PMOS members sit in an n-well on the group's clean net, substrate taps and the bodies of NMOS members in the substrate are on the ground net, and each deep n-well matches a dnwell line of its own and has its ring taps on the ring net and its p-well taps and NMOS bodies on the p-well net |
 | match | every net that the match file names is in the layout |
 
 The checker prints one line per rule and group, with the figures it judged (each member's centroid, the row pitch, the finger counts of each current direction). A failing rule's line begins with `FAIL`. It exits with 0 when every rule holds, 1 on a violation, and 2 with a line beginning `ERROR` when a file is missing, cut off, has a line it can't parse, places a tap or gate in a region that its kind or the deep n-wells rule out, or names a different cell.
