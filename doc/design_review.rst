@@ -263,6 +263,19 @@ R20.
        just past 1 % each way in width and length, unequal errors in both
        orders, a count that differs, missing and garbled netlists), and the
        unit test "every body of" each swept array "on SUB".
+   * - R26
+     - The B port of an NMOS group outside a deep n-well is the substrate
+     - serious
+     - Its body ring or body strips are p-taps in the substrate, so B is the
+       die's substrate node and must be AVSS wherever the channel places the
+       group. The match file names B as the group's ground, and the wells
+       rule requires every substrate tap and every NMOS body in the
+       substrate on that net. Bodies that must differ from AVSS need a
+       deep n-well.
+     - The wells rule of ``make check-layout`` on the swept NMOS cells, and
+       the checker tests "substrate tap on the wrong net" and "NMOS body in
+       the substrate off the ground net". The channel's use of it is not
+       built yet (``channel:lvs``).
 
 When a pending row is met and leaves ``signoff/pending``, you should replace
 its name in this table with the test or run that now covers the finding.
