@@ -83,6 +83,14 @@ contact mvndc 12250 900 DD
 contact mvndc 13280 900 DS
 gds write [file join $gdsdir $cell.gds]
 
+# Paint p-taps on two substrate nets, one each side of the origin
+proc two_substrates {} {
+    rect mvpsd 3000 0 3410 1000
+    contact mvpsc 3120 400 SUBA
+    rect mvpsd -3410 0 -3000 1000
+    contact mvpsc -3290 400 SUBB
+}
+
 # A low-voltage NMOS, whose tile types the facts do not know
 set lvcell facts_lowvoltage
 load $lvcell -silent
@@ -95,10 +103,7 @@ set twocell facts_twosubstrates
 load $twocell -silent
 rect mvndiff 0 0 1000 1000
 rect poly 400 -200 600 1200
-rect mvpsd 3000 0 3410 1000
-contact mvpsc 3120 400 SUBA
-rect mvpsd -3410 0 -3000 1000
-contact mvpsc -3290 400 SUBB
+two_substrates
 gds write [file join $gdsdir $twocell.gds]
 
 # A deep n-well with its n-tap ring and nothing inside
@@ -197,10 +202,7 @@ gds write [file join $gdsdir $narrowcell.gds]
 set subcell facts_restwosubstrates
 load $subcell -silent
 resistor y 0 0 350 2000 RB RA
-rect mvpsd 3000 0 3410 1000
-contact mvpsc 3120 400 SUBA
-rect mvpsd -3410 0 -3000 1000
-contact mvpsc -3290 400 SUBB
+two_substrates
 gds write [file join $gdsdir $subcell.gds]
 
 # A cell that places another as a subcell
