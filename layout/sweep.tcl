@@ -16,6 +16,8 @@ set sweep {
     {pair -type p -w 0.42 -l 0.5 -units 2 -pattern cross -dummies 1 -ring none}
     {pair -type n -w 0.42 -l 0.5 -units 2 -pattern abba -dummies 1 -ring none -dnwell 1}
     {pair -type p -w 2 -l 20 -units 2 -pattern abba -dummies 1 -ring ntap}
+    {pair -type p -w 24.71 -l 7.315 -units 34 -pattern abba -dummies 3 -ring ntap}
+    {pair -type n -w 25.37 -l 16.475 -units 50 -pattern abba -dummies 1 -ring ptap}
     {mirror -type n -w 1 -l 1 -ratio {1 4 4} -rows 1 -dummies 1 -ring ptap}
     {mirror -type p -w 2 -l 1 -ratio {2 2} -rows 2 -dummies 1 -ring ntap}
     {mirror -type p -w 0.42 -l 0.5 -ratio {1 2} -rows 1 -dummies 1 -ring none}
@@ -38,4 +40,5 @@ set sweep {
     {caparray -w 10 -l 10 -rows 3 -columns 3 -groups {Cf 4 Cinj 1} -dummies 1}
     {caparray -w 2 -l 5 -rows 3 -columns 4 -groups {C 12} -dummies 1}
     {caparray -w 4 -l 2 -rows 5 -columns 5 -groups {A 8 B 8 C 4 D 5} -dummies 1}
+    {caparray -w 29.575 -l 11.045 -rows 9 -columns 3 -groups {Cb 20} -dummies 0}
 }

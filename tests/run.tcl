@@ -63,6 +63,35 @@ refused "deep n-well with ntap ring" ring [with -type n -dnwell 1 -ring ntap]
 refused "end taps too far from the middle" ring [with -type n -w 10 -l 4 -ring none]
 accepted "same row with a body ring" [with -type n -w 10 -l 4 -ring ptap]
 
+puts "latch-up reach inside a body ring"
+set long_p {-type p -w 24.71 -l 7.315 -units 34 -pattern abba -dummies 3 -ring ntap}
+set long_n {-type n -w 25.37 -l 16.475 -units 50 -pattern abba -dummies 1 -ring ptap}
+set tall_mirror {-type n -w 13.435 -l 4 -ratio {8 8} -rows 2 -dummies 1 -ring ptap}
+accepted "ntap ring around 142 fingers of w 24.71 accepted" $long_p
+refused "ntap ring around 142 fingers of w 24.715 refused" w [override $long_p -w 24.715]
+refused "ntap ring around 142 fingers of w 60.575 refused" w [override $long_p -w 60.575]
+accepted "ptap ring around 202 fingers of w 25.37 accepted" $long_n
+refused "ptap ring around 202 fingers of w 25.375 refused" w [override $long_n -w 25.375]
+refused "ptap ring around 202 fingers of w 28.735 refused" w [override $long_n -w 28.735]
+accepted "two-row mirror of w 13.435 in a ptap ring accepted" $tall_mirror mirror
+refused "two-row mirror of w 13.44 in a ptap ring refused" w [override $tall_mirror -w 13.44] mirror
+accepted "w 1010 in the ntap ring of a short row accepted" [with -w 1010 -ring ntap]
+refused "deep n-well group past the reach refused" w \
+    [list -group [list pair {*}[override $long_n -w 25.375]]] dnwell
+set code [catch {arrolay::pair_check [override $long_p -w 24.715]} message]
+report "reach refusal names the widest legal finger" [string match "*legal: 0.42 to 24.71 um *" $message] $message
+
+puts "cell names"
+set wide [dict get [arrolay::pair_check [with -w 1000.005]] name]
+set round [dict get [arrolay::pair_check [with -w 1000]] name]
+report "w 1000.005 and w 1000 give two names" [expr {$wide ne $round}] "$wide $round"
+report "w 1000.005 keeps every digit" [expr {$wide eq "pair_p_w1000p005_l0p5_u2_abba_d1_ptap"}] $wide
+set fine [dict get [arrolay::pair_check [with -w 0.425 -l 19.995 -ring ntap]] name]
+report "w 0.425 and l 19.995 keep every digit" [expr {$fine eq "pair_p_w0p425_l19p995_u2_abba_d1_ntap"}] $fine
+report "decimal drops trailing zeros" [expr {[arrolay::decimal 420] eq "0.42" && [arrolay::decimal 20000] eq "20"}] \
+    "[arrolay::decimal 420] [arrolay::decimal 20000]"
+report "decimal keeps a negative sign" [expr {[arrolay::decimal -1505] eq "-1.505"}] [arrolay::decimal -1505]
+
 puts "garbled values"
 refused "l 1u" l [with -l 1u]
 refused "w abc" w [with -w abc]

@@ -239,10 +239,17 @@ proc arrolay::options {procname defaults arguments} {
     return $values
 }
 
+# Exact decimal of a length in nm, in um without trailing zeros
+proc arrolay::decimal {nm} {
+    set sign [expr {$nm < 0 ? "-" : ""}]
+    set nm [expr {abs($nm)}]
+    set text [format %d.%03d [expr {$nm / 1000}] [expr {$nm % 1000}]]
+    return $sign[string trimright [string trimright $text 0] .]
+}
+
 # Cell name fragment of a length in um
 proc arrolay::tag {nm} {
-    set text [format %g [expr {$nm / 1000.0}]]
-    return [string map {. p} $text]
+    return [string map {. p} [decimal $nm]]
 }
 
 proc arrolay::um {nm} {

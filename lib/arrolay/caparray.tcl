@@ -251,8 +251,10 @@ proc arrolay::caparray_match {values} {
     foreach group $names {
         lappend lines "member caps $group top $group bottom $bottom"
     }
+    # Without a dummy ring, the free core places are the only dummies
     if {!$dummies} {
-        lappend lines "dummies caps none"
+        set free [expr {$rows * $columns - [tcl::mathop::+ {*}$counts]}]
+        lappend lines [expr {$free ? "dummies caps core" : "dummies caps none"}]
     }
     return $lines
 }

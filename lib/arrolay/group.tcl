@@ -135,30 +135,112 @@ proc arrolay::paint_row {type w l dummies letters members f xend} {
     }
 }
 
-# Paint a group of one or two rows into the open cell
-# spec holds type, wnm, lnm, dummies, rows, members, above, below, ports,
-# ring, body_ring, ringnet, dnwell and dnwnet; returns the cell's ports
-proc arrolay::group_paint {spec} {
+# Outline of a group: row frame, row offsets and the box of rows, spines and body strips
+proc arrolay::group_outline {spec} {
     dict with spec {}
     set f [row_frame $wnm $lnm $dummies [llength [lindex $rows 0]] $above $below]
     set width [dict get $f width]
-    set top [dict get $f top]
-    set bottom [dict get $f bottom]
     set nets [dict get $f nets]
-    set gap [rule body_gap]
-    set tapw [rule tap_width]
     set body_strips [expr {!$body_ring}]
 
     # Columns: body strips beside the rows, spines beyond the right strip
-    set right [expr {$width + ($body_strips ? $gap + $tapw : 0)}]
+    set strip [expr {[rule body_gap] + [rule tap_width]}]
+    set right [expr {$width + ($body_strips ? $strip : 0)}]
     set spine0 [expr {$right + [rule spine_pitch]}]
     set xend [expr {[llength $rows] > 1 ? $spine0 + ([llength $nets] - 1) * [rule spine_pitch] + [rule bus_width] / 2 : $width}]
 
     # Rows: the second is mirrored so that both face their buses inwards
     set offsets {0}
     if {[llength $rows] > 1} {
-        lappend offsets [expr {2 * $top + $wnm + [rule bus_pitch]}]
+        lappend offsets [expr {2 * [dict get $f top] + $wnm + [rule bus_pitch]}]
     }
+    set ylow [dict get $f bottom]
+    set yhigh [expr {[llength $rows] > 1 ? [lindex $offsets 1] - $ylow : [dict get $f top]}]
+    set x0 0
+    if {$body_strips} {
+        set ylow [expr {$ylow - [rule bus_pitch]}]
+        set x0 [expr {-$strip}]
+    }
+    return [dict create frame $f offsets $offsets spine0 $spine0 xend $xend \
+        box [list $x0 $ylow [expr {max($xend, $right)}] $yhigh]]
+}
+
+# Inner edge of the body ring
+proc arrolay::body_ring_box {spec outline} {
+    set box [grow [dict get $outline box] [rule ring_clearance]]
+    if {[dict get $spec type] eq "p"} {
+        set box [grow $box [rule nwell_pdiff]]
+    }
+    return $box
+}
+
+# Farthest distance from any diffusion point to the body ring's contacts
+proc arrolay::ring_reach {spec} {
+    set outline [group_outline $spec]
+    lassign [body_ring_box $spec $outline] bx0 by0 bx1 by1
+    set w [dict get $spec wnm]
+    set width [dict get $outline frame width]
+    set contact [expr {([rule tap_width] - [rule licon]) / 2}]
+
+    # Take the diffusion point nearest the box centre on each axis apart,
+    # because the distance to a closed ring is the least of the four sides
+    set x [expr {min(max(($bx0 + $bx1) / 2.0, 0), $width)}]
+    set reach_x [expr {min($x - $bx0, $bx1 - $x)}]
+    set reach 0
+    foreach offset [dict get $outline offsets] sense [lrange {1 -1} 0 [llength [dict get $outline offsets]]-1] {
+        set y0 [expr {min($offset, $offset + $sense * $w)}]
+        set y1 [expr {max($offset, $offset + $sense * $w)}]
+        set y [expr {min(max(($by0 + $by1) / 2.0, $y0), $y1)}]
+        set reach_y [expr {min($y - $by0, $by1 - $y)}]
+        set reach [expr {max($reach, min($reach_x, $reach_y))}]
+    }
+    return [expr {round($reach) + $contact}]
+}
+
+# Refuse fingers whose middle lies too far from the body ring, naming the widest legal finger
+proc arrolay::check_ring_reach {spec} {
+    set limit [rule tap_reach]
+    if {[ring_reach $spec] <= $limit} {
+        return
+    }
+    set grid [rule grid]
+    set low [expr {round([limit w_min] * 1000)}]
+    set high [dict get $spec wnm]
+    set ring [dict get $spec ring]
+    set fingers [dict get [group_outline $spec] frame fingers]
+    if {[ring_reach [dict replace $spec wnm $low]] > $limit} {
+        refuse ring $ring "a ring other than the body's for rows of $fingers fingers, because the ring's taps are too far from the middle fingers"
+    }
+
+    # Bisect on the grid: the reach grows with the finger width
+    while {$high - $low > $grid} {
+        set middle [expr {$low + ($high - $low) / $grid / 2 * $grid}]
+        if {[ring_reach [dict replace $spec wnm $middle]] <= $limit} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    refuse w [decimal [dict get $spec wnm]] "[limit w_min] to [decimal $low] um inside the $ring body ring around rows of $fingers fingers, because every diffusion must lie within 15 um of a tap contact"
+}
+
+# Paint a group of one or two rows into the open cell
+# spec holds type, wnm, lnm, dummies, rows, members, above, below, ports,
+# ring, body_ring, ringnet, dnwell and dnwnet; returns the cell's ports
+proc arrolay::group_paint {spec} {
+    dict with spec {}
+    set outline [group_outline $spec]
+    set f [dict get $outline frame]
+    set width [dict get $f width]
+    set bottom [dict get $f bottom]
+    set nets [dict get $f nets]
+    set gap [rule body_gap]
+    set tapw [rule tap_width]
+    set body_strips [expr {!$body_ring}]
+    set spine0 [dict get $outline spine0]
+    set xend [dict get $outline xend]
+    set offsets [dict get $outline offsets]
+
     set busrows {}
     set index 0
     foreach letters $rows offset $offsets {
@@ -175,7 +257,6 @@ proc arrolay::group_paint {spec} {
     }
     place 0 1
     set ylow $bottom
-    set yhigh [expr {[llength $rows] > 1 ? [lindex $offsets 1] - $bottom : $top}]
 
     # Spines join the buses of both rows
     if {[llength $rows] > 1} {
@@ -195,7 +276,6 @@ proc arrolay::group_paint {spec} {
     }
 
     # Body taps: two strips joined by a bus below the rows
-    set x0 0
     if {$body_strips} {
         set bodytap [expr {$type eq "p" ? "ntap" : "ptap"}]
         set bus_y [expr {$ylow - [rule bus_pitch] + [rule bus_width] / 2}]
@@ -206,10 +286,8 @@ proc arrolay::group_paint {spec} {
             via_stack [expr {$sx + $tapw / 2}] $bus_y
         }
         bus $bus_y [expr {-$gap - $tapw}] [expr {$width + $gap + $tapw}]
-        set ylow $sy0
-        set x0 [expr {-$gap - $tapw}]
     }
-    set x1 [expr {max($xend, $right)}]
+    lassign [dict get $outline box] x0 ylow x1 yhigh
 
     # Well of a PMOS group
     if {$type eq "p"} {

@@ -49,11 +49,13 @@ proc arrolay::mirror_check {arguments} {
     dict set values ringnet [guard_net [dict get $values ring] [dict get $values body_ring] \
         [dict get $values ringnet] $ports]
 
-    # Body strips at the row ends must stay within the latch-up tap distance
+    # Taps must stay within the latch-up distance of every diffusion
     if {![dict get $values body_ring]} {
         set units [tcl::mathop::+ {*}$ratio]
         check_reach [dict get $values ring] $body [dict get $values wnm] [dict get $values lnm] \
             [dict get $values dummies] [expr {$units / $rows}]
+    } else {
+        check_ring_reach [mirror_spec $values]
     }
 
     set name "mirror_[dict get $values type]_w[tag [dict get $values wnm]]_l[tag [dict get $values lnm]]"

@@ -50,11 +50,13 @@ proc arrolay::pair_check {arguments} {
         refuse dnwnet [dict get $values dnwnet] "a net other than the pair's own ports"
     }
 
-    # Body strips at the row ends must stay within the latch-up tap distance
+    # Taps must stay within the latch-up distance of every diffusion
     if {![dict get $values body_ring]} {
         set rows [pair_rows [dict get $values pattern] $units]
         check_reach [dict get $values ring] $body [dict get $values wnm] [dict get $values lnm] \
             [dict get $values dummies] [llength [lindex $rows 0]]
+    } else {
+        check_ring_reach [pair_spec $values]
     }
 
     set name "pair_[dict get $values type]_w[tag [dict get $values wnm]]_l[tag [dict get $values lnm]]"
