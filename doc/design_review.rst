@@ -4,16 +4,18 @@ Design review
 Arrolay draws matched SKY130 5 V devices from Magic Tcl procs, and the
 strip-detector channel (a CSA with a CR-RC shaper, an output buffer, a
 self-biased reference and a serial control register) is assembled from them.
-The design review lists the findings against the plan for this design.
-R1 to R12 concern the plan as first written, R13 to R16 are further cases
-found without simulation, and R17 to R20 concern the changes made for R13 to
-R16. R21 onwards were found while the primitives were drawn and signed
-off. The plan now carries a fix for each finding, and the last column names
-the test or run that covers it. Where that is not built yet, the column
-names the row of ``signoff/pending`` that stands in its place.
+A layout checker proves the matching rules from each signed-off GDS, and the
+``signoff`` command runs DRC, LVS, extraction and the specification rows.
 
-Every finding is rated serious, which means that, left in the plan, it would
-keep the channel or its flow from working as specified.
+Each row below is a fault found in this design or its flow, with the fix
+that the design now carries and the test or run that covers it. Where that
+test is not built yet, the last column names the row of ``signoff/pending``
+that stands in its place. A serious finding, left in, would keep the channel
+or its flow from working as specified. A minor one costs time or clarity
+but no function.
+
+Channel and flow
+----------------
 
 .. list-table::
    :header-rows: 1
@@ -28,9 +30,10 @@ keep the channel or its flow from working as specified.
      - The input pair's n-well on AVDD ruins PSRR
      - serious
      - The pair, the feedback PMOS and its pole-zero copy share one n-well on
-       VWELL, which is AVDD filtered by a subthreshold PMOS onto MiM by at
-       least 60 dB at 100 kHz. The tail is cascoded, IN is shielded by AVSS,
-       and the injection plate is tied to AVSS while TPEN is 0.
+       VWELL, which is AVDD filtered by two sections of subthreshold PMOS
+       onto MiM by at least 80 dB at 100 kHz at every corner (R29). The
+       tail is cascoded, IN is shielded by AVSS, and the injection plate is
+       tied to AVSS while TPEN is 0.
      - Not built yet (``channel:spec:psrr*``).
    * - R2
      - AVDD current exceeds 300 uA at ff, low R, 85 C
@@ -102,20 +105,25 @@ keep the channel or its flow from working as specified.
      - The fault's patch edits the rules table or the placement in a copy,
        never a parameter that the proc refuses, so the copy builds and DRC
        must fail.
-     - Not built yet (``fault:pair_finger_spacing``).
+     - The fault ``pair_finger_spacing`` in ``signoff/primitives.toml``.
+       Its patch lowers the contact-to-gate spacing of the rules table from
+       110 nm to 40 nm, below licon.11, so every pair and mirror still
+       builds and the drc check of ``signoff run signoff/primitives.toml``
+       must fail.
    * - R10
      - CI would run past 60 minutes on 2 cores
      - serious
      - One mc run prints both the baseline and the gain, linearity uses 5
        levels in one deck, and parasitics stay "c". The mc500, spread and
        crossings studies run outside CI.
-     - ``docs/runs.md``, which records the whole ``make test`` timed with
+     - ``doc/runs.md``, which records the whole ``.ci/run`` timed with
        ``taskset -c 0,1`` and the commit it ran on.
    * - R11
      - Work items span days instead of hours
      - serious
      - The work is split into thirteen items of about three hours each.
-     - The work items as filed, each ending in one passing check.
+     - Each timed run in ``doc/runs.md`` names the commit whose one passing
+       check closed its item.
    * - R12
      - The feedback PMOS resistance moves 50 times over corners
      - serious
@@ -184,12 +192,51 @@ keep the channel or its flow from working as specified.
        feedback PMOS, and is taken from the spread study with explicit 2qI
        trnoise sources.
      - Not built yet (``study:spread``, at 0 and 1 nA).
+   * - R27
+     - Sign-off bookkeeping turns CI red or hides a comparison
+     - serious
+     - The LEF's rebuilt entry waits for the views. While the channel has no
+       layout, its drc, lvs, pex and lef rows leave the pending list, and
+       the rows ``layout:channel`` and ``views:lef`` name what is missing.
+       The layout's item puts the four rows back.
+     - Not built yet (``layout:channel``, ``views:lef`` and
+       ``channel:rebuilt``).
+   * - R28
+     - The peaking window cannot hold on both the schematic and the
+       extracted netlist
+     - serious
+     - The shaper capacitors are sized on the extracted MiM unit (R24). A
+       schematic peaking item that misses only by the extraction ratio stays
+       pending with that reason, and a sizing test holds the schematic
+       peaking to the sizing's schematic figure.
+     - Not built yet (``channel:spec:peaking*`` and ``sizing:csa``).
+   * - R29
+     - The PSRR shares could not close
+     - serious
+     - The VWELL filter has two sections and gives 80 dB at 100 kHz at
+       every corner, ff with low R and C at 85 C included. AVDD to IN is
+       held to 0.05 fF.
+     - Not built yet (``sizing:csa``, with the filter test at tt 27 C and
+       ff 85 C, and ``channel:spec:psrr*``).
+   * - R30
+     - A per-stage PSRR check from magnitudes cannot find a share on the
+       wrong stage
+     - serious
+     - Each stage's own share is its complex AVDD gain less its complex
+       transfer times the upstream node's AVDD gain, from an AC run in the
+       same deck.
+     - Not built yet (``sizing:csa``, with a doubled share on each stage in
+       turn).
+   * - R31
+     - MASK opens the baseline holder's loop
+     - serious
+     - The holder senses the shaper output ahead of the MASK switch. The own
+       row mask_recovery requires OUT within 10 mV of the unmasked baseline
+       10 us after a 50 us mask.
+     - Not built yet (``channel:spec:mask*``).
 
-Cases found in the primitives
+Primitives and layout checker
 -----------------------------
-
-These were found while signing off the pair sweep. They are labelled on from
-R20.
 
 .. list-table::
    :header-rows: 1

@@ -28,7 +28,7 @@ package require arrolay
 arrolay::pair -type p -w 10 -l 4 -units 4 -pattern cross -dummies 2 -ring ntap
 ```
 
-The cell name carries the parameters (`pair_p_w10_l4_u4_cross_d2_ntap` here), unless you give `-name`. Every parameter is checked before anything is painted. A bad value stops the call with one line that names the parameter, the value and the legal range, and no file is written:
+The cell name carries the parameters (`pair_p_w10_l4_u4_cross_d2_ntap` here), unless you give `-name`. Lengths are written exactly, with `p` for the point, so `-w 1000.005` gives `w1000p005` and never the name of `-w 1000`. Every parameter is checked before anything is painted. A bad value stops the call with one line that names the parameter, the value and the legal range, and no file is written:
 
 ```
 arrolay: parameter -l value '0.49' is out of range, legal: 0.5 to 20 um on the 5 nm grid
@@ -55,6 +55,14 @@ Every rule number that the procs use stands once in the rules table of `lib/arro
 | `-name` | cell name | from the parameters |
 
 A ring of the body's tap kind (n-tap for a PMOS pair, p-tap for an NMOS pair) is the body contact and carries B. Any other ring is a guard ring on its own net. Without a body ring, p-tap or n-tap strips at both row ends tap the body, and a row whose middle fingers would lie more than 14.5 um from them is refused (the kit's latch-up limit is 15 um). A deep n-well pair always taps its isolated p-well with these strips on B, and its ring, if any, is a p-tap guard ring outside the deep n-well.
+
+A body ring is the only tap of the fingers inside it, so every diffusion must lie within 14.5 um of the ring's contacts. On a long row the middle of each finger is reached only from above and below, and a finger that is too wide for its row is refused with the widest legal one:
+
+```
+arrolay: parameter -w value '24.715' is out of range, legal: 0.42 to 24.71 um inside the ntap body ring around rows of 142 fingers, because every diffusion must lie within 15 um of a tap contact
+```
+
+Use more units of a narrower finger, or a guard ring with body strips, for such a device. The mirror follows the same rule.
 
 | Port | Function |
 |---|---|
@@ -121,7 +129,7 @@ The ports are the group's ports followed by the ring net, or the ring net and th
 
 ### MiM capacitor array
 
-`arrolay::caparray` draws sky130_fd_pr__cap_mim_m3_1 units of one size in rows and columns, with a common bottom plate on metal3 and one top-plate port for each group of units. The groups are placed about the array's centre with point symmetry (a unit at row i and column j has a unit of the same group at R-1-i and C-1-j), so all their centroids coincide. A group with an odd count takes the centre unit, so it needs an odd number of rows and of columns, and only one group may be odd. Core places that no group takes become dummies, taken from the places farthest from the centre. A ring of dummy units can surround the core. Every dummy has its top plate tied to the bottom plate.
+`arrolay::caparray` draws sky130_fd_pr__cap_mim_m3_1 units of one size in rows and columns, with a common bottom plate on metal3 and one top-plate port for each group of units. The groups are placed about the array's centre with point symmetry (a unit at row i and column j has a unit of the same group at R-1-i and C-1-j), so all their centroids coincide. A group with an odd count takes the centre unit, so it needs an odd number of rows and of columns, and only one group may be odd. Core places that no group takes become dummies, taken from the places farthest from the centre, and the centre itself when no group is odd. A ring of dummy units can surround the core. Without the ring, the core dummies are the array's only dummies, and the match file says so with `dummies caps core`. Every dummy has its top plate tied to the bottom plate.
 
 Each unit drops a metal4 stub into the gap below it and meets its group's metal5 bus. Metal4 spines to the left of the array join each group's buses, so no group crosses another on one layer. The bottom plate is one metal3 strip for each row, joined by a rail on the right.
 
