@@ -2,10 +2,10 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 namespace eval facts {
-    # Planes whose every tile type must have a role below
+    # Planes that the facts read
     variable planes {dwell well active locali metal1 metal2 metal3 cap1 metal4 cap2 metal5}
 
-    # Role of each tile type that the cells may hold
+    # Role of each tile type
     variable roles [dict create \
         mvpmos {gate p} mvnmos {gate n} \
         mvpdiff {diffusion p} mvpdiffc {diffusion p} \
@@ -18,7 +18,7 @@ namespace eval facts {
         metal3 {wire} via3 {wire} metal4 {wire} via4 {wire} metal5 {wire} \
         mimcap {wire} mimcapcontact {wire} mimcap2 {wire} mimcap2contact {wire}]
 
-    # Conductors of the over records that a tile of each type carries
+    # Over record layers of each type
     variable conductors [dict create \
         mvpdiffc li1 mvndiffc li1 mvpsubdiffcont li1 mvnsubdiffcont li1 \
         polycont li1 xpolycontact li1 \
@@ -27,8 +27,8 @@ namespace eval facts {
         metal4 metal4 via4 {metal4 metal5} metal5 metal5 \
         mimcap mim mimcapcontact {mim metal4} mimcap2 mim mimcap2contact {mim metal5}]
 
-    # Connected layers of each tile type: tiles of one layer that share an edge are one net
-    # A resistor body joins nothing, so its two ends stay apart
+    # Connected layers of each type
+    # A resistor body is on no layer, so its two ends stay apart
     variable layers [dict create \
         mvpmos poly mvnmos poly poly poly polycont {poly li1} xpolycontact {poly li1} \
         mvpdiff pdiff mvpdiffc {pdiff li1} mvndiff ndiff mvndiffc {ndiff li1} \
@@ -39,10 +39,17 @@ namespace eval facts {
         metal4 metal4 via4 {metal4 metal5} metal5 metal5 \
         mimcap mim mimcapcontact {mim metal4} mimcap2 mim2 mimcap2contact {mim2 metal5}]
 
+    # Tap and well types of the p-well regions
+    variable pbody {mvpsubdiff mvpsubdiffcont pwell}
+
     variable usage "usage: CELLS='CELL ...' \[FACTS_GDS=folder\] \[FACTS_OUT=folder under build\] magic -dnull -noconsole -rcfile \$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc scripts/facts.tcl (reads FACTS_GDS/CELL.gds, build/gds by default, and writes FACTS_OUT/CELL.facts, build/facts by default)"
+
+    # Cell being described
+    # Its steps set these in order, and clear_cell removes them before the next cell
+    variable cell_state {scale tiles bytype parent probes names regions gates dnwells}
 }
 
-# Plane of every tile type name and alias of the loaded technology
+# Plane of each tile type and alias
 proc facts::tech_planes {} {
     set path [tech filename]
     set channel [open $path]
@@ -73,7 +80,7 @@ proc facts::tech_planes {} {
     return $planes
 }
 
-# Walk the GDS records: a header first, the cell's structure, the library end
+# Check the GDS record stream
 proc facts::check_gds {path cell} {
     if {![file isfile $path]} {
         error "no GDS file $path"
@@ -109,6 +116,7 @@ proc facts::check_gds {path cell} {
             break
         }
     }
+
     # Allow the zero padding that fills the last block
     if {[string trimright [string range $data $offset end] "\0"] ne ""} {
         error "$path holds data after its library end record"
@@ -118,8 +126,8 @@ proc facts::check_gds {path cell} {
     }
 }
 
-# Read the paint of a saved cell: type to list of rectangles in internal units
-# Magic writes a cell in lambda, scaled by its magscale line, so every coordinate is multiplied back
+# Paint of a saved cell in internal units
+# Magic saves coordinates in lambda scaled by the magscale line, so each one is multiplied back
 proc facts::read_mag {path} {
     set channel [open $path]
     set lines [split [read $channel] "\n"]
@@ -171,7 +179,7 @@ proc facts::overlaps {a b} {
     return [expr {min($ax2, $bx2) > max($ax1, $bx1) && min($ay2, $by2) > max($ay1, $by1)}]
 }
 
-# Test whether the rectangle holds the centre of another, on doubled coordinates
+# Test for the centre of inner within outer, on doubled coordinates
 proc facts::holds_centre {outer inner} {
     lassign $outer ox1 oy1 ox2 oy2
     lassign $inner x1 y1 x2 y2
@@ -180,26 +188,8 @@ proc facts::holds_centre {outer inner} {
     return [expr {2 * $ox1 <= $cx && $cx <= 2 * $ox2 && 2 * $oy1 <= $cy && $cy <= 2 * $oy2}]
 }
 
-proc facts::find_root {arrayname index} {
-    upvar 1 $arrayname parent
-    while {$parent($index) != $index} {
-        set parent($index) $parent($parent($index))
-        set index $parent($index)
-    }
-    return $index
-}
-
-# Join two groups under the lower index, so a group's root is its first member
-proc facts::join_groups {arrayname a b} {
-    upvar 1 $arrayname parent
-    set a [find_root parent $a]
-    set b [find_root parent $b]
-    if {$a != $b} {
-        set parent([expr {max($a, $b)}]) [expr {min($a, $b)}]
-    }
-}
-
-# Label each rectangle with a representative of its group; shared edges of positive length join
+# Group rectangles by shared edges
+# Each rectangle is labelled with the index of its group's first rectangle
 proc facts::components {rects} {
     array set parent {}
     set rows {}
@@ -211,8 +201,8 @@ proc facts::components {rects} {
         incr index
     }
 
-    # Join runs of rectangles along one y span that continue or overlap each other
-    # Magic writes a stacked contact as one rectangle of each contact type, so overlaps occur
+    # Runs along one y span
+    # Magic saves a stacked contact as one rectangle of each contact type, so runs may overlap
     set runs {}
     set previous {}
     foreach row [lsort -integer -index 0 [lsort -integer -index 1 [lsort -integer -index 2 $rows]]] {
@@ -241,7 +231,8 @@ proc facts::components {rects} {
         lappend starts(h$y1) [list $x1 $x2 $index]
     }
 
-    # Sweep each edge line: the spans on one side are disjoint, so walk both sides in order
+    # Sweep each edge line
+    # The spans on one side of a line are disjoint, so both sides are walked in order as in a merge
     foreach key [array names ends] {
         if {![info exists starts($key)]} {
             continue
@@ -287,8 +278,8 @@ proc facts::components {rects} {
     return $labels
 }
 
-# Join tiles stacked with one x span, then refuse regions that are not rectangles
-# Each entry is x1 y1 x2 y2 and a tile index, which the result keeps from its lowest tile
+# Rectangular regions of stacked tiles
+# Each entry is x1 y1 x2 y2 and a tile index, and a region keeps the index of its lowest tile
 proc facts::rectangles {entries what} {
     set sorted [lsort -integer -index 1 $entries]
     set sorted [lsort -integer -index 2 $sorted]
@@ -316,7 +307,50 @@ proc facts::rectangles {entries what} {
     return $merged
 }
 
-# Net of the paint of one type at the lower left corner of a tile
+proc facts::scaled {rect scale} {
+    return [lmap value [lrange $rect 0 3] {expr {$value * $scale}}]
+}
+
+# Tiles on each side of a rectangle, with the length they share and the side's length
+proc facts::side_tiles {edges prefix rect tiles} {
+    lassign $rect x1 y1 x2 y2
+    set sides [dict create]
+    foreach {side key low high} [list left right,$x1 $y1 $y2 right left,$x2 $y1 $y2 \
+            below above,$y1 $x1 $x2 above below,$y2 $x1 $x2] {
+        set found {}
+        set total 0
+        if {[dict exists $edges $prefix$key]} {
+            foreach index [dict get $edges $prefix$key] {
+                lassign [lindex $tiles $index] tx1 ty1 tx2 ty2
+                if {$side in {left right}} {
+                    set span [expr {min($high, $ty2) - max($low, $ty1)}]
+                } else {
+                    set span [expr {min($high, $tx2) - max($low, $tx1)}]
+                }
+                if {$span > 0} {
+                    lappend found $index
+                    incr total $span
+                }
+            }
+        }
+        dict set sides $side [list $found $total [expr {$high - $low}]]
+    }
+    return $sides
+}
+
+# Current axis, ends, length and width from the touched sides
+proc facts::current_axis {has rect scale} {
+    lassign $rect x1 y1 x2 y2
+    if {[dict get $has left] && [dict get $has right] && ![dict get $has below] && ![dict get $has above]} {
+        return [list x {left right} [expr {($x2 - $x1) * $scale}] [expr {($y2 - $y1) * $scale}]]
+    }
+    if {[dict get $has below] && [dict get $has above] && ![dict get $has left] && ![dict get $has right]} {
+        return [list y {below above} [expr {($y2 - $y1) * $scale}] [expr {($x2 - $x1) * $scale}]]
+    }
+    return ""
+}
+
+# Net probe in Magic
 proc facts::node {type rect} {
     lassign $rect x1 y1
     box values ${x1}i ${y1}i [expr {$x1 + 1}]i [expr {$y1 + 1}]i
@@ -340,18 +374,35 @@ proc facts::generated {name} {
     return [string match *# $name]
 }
 
-# Net of a tile, probed in Magic once for each group of joined tiles
-proc facts::net_of {index} {
-    upvar 1 parent parent tiles tiles names names probes probes
-    set root [find_root parent $index]
-    if {![dict exists $names $root]} {
-        lassign [lindex $tiles [dict get $probes $root]] x1 y1 x2 y2 type
-        dict set names $root [node $type [list $x1 $y1 $x2 $y2]]
+# Forget the previous cell
+proc facts::clear_cell {} {
+    variable cell_state
+    foreach name $cell_state {
+        unset -nocomplain [namespace current]::$name
     }
-    return [dict get $names $root]
 }
 
-proc facts::of_types {bytype types} {
+proc facts::find_root {index} {
+    variable parent
+    while {$parent($index) != $index} {
+        set parent($index) $parent($parent($index))
+        set index $parent($index)
+    }
+    return $index
+}
+
+# Join two pieces under the lower index, so that a piece's root is its first tile
+proc facts::join_pieces {a b} {
+    variable parent
+    set a [find_root $a]
+    set b [find_root $b]
+    if {$a != $b} {
+        set parent([expr {max($a, $b)}]) [expr {min($a, $b)}]
+    }
+}
+
+proc facts::of_types {types} {
+    variable bytype
     set indices {}
     foreach type $types {
         if {[dict exists $bytype $type]} {
@@ -361,8 +412,27 @@ proc facts::of_types {bytype types} {
     return $indices
 }
 
-# Index of the deep n-well that a rectangle overlaps, -1 for none
-proc facts::dnwell_of {dnwells rect} {
+proc facts::rect_of {index} {
+    variable tiles
+    return [lrange [lindex $tiles $index] 0 3]
+}
+
+# Net of a tile, probed once for each piece
+proc facts::net_of {index} {
+    variable tiles
+    variable names
+    variable probes
+    set root [find_root $index]
+    if {![dict exists $names $root]} {
+        lassign [lindex $tiles [dict get $probes $root]] x1 y1 x2 y2 type
+        dict set names $root [node $type [list $x1 $y1 $x2 $y2]]
+    }
+    return [dict get $names $root]
+}
+
+# Deep n-well under a rectangle, -1 for none
+proc facts::dnwell_of {rect} {
+    variable dnwells
     set index 0
     foreach well $dnwells {
         if {[overlaps $well $rect]} {
@@ -373,17 +443,18 @@ proc facts::dnwell_of {dnwells rect} {
     return -1
 }
 
-# Net of a p-well region, -1 for the substrate, from its p-taps and p-wells
-# Returns the net, or the word ambiguous and the reason
+# Net of a p-well region
+# Region -1 is the substrate, and a region without one net gives the word ambiguous and the reason
 proc facts::region_net {region} {
-    upvar 1 parent parent tiles tiles names names probes probes bytype bytype dnwells dnwells regions regions
+    variable regions
+    variable pbody
     if {[dict exists $regions $region]} {
         return [dict get $regions $region]
     }
     set roots {}
-    foreach index [of_types $bytype {mvpsubdiff mvpsubdiffcont pwell}] {
-        if {[dnwell_of $dnwells [lrange [lindex $tiles $index] 0 3]] == $region} {
-            dict set roots [find_root parent $index] 1
+    foreach index [of_types $pbody] {
+        if {[dnwell_of [rect_of $index]] == $region} {
+            dict set roots [find_root $index] 1
         }
     }
     set labelled {}
@@ -412,12 +483,12 @@ proc facts::region_net {region} {
     return $net
 }
 
-# Body net of a rectangle outside every n-well: the p-well under its centre, or its region's net
+# Body net outside the n-wells
 # Returns the net, or the word ambiguous and the reason
 proc facts::pwell_body {rect well} {
-    upvar 1 parent parent tiles tiles names names probes probes bytype bytype dnwells dnwells regions regions pwells pwells
+    variable tiles
     set body ""
-    foreach index $pwells {
+    foreach index [of_types pwell] {
         if {[holds_centre [lindex $tiles $index] $rect]} {
             set body [net_of $index]
             break
@@ -431,58 +502,20 @@ proc facts::pwell_body {rect well} {
     return $body
 }
 
-proc facts::scaled {rect scale} {
-    return [lmap value [lrange $rect 0 3] {expr {$value * $scale}}]
-}
-
-# Tiles whose edge lies on each side of a rectangle: indices, length shared and side length
-proc facts::side_tiles {edges prefix rect tiles} {
-    lassign $rect x1 y1 x2 y2
-    set sides [dict create]
-    foreach {side key low high} [list left right,$x1 $y1 $y2 right left,$x2 $y1 $y2 \
-            below above,$y1 $x1 $x2 above below,$y2 $x1 $x2] {
-        set found {}
-        set total 0
-        if {[dict exists $edges $prefix$key]} {
-            foreach index [dict get $edges $prefix$key] {
-                lassign [lindex $tiles $index] tx1 ty1 tx2 ty2
-                if {$side in {left right}} {
-                    set span [expr {min($high, $ty2) - max($low, $ty1)}]
-                } else {
-                    set span [expr {min($high, $tx2) - max($low, $tx1)}]
-                }
-                if {$span > 0} {
-                    lappend found $index
-                    incr total $span
-                }
-            }
+# N-well under the centre of a rectangle, -1 for none
+proc facts::nwell_under {rect} {
+    variable tiles
+    foreach index [of_types nwell] {
+        if {[holds_centre [lindex $tiles $index] $rect]} {
+            return $index
         }
-        dict set sides $side [list $found $total [expr {$high - $low}]]
     }
-    return $sides
+    return -1
 }
 
-# Current axis from the sides that carry diffusion or contact: axis, ends, length and width
-proc facts::current_axis {has rect scale} {
-    lassign $rect x1 y1 x2 y2
-    if {[dict get $has left] && [dict get $has right] && ![dict get $has below] && ![dict get $has above]} {
-        return [list x {left right} [expr {($x2 - $x1) * $scale}] [expr {($y2 - $y1) * $scale}]]
-    }
-    if {[dict get $has below] && [dict get $has above] && ![dict get $has left] && ![dict get $has right]} {
-        return [list y {below above} [expr {($y2 - $y1) * $scale}] [expr {($x2 - $x1) * $scale}]]
-    }
-    return ""
-}
-
-proc facts::describe {cell gdsdir outdir} {
-    variable planes
-    variable roles
-    variable conductors
-    variable layers
-    variable tech_planes
-
-    # Load the signed-off GDS
-    set gds [file join $gdsdir $cell.gds]
+# Load the signed-off GDS
+proc facts::load_gds {gds cell} {
+    variable scale
     check_gds $gds $cell
     gds read $gds
     if {$cell ni [cellname list allcells]} {
@@ -497,8 +530,18 @@ proc facts::describe {cell gdsdir outdir} {
     if {$scale < 1 || abs($step - $scale) > 1e-3} {
         error "internal unit of $step nm is not a whole number of nm"
     }
+}
 
-    # Save the paint and read its tiles back
+# Save the paint and read its tiles back as x1 y1 x2 y2 type
+proc facts::read_tiles {cell outdir} {
+    variable planes
+    variable roles
+    variable tech_planes
+    variable tiles
+    variable bytype
+    variable parent
+
+    # Saved paint
     set work [file join $outdir work]
     file mkdir $work
     cellname filepath $cell $work
@@ -510,7 +553,7 @@ proc facts::describe {cell gdsdir outdir} {
     set paint [read_mag $magfile]
     file delete $magfile
 
-    # Check every tile type and list the tiles as x1 y1 x2 y2 type
+    # Tiles of known types
     set tiles {}
     dict for {type rects} $paint {
         if {![dict exists $tech_planes $type]} {
@@ -527,14 +570,28 @@ proc facts::describe {cell gdsdir outdir} {
             lappend tiles [list {*}$rect $type]
         }
     }
+
+    # Tiles by type, each its own piece
     set bytype [dict create]
-    set members [dict create]
     array set parent {}
     set index 0
     foreach tile $tiles {
         set parent($index) $index
+        dict lappend bytype [lindex $tile 4] $index
+        incr index
+    }
+}
+
+# Join tiles into pieces of connected geometry
+proc facts::join_nets {} {
+    variable layers
+    variable tiles
+
+    # Tiles on each layer
+    set members [dict create]
+    set index 0
+    foreach tile $tiles {
         set type [lindex $tile 4]
-        dict lappend bytype $type $index
         if {[dict exists $layers $type]} {
             foreach layer [dict get $layers $type] {
                 dict lappend members $layer $index
@@ -542,54 +599,56 @@ proc facts::describe {cell gdsdir outdir} {
         }
         incr index
     }
-
-    # Nets: tiles of one layer that share an edge; a contact is on both its layers
     dict for {layer indices} $members {
-        set labels [components [lmap index $indices {lrange [lindex $tiles $index] 0 3}]]
+        set labels [components [lmap index $indices {rect_of $index}]]
         foreach index $indices label $labels {
-            join_groups parent $index [lindex $indices $label]
+            join_pieces $index [lindex $indices $label]
         }
     }
 
-    # Join taps to the wells under them and n-wells to deep n-wells
+    # Taps to wells, n-wells to deep n-wells
     foreach {upper lower} {{mvpsubdiff mvpsubdiffcont} pwell {mvnsubdiff mvnsubdiffcont} nwell nwell dnwell} {
-        set highs [of_types $bytype $upper]
-        foreach low [of_types $bytype $lower] {
-            set low_rect [lrange [lindex $tiles $low] 0 3]
+        set highs [of_types $upper]
+        foreach low [of_types $lower] {
+            set low_rect [rect_of $low]
             foreach high $highs {
-                if {[find_root parent $high] != [find_root parent $low]
-                        && [overlaps [lrange [lindex $tiles $high] 0 3] $low_rect]} {
-                    join_groups parent $high $low
+                if {[find_root $high] != [find_root $low] && [overlaps [rect_of $high] $low_rect]} {
+                    join_pieces $high $low
                 }
             }
         }
     }
 
-    # Join each resistor end to the mcon cuts on it
-    # Magic writes those stacked contacts as cuts inside the end's rectangle, which share no edge with it,
-    # and probing every end of a large net on its own would take most of the run
-    set cuts [lsort -integer -index 0 [lmap index [of_types $bytype viali] {list {*}[lrange [lindex $tiles $index] 0 3] $index}]]
+    # Resistor ends to their mcon cuts
+    # Magic saves these cuts inside the end's rectangle, where they share no edge with it,
+    # and probing each end of a large net alone would take most of the run
+    set cuts [lsort -integer -index 0 [lmap index [of_types viali] {list {*}[rect_of $index] $index}]]
     set starts [lmap cut $cuts {lindex $cut 0}]
     set widest [tcl::mathfunc::max 0 {*}[lmap cut $cuts {expr {[lindex $cut 2] - [lindex $cut 0]}}]]
-    foreach index [of_types $bytype xpolycontact] {
-        lassign [lindex $tiles $index] x1 y1 x2 y2
+    foreach index [of_types xpolycontact] {
+        lassign [rect_of $index] x1 y1 x2 y2
         set position [lsearch -sorted -integer -bisect $starts [expr {$x2 - 1}]]
         while {$position >= 0 && [lindex $starts $position] > $x1 - $widest} {
             lassign [lindex $cuts $position] cx1 cy1 cx2 cy2 cut
             if {$cx2 > $x1 && $cy2 > $y1 && $cy1 < $y2} {
-                join_groups parent $index $cut
+                join_pieces $index $cut
             }
             incr position -1
         }
     }
-    set names [dict create]
-    set regions [dict create]
+}
 
-    # Probe each net on a tile other than a gate where it has one, because getnode names no unlabelled gate
+# Probe tile of each piece
+# A piece is probed off its gates where it can be, because getnode names no unlabelled gate
+proc facts::choose_probes {} {
+    variable tiles
+    variable probes
+    variable names
+    variable regions
     set probes [dict create]
     set index 0
     foreach tile $tiles {
-        set root [find_root parent $index]
+        set root [find_root $index]
         if {![dict exists $probes $root]
                 || ([lindex $tiles [dict get $probes $root] 4] in {mvpmos mvnmos}
                     && [lindex $tile 4] ni {mvpmos mvnmos})} {
@@ -597,11 +656,20 @@ proc facts::describe {cell gdsdir outdir} {
         }
         incr index
     }
+    set names [dict create]
+    set regions [dict create]
+}
 
-    # Gate and deep n-well regions as rectangles, each with one of its tiles
+# Gate and deep n-well rectangles, each with one of its tiles
+proc facts::find_regions {} {
+    variable roles
+    variable gates
+    variable dnwells
+
+    # Gates
     set gates {}
     foreach type {mvpmos mvnmos} {
-        set entries [lmap index [of_types $bytype $type] {list {*}[lrange [lindex $tiles $index] 0 3] $index}]
+        set entries [lmap index [of_types $type] {list {*}[rect_of $index] $index}]
         foreach region [rectangles $entries "$type gate"] {
             lappend gates [list {*}$region [lindex [dict get $roles $type] 1]]
         }
@@ -610,14 +678,22 @@ proc facts::describe {cell gdsdir outdir} {
         error "a PMOS gate touches an NMOS gate"
     }
     set gates [lsort -integer -index 1 [lsort -integer -index 0 $gates]]
-    set entries [lmap index [of_types $bytype dnwell] {list {*}[lrange [lindex $tiles $index] 0 3] $index}]
+
+    # Deep n-wells
+    set entries [lmap index [of_types dnwell] {list {*}[rect_of $index] $index}]
     set dnwells [rectangles $entries "deep n-well"]
     set dnwells [lsort -integer -index 1 [lsort -integer -index 0 $dnwells]]
+}
 
-    # Diffusion edges of each polarity, to find what lies beside a gate
+proc facts::gate_records {} {
+    variable tiles
+    variable gates
+    variable scale
+
+    # Diffusion edges by polarity
     set edges [dict create]
     foreach polarity {p n} types {{mvpdiff mvpdiffc} {mvndiff mvndiffc}} {
-        foreach index [of_types $bytype $types] {
+        foreach index [of_types $types] {
             lassign [lindex $tiles $index] x1 y1 x2 y2
             dict lappend edges $polarity,left,$x1 $index
             dict lappend edges $polarity,right,$x2 $index
@@ -625,11 +701,8 @@ proc facts::describe {cell gdsdir outdir} {
             dict lappend edges $polarity,above,$y2 $index
         }
     }
-    set nwells [of_types $bytype nwell]
-    set pwells [of_types $bytype pwell]
 
-    # Gates
-    set gate_lines {}
+    set lines {}
     set number 0
     foreach gate $gates {
         incr number
@@ -637,7 +710,7 @@ proc facts::describe {cell gdsdir outdir} {
         set rect [list $x1 $y1 $x2 $y2]
         set id g$number
 
-        # Diffusion on each side: left of the gate is the right edge of a tile
+        # Diffusion on each side
         set sides [dict map {side touching} [side_tiles $edges $polarity, $rect $tiles] {lindex $touching 0}]
         set has [dict map {side found} $sides {expr {[llength $found] > 0}}]
         set shape [current_axis $has $rect $scale]
@@ -657,13 +730,7 @@ proc facts::describe {cell gdsdir outdir} {
         set gate_net [net_of $tile]
 
         # Body and region
-        set nwell -1
-        foreach index $nwells {
-            if {[holds_centre [lindex $tiles $index] $rect]} {
-                set nwell $index
-                break
-            }
-        }
+        set nwell [nwell_under $rect]
         if {$polarity eq "p"} {
             if {$nwell < 0} {
                 error "PMOS gate $id at [scaled $rect $scale] has no n-well"
@@ -674,42 +741,52 @@ proc facts::describe {cell gdsdir outdir} {
             if {$nwell >= 0} {
                 error "NMOS gate $id at [scaled $rect $scale] sits in an n-well"
             }
-            set well [dnwell_of $dnwells $rect]
+            set well [dnwell_of $rect]
             set region [expr {$well < 0 ? "substrate" : "dnpwell"}]
             set body [pwell_body $rect $well]
             if {[llength $body] != 1} {
                 error "NMOS gate $id at [scaled $rect $scale] has no body net: its [expr {$well < 0 ? "substrate" : "deep n-well"}] [lindex $body 1]"
             }
         }
-        lappend gate_lines [format "gate %s rect %d %d %d %d type %s axis %s w %d l %d gate %s body %s region %s left %s right %s" \
+        lappend lines [format "gate %s rect %d %d %d %d type %s axis %s w %d l %d gate %s body %s region %s left %s right %s" \
             $id {*}[scaled $rect $scale] $polarity $axis $width $length $gate_net $body $region {*}$end_nets]
     }
+    return $lines
+}
 
-    # Taps, from the bottom row up
+# Taps from the bottom row up
+proc facts::tap_records {} {
+    variable roles
+    variable tiles
+    variable scale
     set taps {}
-    foreach index [of_types $bytype {mvpsubdiff mvpsubdiffcont mvnsubdiff mvnsubdiffcont}] {
-        lappend taps [list {*}[lrange [lindex $tiles $index] 0 3] $index]
+    foreach index [of_types {mvpsubdiff mvpsubdiffcont mvnsubdiff mvnsubdiffcont}] {
+        lappend taps [list {*}[rect_of $index] $index]
     }
     set taps [lsort -integer -index 1 [lsort -integer -index 0 $taps]]
-    set tap_lines {}
+    set lines {}
     set number 0
     foreach tap $taps {
         incr number
         set index [lindex $tap 4]
         set rect [lrange $tap 0 3]
         lassign [dict get $roles [lindex $tiles $index 4]] - kind contact
-        set well [dnwell_of $dnwells $rect]
+        set well [dnwell_of $rect]
         if {$kind eq "ptap"} {
             set region [expr {$well < 0 ? "substrate" : "dnpwell"}]
         } else {
             set region [expr {$well < 0 ? "nwell" : "dnring"}]
         }
-        lappend tap_lines [format "tap t%d rect %d %d %d %d kind %s contact %d region %s net %s" \
+        lappend lines [format "tap t%d rect %d %d %d %d kind %s contact %d region %s net %s" \
             $number {*}[scaled $rect $scale] $kind $contact $region [net_of $index]]
     }
+    return $lines
+}
 
-    # Deep n-wells
-    set dnwell_lines {}
+proc facts::dnwell_records {} {
+    variable dnwells
+    variable scale
+    set lines {}
     set number 0
     foreach well $dnwells {
         set pwell [region_net $number]
@@ -717,13 +794,19 @@ proc facts::describe {cell gdsdir outdir} {
         if {[llength $pwell] != 1} {
             error "the p-well of deep n-well d$number at [scaled $well $scale] [lindex $pwell 1]"
         }
-        lappend dnwell_lines [format "dnwell d%d rect %d %d %d %d ring %s pwell %s" \
+        lappend lines [format "dnwell d%d rect %d %d %d %d ring %s pwell %s" \
             $number {*}[scaled $well $scale] [net_of [lindex $well 4]] $pwell]
     }
+    return $lines
+}
 
-    # Shapes over gates, tested row by row: a row holds the gates of one y span
-    set over_lines {}
-    set number 0
+proc facts::over_records {} {
+    variable conductors
+    variable tiles
+    variable gates
+    variable scale
+
+    # Gate rows by y span
     set rows [dict create]
     set gate_number 0
     foreach gate $gates {
@@ -731,7 +814,11 @@ proc facts::describe {cell gdsdir outdir} {
         incr gate_number
         dict lappend rows "$y1 $y2" $x1 $x2 $gate_number
     }
-    foreach index [of_types $bytype [dict keys $conductors]] {
+
+    # Shapes over gates
+    set lines {}
+    set number 0
+    foreach index [of_types [dict keys $conductors]] {
         lassign [lindex $tiles $index] x1 y1 x2 y2 type
         dict for {span row} $rows {
             lassign $span row_y1 row_y2
@@ -744,29 +831,35 @@ proc facts::describe {cell gdsdir outdir} {
                 }
                 foreach layer [dict get $conductors $type] {
                     incr number
-                    lappend over_lines [format "over o%d layer %s rect %d %d %d %d gate g%d" \
+                    lappend lines [format "over o%d layer %s rect %d %d %d %d gate g%d" \
                         $number $layer {*}[scaled [list $x1 $y1 $x2 $y2] $scale] $gate_number]
                 }
             }
         }
     }
+    return $lines
+}
 
-    # Refuse the second MiM plate, which no record describes
-    set second [of_types $bytype {mimcap2 mimcap2contact}]
+proc facts::mim_records {} {
+    variable tiles
+    variable scale
+
+    # Refuse the second MiM layer
+    set second [of_types {mimcap2 mimcap2contact}]
     if {[llength $second]} {
         error "a mimcap2 shape at [scaled [lindex $tiles [lindex $second 0]] $scale] is a unit of sky130_fd_pr__cap_mim_m3_2, which the facts do not describe"
     }
 
-    # MiM units: joined mimcap and mimcapcontact tiles, whose areas fill the bounding box of a rectangle
-    # Both types lie in one plane, so their tiles never overlap
-    set indices [of_types $bytype {mimcap mimcapcontact}]
+    # MiM units
+    # Both types lie in one plane, so their tiles never overlap and the area test is exact
+    set indices [of_types {mimcap mimcapcontact}]
     set groups [dict create]
-    foreach index $indices label [components [lmap index $indices {lrange [lindex $tiles $index] 0 3}]] {
+    foreach index $indices label [components [lmap index $indices {rect_of $index}]] {
         dict lappend groups [lindex $indices $label] $index
     }
     set units {}
     dict for {first group} $groups {
-        set rects [lmap index $group {lrange [lindex $tiles $index] 0 3}]
+        set rects [lmap index $group {rect_of $index}]
         set x1 [tcl::mathfunc::min {*}[lmap rect $rects {lindex $rect 0}]]
         set y1 [tcl::mathfunc::min {*}[lmap rect $rects {lindex $rect 1}]]
         set x2 [tcl::mathfunc::max {*}[lmap rect $rects {lindex $rect 2}]]
@@ -782,10 +875,10 @@ proc facts::describe {cell gdsdir outdir} {
     }
     set units [lsort -integer -index 1 [lsort -integer -index 0 $units]]
 
-    # Bottom plate: the metal3 under the unit, on one net
+    # Bottom plate under each unit
     # Magic reads a mimcap only where CAPM lies over MET3, so metal3 covers every unit
-    set plates [of_types $bytype {metal3 via2 via3}]
-    set mim_lines {}
+    set plates [of_types {metal3 via2 via3}]
+    set lines {}
     set number 0
     foreach unit $units {
         incr number
@@ -800,16 +893,22 @@ proc facts::describe {cell gdsdir outdir} {
         if {[llength $bottoms] != 1} {
             error "MiM unit m$number at [scaled $rect $scale] has [expr {[llength $bottoms] ? "the nets [join $bottoms {, }]" : "no metal3"}] under it"
         }
-        lappend mim_lines [format "mim m%d rect %d %d %d %d top %s bottom %s" \
+        lappend lines [format "mim m%d rect %d %d %d %d top %s bottom %s" \
             $number {*}[scaled $rect $scale] [net_of [lindex $unit 4]] [lindex $bottoms 0]]
     }
+    return $lines
+}
 
-    # Resistor bodies, each a rectangle of xpolyres
-    set entries [lmap index [of_types $bytype xpolyres] {list {*}[lrange [lindex $tiles $index] 0 3] $index}]
+proc facts::res_records {} {
+    variable tiles
+    variable scale
+
+    # Resistor bodies and contacted ends
+    set entries [lmap index [of_types xpolyres] {list {*}[rect_of $index] $index}]
     set bodies [rectangles $entries "resistor body"]
     set bodies [lsort -integer -index 1 [lsort -integer -index 0 $bodies]]
     set terminals [dict create]
-    foreach index [of_types $bytype xpolycontact] {
+    foreach index [of_types xpolycontact] {
         lassign [lindex $tiles $index] x1 y1 x2 y2
         dict lappend terminals left,$x1 $index
         dict lappend terminals right,$x2 $index
@@ -817,15 +916,16 @@ proc facts::describe {cell gdsdir outdir} {
         dict lappend terminals above,$y2 $index
     }
 
-    # Resistors: the contacted ends on two opposite sides, each across the whole body
     set end_names {left left right right below lower above upper}
-    set res_lines {}
+    set lines {}
     set number 0
     foreach body $bodies {
         incr number
         lassign $body x1 y1 x2 y2 tile
         set rect [list $x1 $y1 $x2 $y2]
         set id r$number
+
+        # Ends on two opposite sides
         set sides [dict create]
         set spans [dict create]
         dict for {side touching} [side_tiles $terminals "" $rect $tiles] {
@@ -842,6 +942,8 @@ proc facts::describe {cell gdsdir outdir} {
             set where [expr {[llength $touched] == 0 ? "no side" : "its [join $touched { and }] side[expr {[llength $touched] > 1 ? "s" : ""}]"}]
             error "resistor $id at [scaled $rect $scale] has xpolycontact on $where, not on exactly two opposite sides"
         }
+
+        # End nets, each end across the whole body
         set end_nets {}
         foreach side $ends {
             set end [dict get $end_names $side]
@@ -856,28 +958,28 @@ proc facts::describe {cell gdsdir outdir} {
             lappend end_nets [lindex $side_nets 0]
         }
 
-        # Body: the n-well under the centre, else the p-well or the region's net
-        set body ""
-        foreach index $nwells {
-            if {[holds_centre [lindex $tiles $index] $rect]} {
-                set body [net_of $index]
-                break
-            }
-        }
-        if {$body eq ""} {
-            set well [dnwell_of $dnwells $rect]
+        # Body net
+        set nwell [nwell_under $rect]
+        if {$nwell >= 0} {
+            set body [net_of $nwell]
+        } else {
+            set well [dnwell_of $rect]
             set body [pwell_body $rect $well]
             if {[llength $body] != 1} {
                 error "resistor $id at [scaled $rect $scale] has no body net: its [expr {$well < 0 ? "substrate" : "deep n-well"}] [lindex $body 1]"
             }
         }
-        lappend res_lines [format "res %s rect %d %d %d %d axis %s w %d l %d left %s right %s body %s" \
+        lappend lines [format "res %s rect %d %d %d %d axis %s w %d l %d left %s right %s body %s" \
             $id {*}[scaled $rect $scale] $axis $width $length {*}$end_nets $body]
     }
+    return $lines
+}
 
-    # Write under a temporary name, then rename
+# Write under a temporary name, then rename
+proc facts::write_facts {cell gds outdir records} {
     set part [file join $outdir $cell.facts.part]
     set channel [open $part w]
+
     # Name the layout relative to the project, so that facts do not depend on the checkout
     set source $gds
     if {[string first $::root/ $gds] == 0} {
@@ -885,15 +987,34 @@ proc facts::describe {cell gdsdir outdir} {
     }
     puts $channel "# generated by scripts/facts.tcl from $source"
     puts $channel "cell $cell"
-    foreach line [concat $gate_lines $tap_lines $dnwell_lines $over_lines $mim_lines $res_lines] {
-        puts $channel $line
+    foreach lines $records {
+        foreach line $lines {
+            puts $channel $line
+        }
     }
-    set counts [list [llength $gate_lines] [llength $tap_lines] [llength $dnwell_lines] [llength $over_lines] \
-        [llength $mim_lines] [llength $res_lines]]
+    set counts [lmap lines $records {llength $lines}]
     puts $channel [format "end gates %d taps %d dnwells %d overs %d mims %d resistors %d" {*}$counts]
     close $channel
     file rename -force $part [file join $outdir $cell.facts]
     return $counts
+}
+
+proc facts::describe {cell gdsdir outdir} {
+    clear_cell
+
+    # Tiles and pieces
+    set gds [file join $gdsdir $cell.gds]
+    load_gds $gds $cell
+    read_tiles $cell $outdir
+    join_nets
+    choose_probes
+    find_regions
+
+    # Records in file order
+    set records [list [gate_records] [tap_records] [dnwell_records] [over_records] [mim_records] [res_records]]
+
+    # Output
+    return [write_facts $cell $gds $outdir $records]
 }
 
 proc facts::main {root} {
