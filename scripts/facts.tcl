@@ -975,6 +975,96 @@ proc facts::res_records {} {
     return $lines
 }
 
+# Refuse a net name on pieces that nothing joins
+# Pieces on the p-taps and p-wells of one region are joined here, because Magic's extraction
+# holds the substrate, and the p-well of each deep n-well, as one conductor
+proc facts::check_pieces {} {
+    variable names
+    variable tiles
+    variable pbody
+    variable scale
+
+    # Names on more than one piece
+    set pieces [dict create]
+    dict for {root name} $names {
+        dict lappend pieces $name $root
+    }
+    set shared [dict filter $pieces script {name roots} {expr {[llength $roots] > 1}}]
+    if {[dict size $shared] == 0} {
+        return
+    }
+
+    # Regions of each named piece
+    set touched [dict create]
+    foreach index [of_types $pbody] {
+        set root [find_root $index]
+        if {[dict exists $names $root]} {
+            dict set touched $root [dnwell_of [rect_of $index]] 1
+        }
+    }
+
+    # Join the regions that one piece touches, each taking the least region it reaches
+    set group [dict create]
+    dict for {root regions} $touched {
+        foreach region [dict keys $regions] {
+            dict set group $region $region
+        }
+    }
+    set changed 1
+    while {$changed} {
+        set changed 0
+        dict for {root regions} $touched {
+            set key [tcl::mathfunc::min {*}[lmap region [dict keys $regions] {dict get $group $region}]]
+            foreach region [dict keys $regions] {
+                if {[dict get $group $region] != $key} {
+                    dict set group $region $key
+                    set changed 1
+                }
+            }
+        }
+    }
+
+    # Conductors of each shared name
+    foreach name [lsort [dict keys $shared]] {
+        set conductors [dict create]
+        foreach root [dict get $shared $name] {
+            if {[dict exists $touched $root]} {
+                set region [lindex [dict keys [dict get $touched $root]] 0]
+                dict set conductors $root region[dict get $group $region]
+            } else {
+                dict set conductors $root $root
+            }
+        }
+        if {[llength [lsort -unique [dict values $conductors]]] == 1} {
+            continue
+        }
+
+        # Bounding box of each conductor
+        set boxes [dict create]
+        set index 0
+        foreach tile $tiles {
+            set root [find_root $index]
+            incr index
+            if {![dict exists $conductors $root]} {
+                continue
+            }
+            set conductor [dict get $conductors $root]
+            lassign $tile x1 y1 x2 y2
+            if {[dict exists $boxes $conductor]} {
+                lassign [dict get $boxes $conductor] bx1 by1 bx2 by2
+                set x1 [expr {min($x1, $bx1)}]
+                set y1 [expr {min($y1, $by1)}]
+                set x2 [expr {max($x2, $bx2)}]
+                set y2 [expr {max($y2, $by2)}]
+            }
+            dict set boxes $conductor [list $x1 $y1 $x2 $y2]
+        }
+        set boxes [lsort -integer -index 0 [lsort -integer -index 1 [dict values $boxes]]]
+        set places [lmap box $boxes {scaled $box $scale}]
+        error "net $name is on [llength $places] unjoined pieces of geometry, within [join [lrange $places 0 end-1] {, }] and [lindex $places end]"
+    }
+}
+
 # Write under a temporary name, then rename
 proc facts::write_facts {cell gds outdir records} {
     set part [file join $outdir $cell.facts.part]
@@ -1012,6 +1102,9 @@ proc facts::describe {cell gdsdir outdir} {
 
     # Records in file order
     set records [list [gate_records] [tap_records] [dnwell_records] [over_records] [mim_records] [res_records]]
+
+    # One conductor per net
+    check_pieces
 
     # Output
     return [write_facts $cell $gds $outdir $records]

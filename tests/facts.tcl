@@ -205,6 +205,131 @@ resistor y 0 0 350 2000 RB RA
 two_substrates
 gds write [file join $gdsdir $subcell.gds]
 
+# PMOS of 1 um by 0.5 um across x, with both diffusions contacted and named
+proc pmos {x y gate source drain} {
+    rect mvpdiff $x $y [expr {$x + 1700}] [expr {$y + 1000}]
+    rect poly [expr {$x + 600}] [expr {$y - 200}] [expr {$x + 1100}] [expr {$y + 1400}]
+    name $gate poly [expr {$x + 750}] [expr {$y + 1250}] [expr {$x + 950}] [expr {$y + 1350}]
+    contact mvpdc [expr {$x + 250}] [expr {$y + 400}] $source
+    contact mvpdc [expr {$x + 1280}] [expr {$y + 400}] $drain
+}
+
+# NMOS of the same size
+proc nmos {x y gate source drain} {
+    rect mvndiff $x $y [expr {$x + 1700}] [expr {$y + 1000}]
+    rect poly [expr {$x + 600}] [expr {$y - 200}] [expr {$x + 1100}] [expr {$y + 1400}]
+    name $gate poly [expr {$x + 750}] [expr {$y + 1250}] [expr {$x + 950}] [expr {$y + 1350}]
+    contact mvndc [expr {$x + 250}] [expr {$y + 400}] $source
+    contact mvndc [expr {$x + 1280}] [expr {$y + 400}] $drain
+}
+
+# N-well with an n-tap near its right edge
+proc tapped_nwell {x1 y1 x2 y2 net} {
+    rect nwell $x1 $y1 $x2 $y2
+    rect mvnsd [expr {$x2 - 700}] [expr {$y1 + 600}] [expr {$x2 - 290}] [expr {$y1 + 1400}]
+    contact mvnsc [expr {$x2 - 580}] [expr {$y1 + 900}] $net
+}
+
+proc ptap {x net} {
+    rect mvpsd $x 0 [expr {$x + 410}] 1000
+    contact mvpsc [expr {$x + 120}] 400 $net
+}
+
+# Two PMOS, each in its own n-well with an n-tap
+proc two_wells {well first_source second_source} {
+    tapped_nwell -600 -600 2700 1600 $well
+    pmos 0 0 G1 $first_source D1
+    tapped_nwell 4400 -600 7700 1600 $well
+    pmos 5000 0 G2 $second_source D2
+}
+
+# Deep n-well with its n-tap ring on DNR and a p-tap ring inside on a given net
+proc tapped_dnwell {pwell} {
+    rect dnwell 9000 -3000 17000 5000
+    frame nwell 8600 -3400 17400 5400 1400
+    frame mvnsd 9200 -2800 16800 4800 410
+    contact mvnsc 12000 -2680 DNR
+    frame mvpsd 10600 -1400 15400 3400 410
+    contact mvpsc 12900 -1280 $pwell
+}
+
+# Two n-wells whose n-taps are both named NW, with nothing joining the wells
+set splitwellcell facts_splitwell
+load $splitwellcell -silent
+two_wells NW S1 S2
+gds write [file join $gdsdir $splitwellcell.gds]
+
+# The same two wells joined by a strip of n-well
+set joinedwellcell facts_joinedwell
+load $joinedwellcell -silent
+two_wells NW S1 S2
+rect nwell 2700 0 4400 1000
+gds write [file join $gdsdir $joinedwellcell.gds]
+
+# The second well moved up and right until the wells meet only at a corner
+set cornerwellcell facts_cornerwell
+load $cornerwellcell -silent
+tapped_nwell -600 -600 2700 1600 NW
+pmos 0 0 G1 S1 D1
+tapped_nwell 2700 1600 6000 3800 NW
+pmos 3300 2200 G2 S2 D2
+gds write [file join $gdsdir $cornerwellcell.gds]
+
+# Two PMOS in one n-well whose source diffusions are both named S and joined by nothing
+set splitsourcecell facts_splitsource
+load $splitsourcecell -silent
+tapped_nwell -600 -600 7700 1600 NW
+pmos 0 0 G1 S D1
+pmos 4400 0 G2 S D2
+gds write [file join $gdsdir $splitsourcecell.gds]
+
+# Split wells on NB and split sources on NA, then the names swapped
+set sourcesfirstcell facts_splitsources_na
+load $sourcesfirstcell -silent
+two_wells NB NA NA
+gds write [file join $gdsdir $sourcesfirstcell.gds]
+set wellsfirstcell facts_splitwells_na
+load $wellsfirstcell -silent
+two_wells NA NB NB
+gds write [file join $gdsdir $wellsfirstcell.gds]
+
+# An NMOS in the substrate between two p-taps named AVSS, with no metal between the taps
+set substratetapscell facts_substratetaps
+load $substratetapscell -silent
+nmos 0 0 G S D
+ptap 3000 AVSS
+ptap -3410 AVSS
+gds write [file join $gdsdir $substratetapscell.gds]
+
+# An NMOS whose source is named AVSS like the p-tap beside it, with no metal between them
+set sourcetapcell facts_sourcetap
+load $sourcetapcell -silent
+nmos 0 0 G AVSS D
+ptap 3000 AVSS
+gds write [file join $gdsdir $sourcetapcell.gds]
+
+# A substrate p-tap and the p-well taps of a deep n-well, all named PW, with no metal between them
+set tworegionscell facts_tworegions
+load $tworegionscell -silent
+ptap 6500 PW
+tapped_dnwell PW
+gds write [file join $gdsdir $tworegionscell.gds]
+
+# A substrate p-tap right of the deep n-well joined on li1 to a p-well tap, all named PW, and a second
+# substrate p-tap on PW that nothing joins, placed left of the deep n-well and then right of the first
+set joinedregions [dict create]
+foreach {side x} {left 3000 right 23000} {
+    set regioncell facts_tworegions_joined_$side
+    load $regioncell -silent
+    tapped_dnwell PW
+    contact mvpsc 15110 400 PW
+    rect locali 15360 320 18540 650
+    ptap 18500 PW
+    ptap $x PW
+    gds write [file join $gdsdir $regioncell.gds]
+    dict set joinedregions $side $regioncell
+}
+
 # A cell that places another as a subcell
 set parentcell facts_parent
 load $parentcell -silent
@@ -401,6 +526,40 @@ set lines [expr {[file isfile $path] ? [read_facts $path] : {}}]
 report "MiM unit beyond its plate exits 0" [expr {$status == 0}] $output
 check_record $lines mim {505 1000 3500 3000} {top CT bottom CB}
 
+puts "facts of pieces joined by a layer or a region"
+lassign [run_facts $joinedwellcell] status output
+set path [file join $factsdir $joinedwellcell.facts]
+set lines [expr {[file isfile $path] ? [read_facts $path] : {}}]
+report "n-wells joined by a strip exit 0" [expr {$status == 0}] $output
+check_record $lines gate {600 0 1100 1000} {type p axis x w 1000 l 500 gate G1 body NW region nwell left S1 right D1}
+check_record $lines gate {5600 0 6100 1000} {type p axis x w 1000 l 500 gate G2 body NW region nwell left S2 right D2}
+
+# Magic's extraction holds the substrate as one conductor, so p-taps that no metal joins are one net
+lassign [run_facts $substratetapscell] status output
+set path [file join $factsdir $substratetapscell.facts]
+set lines [expr {[file isfile $path] ? [read_facts $path] : {}}]
+report "substrate p-taps apart on one net exit 0" [expr {$status == 0}] $output
+check_record $lines gate {600 0 1100 1000} {type n axis x w 1000 l 500 gate G body AVSS region substrate left S right D}
+set taps [records $lines tap]
+set sides [lsort -unique [lmap record $taps {expr {[lindex $record 3] < 0 ? "left" : "right"}}]]
+set kinds [lsort -unique [lmap record $taps {dict remove [fields $record] contact}]]
+report "p-taps on both sides of the NMOS" [expr {$sides eq {left right}}] $taps
+report "every p-tap in the substrate on AVSS" [expr {$kinds eq {{kind ptap region substrate net AVSS}}}] $kinds
+
+# A piece on the p-taps of two regions joins both regions
+foreach side {left right} {
+    set regioncell [dict get $joinedregions $side]
+    lassign [run_facts $regioncell] status output
+    set path [file join $factsdir $regioncell.facts]
+    set lines [expr {[file isfile $path] ? [read_facts $path] : {}}]
+    report "regions joined on li1, p-tap apart on the $side, exit 0" [expr {$status == 0}] $output
+    check_record $lines dnwell {9000 -3000 17000 5000} {ring DNR pwell PW}
+    set nets [lsort -unique [lmap record [records $lines tap] {
+        list [dict get [fields $record] kind] [dict get [fields $record] net]
+    }]]
+    report "regions joined on li1, p-tap apart on the $side, p-taps on PW" [expr {$nets eq {{ntap DNR} {ptap PW}}}] $nets
+}
+
 puts "facts runs that must fail"
 proc refused {name cells pattern args} {
     global factsdir
@@ -436,6 +595,22 @@ refused "second MiM layer" $secondcell "*mimcap2 shape at 1000 1000 4000 4000*sk
 refused "resistor with one end" $opencell "*resistor r1 at 0 0 350 2000 has xpolycontact on its lower side, not on exactly two opposite sides*"
 refused "resistor end one step narrow" $narrowcell "*resistor r1 at 0 0 350 2000 has xpolycontact on 345 of the 350 nm of its upper end*"
 refused "resistor body between two substrate nets" $subcell "*resistor r1 at 0 0 350 2000 has no body net: its substrate joins the nets SUBA, SUBB*"
+refused "n-wells apart on one net" $splitwellcell \
+    "*net NW is on 2 unjoined pieces of geometry, within -600 -600 2700 1600 and 4400 -600 7700 1600\n*"
+refused "n-wells meeting at a corner on one net" $cornerwellcell \
+    "*net NW is on 2 unjoined pieces of geometry, within -600 -600 2700 1600 and 2700 1600 6000 3800\n*"
+refused "source diffusions apart on one net" $splitsourcecell \
+    "*net S is on 2 unjoined pieces of geometry, within 0 0 600 1000 and 4400 0 5000 1000\n*"
+refused "least net named, split sources on NA and wells on NB" $sourcesfirstcell \
+    "*net NA is on 2 unjoined pieces of geometry, within 0 0 600 1000 and 5000 0 5600 1000\n*"
+refused "least net named, split wells on NA and sources on NB" $wellsfirstcell \
+    "*net NA is on 2 unjoined pieces of geometry, within -600 -600 2700 1600 and 4400 -600 7700 1600\n*"
+
+# Magic reads a p-well 130 nm around each p-tap, and a p-tap's piece holds it
+refused "NMOS source apart from the p-taps of its net" $sourcetapcell \
+    "*net AVSS is on 2 unjoined pieces of geometry, within 0 0 600 1000 and 2870 -130 3540 1130\n*"
+refused "p-taps of two regions on one net" $tworegionscell \
+    "*net PW is on 2 unjoined pieces of geometry, within 6370 -130 7040 1130 and 10470 -1530 15530 3530\n*"
 
 lassign [run_facts -] status output
 report "no cells exits non-zero" [expr {$status != 0 && $status != -1}] "status $status"
