@@ -195,6 +195,14 @@ An NMOS group outside a deep n-well taps its body through the substrate, so its 
 
 A facts file records what Magic sees in the GDS, with coordinates in nm. Magic writes it under a temporary name and renames it when it is complete. Its last line counts the records of each kind, and the checker refuses a file without it.
 
+Each net in the file is one piece of connected geometry. Labels name the pieces, so two pieces that carry one label would read as one net, and Magic's netlist merges them too. The cell fails instead, with one line that names the net and the bounding box of each piece, and no facts file is written. Two n-wells whose n-taps are both labelled NW, with no layer joining the wells, give:
+
+```
+facts: facts_splitwell FAILED: net NW is on 2 unjoined pieces of geometry, within -600 -600 2700 1600 and 4400 -600 7700 1600
+```
+
+The p-taps and p-wells of the substrate count as one piece, as do those of the p-well of one deep n-well, because Magic's extraction holds each of these regions as one conductor. Substrate taps on AVSS need no metal between them.
+
 | Record | Contents |
 |---|---|
 | `gate` | rectangle, type, current axis, W, L, gate net, body net, well region, and the nets of the left and right diffusion |
