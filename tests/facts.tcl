@@ -330,6 +330,14 @@ foreach {side x} {left 3000 right 23000} {
     dict set joinedregions $side $regioncell
 }
 
+# A PMOS whose source carries a second label X, so that one piece has two names
+set twolabelcell facts_twolabels
+load $twolabelcell -silent
+tapped_nwell -600 -600 2700 1600 NW
+pmos 0 0 G S D
+name X locali 180 330 240 390
+gds write [file join $gdsdir $twolabelcell.gds]
+
 # A cell that places another as a subcell
 set parentcell facts_parent
 load $parentcell -silent
@@ -611,6 +619,11 @@ refused "NMOS source apart from the p-taps of its net" $sourcetapcell \
     "*net AVSS is on 2 unjoined pieces of geometry, within 0 0 600 1000 and 2870 -130 3540 1130\n*"
 refused "p-taps of two regions on one net" $tworegionscell \
     "*net PW is on 2 unjoined pieces of geometry, within 6370 -130 7040 1130 and 10470 -1530 15530 3530\n*"
+
+# A piece under two labels reads under one of them, so a short between two named nets is not refused yet
+lappend known_miss "two labels on one piece exits non-zero" "two labels on one piece leaves no facts" \
+    "two labels on one piece says why"
+refused "two labels on one piece" $twolabelcell "*facts_twolabels FAILED: *S*X*"
 
 lassign [run_facts -] status output
 report "no cells exits non-zero" [expr {$status != 0 && $status != -1}] "status $status"
