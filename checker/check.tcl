@@ -2,13 +2,13 @@
 # Arrolay layout checker
 
 namespace eval checker {
-    variable rules {centroid dummies orientation ring metal wells match}
+    variable rules {centroid units dummies orientation ring metal wells match}
 
     # Rule procs by group kind
     variable rule_procs [dict create \
-        gate    {centroid rule_centroid dummies rule_dummies orientation rule_orientation ring rule_ring
+        gate    {centroid rule_centroid units rule_units dummies rule_dummies orientation rule_orientation ring rule_ring
                  metal rule_metal wells rule_wells match rule_match} \
-        passive {centroid rule_centroid dummies rule_passive_dummies orientation rule_passive_orientation
+        passive {centroid rule_centroid units rule_units dummies rule_passive_dummies orientation rule_passive_orientation
                  ring rule_ring metal rule_passive_metal wells rule_passive_wells match rule_match}]
 }
 

@@ -130,6 +130,47 @@ proc checker::rule_centroid {facts match spec layout} {
     return [list $ok $text]
 }
 
+# Units rule
+# The size that most member units share is the members' size, so an odd unit is
+# named wherever it lies in the line, and a tie names every size.
+proc checker::rule_units {facts match spec layout} {
+    set type [dict get $spec type]
+    set records [dict get $facts [dict get {p gates n gates mim mims res resistors} $type]]
+    lassign [dict get {p {finger fingers} n {finger fingers} mim {unit units} res {body bodies}} $type] noun nouns
+
+    # Member units by size
+    set sizes [dict create]
+    foreach id [dict keys [dict get $layout owner]] {
+        dict lappend sizes [unit_size $type [dict get $records $id]] $id
+    }
+    set ranked [lsort -integer -decreasing -stride 2 -index 1 [concat {*}[lmap {size ids} $sizes {
+        list $size [llength $ids]
+    }]]]
+    lassign $ranked size count
+    set total [dict size [dict get $layout owner]]
+    if {[dict size $sizes] == 1} {
+        return [list 1 "$total member [expr {$total == 1 ? $noun : $nouns}] of $size"]
+    }
+
+    # Name the odd units, or every size on a tie
+    if {$count == [lindex $ranked 3]} {
+        set texts [lmap {other number} $ranked {
+            format "%s (%s)" $other [join [lsort -dictionary [dict get $sizes $other]] { }]
+        }]
+        return [list 0 "no size holds most member $nouns: [join $texts {, }]"]
+    }
+    set problems {}
+    dict for {other ids} $sizes {
+        if {$other eq $size} {
+            continue
+        }
+        foreach id $ids {
+            lappend problems "$noun $id $other, members $size"
+        }
+    }
+    return [list 0 [join $problems {, }]]
+}
+
 # End names by axis
 proc checker::end_names {axis} {
     return [expr {$axis eq "x" ? {left right} : {bottom top}}]

@@ -2,7 +2,7 @@
 
 set checker_script [file join $root checker check.tcl]
 set checker_cases [file join $root tests cases]
-set checker_rules {centroid dummies orientation ring metal wells match}
+set checker_rules {centroid units dummies orientation ring metal wells match}
 
 # Run the checker on two case files, return the exit code and the output lines
 proc checker_run {facts match} {
@@ -65,20 +65,24 @@ proc checker_error {name facts match pattern} {
 puts "checker passes"
 checker_pass "abba PMOS pair with a closed p-tap ring" layout_pair_p.facts layout_pair_p.match pair
 checker_pass "NMOS pair in a deep n-well" layout_pair_dnw.facts layout_pair_dnw.match pair
-checker_pass "centroids 4.986 nm apart" layout_centroid_substep.facts layout_centroid.match pair
+checker_fail "centroids 4.986 nm apart, rows of two widths" layout_centroid_substep.facts layout_centroid.match \
+    units pair "no size holds most member fingers: W 1790 L 500 (g2 g3 g4 g5), W 1780 L 500 (g8 g9 g10 g11)" 1
+lassign [checker_run layout_centroid_substep.facts layout_centroid.match] code lines
+report "checker centroids 4.986 nm apart pass centroid" \
+    [expr {[lsearch -glob $lines "centroid pair: pass, *spread x 4.986 (M1 M2)*"] >= 0}] [join $lines { | }]
 checker_pass "metal only touching a gate" layout_metal_touch.facts layout_pair_p.match pair
 
 puts "checker rules just past their limits"
 checker_fail "centroids one grid step apart" layout_centroid_step.facts layout_centroid.match \
-    centroid pair "*spread x 5.000 (M1 M2)*" 1
+    centroid pair "*spread x 5.000 (M1 M2)*" 2
 checker_fail "centroids one grid step apart the other way" layout_centroid_reverse.facts layout_centroid.match \
-    centroid pair "*spread x 5.000 (M1 M2)*" 1
+    centroid pair "*spread x 5.000 (M1 M2)*" 2
 checker_fail "centroids one grid step apart on y" layout_centroid_y.facts layout_centroid.match \
-    centroid pair "*spread x 0.000 (M1 M2), y 5.000 (M1 M2)*" 1
+    centroid pair "*spread x 0.000 (M1 M2), y 5.000 (M1 M2)*" 2
 checker_fail "centroid outlier first of three" layout_outlier_first.facts layout_mirror.match \
-    centroid mirror "*spread x 5.000 (M1 M2)*" 1
+    centroid mirror "*spread x 5.000 (M1 M2)*" 2
 checker_fail "centroid outlier last of three" layout_outlier_last.facts layout_mirror.match \
-    centroid mirror "*spread x 5.000 (M1 M3)*" 1
+    centroid mirror "*spread x 5.000 (M1 M3)*" 2
 checker_fail "ring with a one-step gap" layout_ring_gap.facts layout_pair_p.match \
     ring pair "*ptap AVSS: open*" 1
 checker_fail "ring without a contact on one side" layout_ring_uncontacted.facts layout_pair_p.match \
@@ -100,7 +104,7 @@ checker_pass "metal over a gate one step past the dummy pitch" layout_metal_beyo
 checker_fail "dummy one step out of line" layout_dummy_shifted.facts layout_pair_p.match \
     dummies pair "*right dummy g10 spans 5 to 1005 across the row, finger g9 0 to 1000*" 1
 checker_fail "NMOS body in the substrate off the ground net" layout_centroid_substep.facts layout_centroid_noground.match \
-    wells pair "*finger g2 body VSUB in the substrate, ground AVSS*" 1
+    wells pair "*finger g2 body VSUB in the substrate, ground AVSS*" 2
 checker_fail "finger of the wrong current direction" layout_direction.facts layout_pair_p.match \
     orientation pair "*M1 3 left 1 right*" 1
 checker_fail "PMOS in an n-well on AVDD" layout_nwell_avdd.facts layout_pair_p.match \
@@ -170,13 +174,13 @@ checker_fail "MiM centroid outlier last of three" layout_mim_outlier_last.facts 
 checker_fail "resistor series chain broken" layout_res_broken.facts layout_res_series.match \
     centroid resistors "R1 path from A1 does not reach B1" 2
 checker_fail "resistor group whose only path is broken" layout_res_broken.facts layout_res_broken_r1.match \
-    wells resistors "no member units in the layout (R1 path from A1 does not reach B1)" 6
+    wells resistors "no member units in the layout (R1 path from A1 does not reach B1)" 7
 checker_fail "resistor dummy of another L" layout_res_dummy_l.facts layout_res_parallel.match \
     dummies resistors "*right dummy r11 L 9850, body r10 9840*" 1
 checker_fail "resistor dummy at another axis" layout_res_axis.facts layout_res_parallel.match \
     orientation resistors "axes x and y*" 2
 checker_fail "resistor unit at another axis" layout_res_axis_unit.facts layout_res_parallel.match \
-    orientation resistors "axes x and y*" 2
+    orientation resistors "axes x and y*" 3
 checker_fail "resistor body off the ground net" layout_res_body.facts layout_res_parallel.match \
     wells resistors "*body r5 on AVSS, ground SUB*" 1
 checker_fail "resistor ring without its right side" layout_res_ring_open.facts layout_res_parallel.match \
@@ -185,6 +189,29 @@ checker_fail "resistor centroid outlier first of three" layout_res_outlier_first
     centroid resistors "*spread x 2490.000 (R1 R2)*" 1
 checker_fail "resistor centroid outlier last of three" layout_res_outlier_last.facts layout_res_outlier.match \
     centroid resistors "*spread x 2490.000 (R1 R3)*" 1
+
+puts "checker unit sizes just past the members'"
+checker_pass "resistor string of seven series bodies" layout_res_string.facts layout_res_string.match resistors
+checker_fail "gate finger 5 nm longer inside the row" layout_units_gate_l.facts layout_pair_p.match \
+    units pair "finger g5 W 1000 L 505, members W 1000 L 500" 2
+checker_fail "gate finger 5 nm longer on each side" layout_units_gate_l_both.facts layout_pair_p.match \
+    units pair "finger g5 W 1000 L 510, members W 1000 L 500" 1
+checker_fail "gate finger 5 nm narrower inside the row" layout_units_gate_w.facts layout_pair_p.match \
+    units pair "finger g5 W 995 L 500, members W 1000 L 500" 1
+checker_fail "resistor body 5 nm shorter inside the row" layout_units_res_step.facts layout_res_string.match \
+    units resistors "body r6 W 350 L 19835, members W 350 L 19840" 1
+checker_fail "resistor body 1000 nm shorter inside the row" layout_units_res_micron.facts layout_res_string.match \
+    units resistors "body r6 W 350 L 18840, members W 350 L 19840" 1
+checker_fail "resistor body 5 nm shorter first in the row" layout_units_res_first.facts layout_res_string.match \
+    units resistors "body r3 W 350 L 19835, members W 350 L 19840" 2
+checker_fail "resistor body 5 nm shorter last in the row" layout_units_res_last.facts layout_res_string.match \
+    units resistors "body r9 W 350 L 19835, members W 350 L 19840" 2
+checker_fail "MiM unit 5 nm narrower first in the array" layout_units_mim_first.facts layout_mim_none.match \
+    units caps "unit m1 W 29995 L 30000, members W 30000 L 30000" 1
+checker_fail "MiM unit 5 nm narrower last in the array" layout_units_mim_last.facts layout_mim_none.match \
+    units caps "unit m4 W 29995 L 30000, members W 30000 L 30000" 1
+checker_fail "MiM units of two sizes, two of each" layout_units_mim_tie.facts layout_mim_none.match \
+    units caps "no size holds most member units: W 29995 L 30000 (m1 m2), W 30000 L 30000 (m3 m4)" 1
 
 puts "checker unreadable inputs"
 checker_error "missing facts" layout_missing.facts layout_pair_p.match "facts file *layout_missing.facts can't be read*"

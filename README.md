@@ -210,6 +210,7 @@ A facts file records what Magic sees in the GDS, with coordinates in nm. Magic w
 | Rule | Holds when |
 |---|---|
 | centroid | the area-weighted centroids of all members of a group differ by less than 5 nm (one grid step) on both axes, and no unit belongs to two members |
+| units | every member unit of a group (each gate finger, resistor body or MiM unit) has the W and L that most member units share. A failing line names each odd unit with its W and L and the members' W and L, or every size when no size holds a majority |
 | dummies | every row of a group has, beyond its first and last member unit, a dummy of the member's W and L at the row's pitch, with its gate on the member's source net (a MiM dummy's top on its bottom, a resistor dummy's ends on the body net). A dummy finger or resistor body must also lie in line with its neighbour across the row |
 | orientation | every gate or resistor body of a group runs along one axis, and each transistor member has as many fingers with the source on the left as on the right |
 | ring | each ring line's taps form one closed loop around the group, contacted on all four sides |
