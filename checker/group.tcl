@@ -130,6 +130,31 @@ proc checker::rule_centroid {facts match spec layout} {
     return [list $ok $text]
 }
 
+# Member units by size
+proc checker::unit_sizes {type records ids} {
+    set sizes [dict create]
+    foreach id $ids {
+        dict lappend sizes [unit_size $type [dict get $records $id]] $id
+    }
+    return $sizes
+}
+
+# Sizes by count, most first
+proc checker::ranked_sizes {sizes} {
+    return [lsort -integer -decreasing -stride 2 -index 1 [concat {*}[lmap {size ids} $sizes {
+        list $size [llength $ids]
+    }]]]
+}
+
+# Size that most units share, empty on a tie
+proc checker::majority {sizes} {
+    set ranked [ranked_sizes $sizes]
+    if {[llength $ranked] > 2 && [lindex $ranked 1] == [lindex $ranked 3]} {
+        return ""
+    }
+    return [lindex $ranked 0]
+}
+
 # Units rule
 # The size that most member units share is the members' size, so an odd unit is
 # named wherever it lies in the line, and a tie names every size.
@@ -137,34 +162,28 @@ proc checker::rule_units {facts match spec layout} {
     set type [dict get $spec type]
     set records [dict get $facts [dict get {p gates n gates mim mims res resistors} $type]]
     lassign [dict get {p {finger fingers} n {finger fingers} mim {unit units} res {body bodies}} $type] noun nouns
-
-    # Member units by size
-    set sizes [dict create]
-    foreach id [dict keys [dict get $layout owner]] {
-        dict lappend sizes [unit_size $type [dict get $records $id]] $id
-    }
-    set ranked [lsort -integer -decreasing -stride 2 -index 1 [concat {*}[lmap {size ids} $sizes {
-        list $size [llength $ids]
-    }]]]
-    lassign $ranked size count
-    set total [dict size [dict get $layout owner]]
+    set ids [dict keys [dict get $layout owner]]
+    set sizes [unit_sizes $type $records $ids]
+    set size [majority $sizes]
     if {[dict size $sizes] == 1} {
-        return [list 1 "$total member [expr {$total == 1 ? $noun : $nouns}] of $size"]
+        return [list 1 "[llength $ids] member [expr {[llength $ids] == 1 ? $noun : $nouns}] of $size"]
     }
 
-    # Name the odd units, or every size on a tie
-    if {$count == [lindex $ranked 3]} {
-        set texts [lmap {other number} $ranked {
+    # Name every size on a tie
+    if {$size eq ""} {
+        set texts [lmap {other count} [ranked_sizes $sizes] {
             format "%s (%s)" $other [join [lsort -dictionary [dict get $sizes $other]] { }]
         }]
         return [list 0 "no size holds most member $nouns: [join $texts {, }]"]
     }
+
+    # Name the odd units
     set problems {}
-    dict for {other ids} $sizes {
+    dict for {other odd} $sizes {
         if {$other eq $size} {
             continue
         }
-        foreach id $ids {
+        foreach id $odd {
             lappend problems "$noun $id $other, members $size"
         }
     }

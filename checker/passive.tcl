@@ -126,7 +126,8 @@ proc checker::passive_layout {facts spec} {
         }
     }
 
-    # Line order and end dummies
+    # Line order and dummies
+    set form [dict get $spec dummies]
     set lines [dict create]
     set dummies {}
     foreach key $keys {
@@ -139,11 +140,17 @@ proc checker::passive_layout {facts spec} {
             }
         }
         set line [line_order $entries $owner]
-        if {[dict get $spec dummies] ne "none"} {
-            foreach id [list [dict get $line before] [dict get $line after]] {
-                if {$id ne "" && $id ni $dummies} {
-                    lappend dummies $id
-                }
+        set found [switch -- $form {
+            none {list}
+            core {lmap id [dict get $line order] {
+                if {[dict exists $owner $id]} continue
+                set id
+            }}
+            default {list [dict get $line before] [dict get $line after]}
+        }]
+        foreach id $found {
+            if {$id ne "" && $id ni $dummies} {
+                lappend dummies $id
             }
         }
         dict set lines $key $line
@@ -160,6 +167,49 @@ proc checker::passive_layout {facts spec} {
 
 # Passive dummies rule
 proc checker::rule_passive_dummies {facts match spec layout} {
+    set form [dict get $spec dummies]
+    switch -- $form {
+        "" {
+            return [passive_ends $facts $spec $layout]
+        }
+        none {
+            return [passive_none $facts $spec $layout]
+        }
+        core {
+            return [passive_core $facts $spec $layout]
+        }
+    }
+    return -code error "dummies form '$form' has no rule"
+}
+
+# Declared without dummies
+proc checker::passive_none {facts spec layout} {
+    set type [dict get $spec type]
+    set units [dict get $facts [expr {$type eq "mim" ? "mims" : "resistors"}]]
+    set noun [expr {$type eq "mim" ? "unit" : "body"}]
+    set lines [dict get $layout lines]
+    set problems {}
+    dict for {key line} $lines {
+        set label [line_label $type $key]
+        dict with line {}
+        foreach side [end_names [other [lindex $key 0]]] beyond [list $outside_before $outside_after] \
+            neighbour [list [lindex $order $first] [lindex $order $last]] {
+            set size [unit_size $type [dict get $units $neighbour]]
+            foreach id $beyond {
+                if {[unit_size $type [dict get $units $id]] eq $size} {
+                    lappend problems "$label: $noun $id of the members' size beyond the $side end"
+                }
+            }
+        }
+    }
+    if {[llength $problems]} {
+        return [list 0 "none declared, but [join $problems {; }]"]
+    }
+    return {1 "none declared"}
+}
+
+# Line-end dummies
+proc checker::passive_ends {facts spec layout} {
     set type [dict get $spec type]
     set units [dict get $facts [expr {$type eq "mim" ? "mims" : "resistors"}]]
     set members [dict get $spec members]
@@ -167,27 +217,6 @@ proc checker::rule_passive_dummies {facts match spec layout} {
     set noun [expr {$type eq "mim" ? "unit" : "body"}]
     set lines [dict get $layout lines]
     set problems {}
-
-    # Declared without dummies
-    if {[dict get $spec dummies] eq "none"} {
-        dict for {key line} $lines {
-            set label [line_label $type $key]
-            dict with line {}
-            foreach side [end_names [other [lindex $key 0]]] beyond [list $outside_before $outside_after] \
-                neighbour [list [lindex $order $first] [lindex $order $last]] {
-                set size [unit_size $type [dict get $units $neighbour]]
-                foreach id $beyond {
-                    if {[unit_size $type [dict get $units $id]] eq $size} {
-                        lappend problems "$label: $noun $id of the members' size beyond the $side end"
-                    }
-                }
-            }
-        }
-        if {[llength $problems]} {
-            return [list 0 "none declared, but [join $problems {; }]"]
-        }
-        return {1 "none declared"}
-    }
 
     # Spacings inside each run
     set scopes [dict create]
@@ -266,6 +295,124 @@ proc checker::rule_passive_dummies {facts match spec layout} {
         return [list 0 [join $problems {; }]]
     }
     return [list 1 [join $notes {; }]]
+}
+
+# Core dummies
+# Every unit on the group's lines that no member owns is a core dummy, inside the
+# members' run or beyond it.
+proc checker::passive_core {facts spec layout} {
+    set units [dict get $facts mims]
+    set owner [dict get $layout owner]
+    set lines [dict get $layout lines]
+    set dummies [lsort -dictionary [dict get $layout dummies]]
+    if {[llength $dummies] == 0} {
+        return [list 0 "core declared, but every unit on the group's lines is a member unit"]
+    }
+    set problems {}
+
+    # Spacings along every line
+    set member_spacings [dict create x {} y {}]
+    set all_spacings [dict create x {} y {}]
+    dict for {key line} $lines {
+        set along [other [lindex $key 0]]
+        set order [dict get $line order]
+        foreach a [lrange $order 0 end-1] b [lrange $order 1 end] {
+            set spacing [expr {[centre2 [dict get $units $b rect] $along] - [centre2 [dict get $units $a rect] $along]}]
+            dict lappend all_spacings $along $spacing
+            if {[dict exists $owner $a] && [dict exists $owner $b]} {
+                dict lappend member_spacings $along $spacing
+            }
+        }
+    }
+
+    # Array pitch in each direction
+    # Adjacent member units set it where there are any, so a dummy off the pitch can't set it.
+    set pitches [dict create]
+    foreach along {x y} label {rows columns} {
+        set spacings [dict get $member_spacings $along]
+        if {[llength $spacings] == 0} {
+            set spacings [dict get $all_spacings $along]
+        }
+        set spacings [lsort -integer -unique $spacings]
+        dict set pitches $along ""
+        if {[llength $spacings] > 1} {
+            lappend problems "$label: units at pitches [join [lmap p $spacings {half $p}] {, }]"
+        } elseif {[llength $spacings] == 1} {
+            dict set pitches $along [lindex $spacings 0]
+        }
+    }
+
+    # Judge each core dummy against its neighbours
+    dict for {key line} $lines {
+        set label [line_label mim $key]
+        set along [other [lindex $key 0]]
+        set pitch [dict get $pitches $along]
+        set order [dict get $line order]
+        foreach a [lrange $order 0 end-1] b [lrange $order 1 end] {
+            if {$pitch eq "" || ([dict exists $owner $a] && [dict exists $owner $b])} {
+                continue
+            }
+            set spacing [expr {[centre2 [dict get $units $b rect] $along] - [centre2 [dict get $units $a rect] $along]}]
+            if {$spacing != $pitch} {
+                lassign [expr {[dict exists $owner $b] ? [list $a $b] : [list $b $a]}] dummy neighbour
+                lappend problems "$label: core dummy $dummy at [half $spacing] from $neighbour, pitch [half $pitch]"
+            }
+        }
+    }
+
+    # Size and plates of each core dummy
+    set size [majority [unit_sizes mim $units [dict keys $owner]]]
+    set bottoms [lsort -unique [lmap {name member} [dict get $spec members] {dict get $member bottom}]]
+    if {$size eq ""} {
+        lappend problems "no members' size to judge the core dummies by"
+    }
+    foreach id $dummies {
+        set dummy [dict get $units $id]
+        set dummy_size [unit_size mim $dummy]
+        if {$size ne "" && $dummy_size ne $size} {
+            lappend problems "core dummy $id $dummy_size, members $size"
+        }
+        if {[dict get $dummy top] ne [dict get $dummy bottom]} {
+            lappend problems "core dummy $id top on [dict get $dummy top], bottom [dict get $dummy bottom]"
+        } elseif {[dict get $dummy bottom] ni $bottoms} {
+            lappend problems "core dummy $id on [dict get $dummy bottom], member bottom [join $bottoms { or }]"
+        }
+    }
+
+    # Require point-symmetric core dummies
+    # A dummy whose top is tied to a member's plate is counted as a member unit,
+    # so only the empty place at its mirror shows it.
+    set placed {}
+    dict for {key line} $lines {
+        foreach id [dict get $line order] {
+            if {$id ni $placed} {
+                lappend placed $id
+            }
+        }
+    }
+    lassign [bbox [lmap id $placed {dict get $units $id rect}]] x1 y1 x2 y2
+    set places [dict create]
+    foreach id $dummies {
+        set rect [dict get $units $id rect]
+        dict set places [list [centre2 $rect x] [centre2 $rect y]] $id
+    }
+    foreach id $dummies {
+        set rect [dict get $units $id rect]
+        set mirror [list [expr {2 * ($x1 + $x2) - [centre2 $rect x]}] [expr {2 * ($y1 + $y2) - [centre2 $rect y]}]]
+        if {![dict exists $places $mirror]} {
+            lappend problems "core dummy $id has no core dummy at its point-symmetric place"
+        }
+    }
+    if {[llength $problems]} {
+        return [list 0 "core declared, but [join $problems {; }]"]
+    }
+    set shown [lmap along {x y} {
+        set pitch [dict get $pitches $along]
+        expr {$pitch eq "" ? "none" : [half $pitch]}
+    }]
+    set centre [list [half [expr {$x1 + $x2}]] [half [expr {$y1 + $y2}]]]
+    return [list 1 "core declared, [llength $dummies] core dummies [join $dummies { }] of $size,\
+        rows pitch [lindex $shown 0], columns pitch [lindex $shown 1], symmetric about [join $centre { }]"]
 }
 
 # Passive orientation rule

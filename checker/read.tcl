@@ -22,7 +22,7 @@ namespace eval checker {
         member  {@name @name drain @net gate @net source @net} \
         ring    {@name @ptap|ntap @net} \
         well    {@name @net} \
-        dummies {@name none} \
+        dummies {@name @none|core} \
         ground  {@net} \
         dnwell  {@net @net}]
 
@@ -346,7 +346,7 @@ proc checker::read_match {path} {
             }
             dummies {
                 set type [dict get $match groups $name type]
-                set form [lindex $words 2]
+                set form [lindex $values 1]
                 if {$type ni [expr {$form eq "core" ? {mim} : {mim res}}]} {
                     unreadable "$where: dummies $form on the type $type group $name"
                 }

@@ -213,6 +213,31 @@ checker_fail "MiM unit 5 nm narrower last in the array" layout_units_mim_last.fa
 checker_fail "MiM units of two sizes, two of each" layout_units_mim_tie.facts layout_mim_none.match \
     units caps "no size holds most member units: W 29995 L 30000 (m1 m2), W 30000 L 30000 (m3 m4)" 1
 
+puts "checker core dummies of a MiM array without a ring"
+checker_pass "MiM array of 9 x 3 with seven core dummies" layout_mim_core.facts layout_mim_core.match caps
+checker_fail "MiM core dummies declared none" layout_mim_core.facts layout_mim_core_none.match \
+    dummies caps "none declared, but *unit m1 of the members' size beyond the bottom end*" 1
+checker_fail "MiM core declared on a full array" layout_mim_none.facts layout_mim_none_core.match \
+    dummies caps "core declared, but every unit on the group's lines is a member unit" 1
+checker_fail "MiM core dummy 5 nm narrower inside the row" layout_core_small.facts layout_mim_core.match \
+    dummies caps "*core dummy m14 W 29570 L 11045, members W 29575 L 11045*" 1
+checker_fail "MiM core dummy 5 nm shorter beyond the column end" layout_core_small_end.facts layout_mim_core.match \
+    dummies caps "*core dummy m27 W 29575 L 11040, members W 29575 L 11045*" 1
+checker_fail "MiM core dummy 5 nm off the row pitch" layout_core_pitch.facts layout_mim_core.match \
+    dummies caps "*row y -64825 -53780: core dummy m14 at 30780 from m13, pitch 30775*" 1
+checker_fail "MiM core dummy 5 nm off the column pitch beyond the end" layout_core_pitch_end.facts \
+    layout_mim_core.match dummies caps "*column x 30775 60350: core dummy m26 at 13450 from m23, pitch 13445*" 1
+checker_fail "MiM core dummy with its top on a member net" layout_core_top.facts layout_mim_core.match \
+    dummies caps "*core dummy m27 has no core dummy at its point-symmetric place*" 1
+checker_fail "MiM core dummy with its top off the bottom plate" layout_core_float.facts layout_mim_core.match \
+    dummies caps "*core dummy m14 top on a_45560_n59300#, bottom BOT*" 1
+
+# A centre dummy tied to a member's top is a member unit that keeps the member
+# symmetric, so only LVS's device count sees it
+lappend known_miss "checker MiM centre core dummy with its top on a member net"
+checker_fail "MiM centre core dummy with its top on a member net" layout_core_top_centre.facts \
+    layout_mim_core.match dummies caps "*m14*" 1
+
 puts "checker unreadable inputs"
 checker_error "missing facts" layout_missing.facts layout_pair_p.match "facts file *layout_missing.facts can't be read*"
 checker_error "missing match" layout_pair_p.facts layout_missing.match "match file *layout_missing.match can't be read*"
@@ -272,9 +297,15 @@ checker_error "match dummies none on a transistor group" layout_pair_p.facts lay
     "*dummies none on the type p group pair"
 checker_error "match dummies of an undeclared group" layout_mim_none.facts layout_error_dummies_undeclared.match \
     "*dummies of the undeclared group capacitors"
-checker_error "match dummies other than none" layout_mim_none.facts layout_error_dummies_word.match "*'0' where 'none' belongs"
+checker_error "match dummies other than none" layout_mim_none.facts layout_error_dummies_word.match "*'0' is not one of none, core"
 checker_error "match dummies none twice" layout_mim_none.facts layout_error_dummies_twice.match "*a second dummies line for group caps"
 checker_error "match well on a MiM group" layout_mim_none.facts layout_error_well_mim.match "*well on the type mim group caps"
+checker_error "match dummies garbled" layout_mim_core.facts layout_error_dummies_garbled.match \
+    "*dummies line: 'cores' is not one of none, core"
+checker_error "match dummies core with a word after it" layout_mim_core.facts layout_error_dummies_extra.match \
+    "*dummies line: 3 fields after the keyword, expected 2"
+checker_error "match dummies core on a resistor group" layout_res_string.facts layout_error_dummies_core_res.match \
+    "*dummies core on the type res group resistors"
 
 # The procs judge directly, without a subprocess
 puts "checker closed loop on the grid"
