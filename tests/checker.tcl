@@ -232,11 +232,22 @@ checker_fail "MiM core dummy with its top on a member net" layout_core_top.facts
 checker_fail "MiM core dummy with its top off the bottom plate" layout_core_float.facts layout_mim_core.match \
     dummies caps "*core dummy m14 top on a_45560_n59300#, bottom BOT*" 1
 
-# A centre dummy tied to a member's top is a member unit that keeps the member
-# symmetric, so only LVS's device count sees it
+# A centre dummy tied to a member's top reads as a member unit that keeps the
+# member point symmetric, and the match file carries no unit count to tell it by
 lappend known_miss "checker MiM centre core dummy with its top on a member net"
 checker_fail "MiM centre core dummy with its top on a member net" layout_core_top_centre.facts \
     layout_mim_core.match dummies caps "*m14*" 1
+checker_pass "MiM array of 3 x 3 with core dummies off every member line" layout_mim_core_offline.facts \
+    layout_mim_core_offline.match caps
+
+# Units that share no row or column with a member unit lie on none of the group's
+# lines, so neither the core nor the ring dummies judge them
+lappend known_miss "checker MiM core dummy off every member line 5 nm narrower" \
+    "checker MiM ring corner dummy 5 nm narrower"
+checker_fail "MiM core dummy off every member line 5 nm narrower" layout_core_offline_small.facts \
+    layout_mim_core_offline.match dummies caps "*m2*" 1
+checker_fail "MiM ring corner dummy 5 nm narrower" layout_mim_corner_small.facts layout_mim.match \
+    dummies caps "*m1*" 1
 
 puts "checker unreadable inputs"
 checker_error "missing facts" layout_missing.facts layout_pair_p.match "facts file *layout_missing.facts can't be read*"
