@@ -308,9 +308,28 @@ proc checker::passive_core {facts spec layout} {
     if {[llength $dummies] == 0} {
         return [list 0 "core declared, but every unit on the group's lines is a member unit"]
     }
-    set problems {}
 
-    # Spacings along every line
+    # Pitch, size, plates and places
+    lassign [core_pitches $units $owner $lines] pitches problems
+    lappend problems {*}[core_spacings $units $owner $lines $pitches]
+    set size [majority [unit_sizes mim $units [dict keys $owner]]]
+    lappend problems {*}[core_units $units $dummies $size [dict get $spec members]]
+    lassign [core_symmetry $units $lines $dummies] centre found
+    lappend problems {*}$found
+    if {[llength $problems]} {
+        return [list 0 "core declared, but [join $problems {; }]"]
+    }
+    set shown [lmap along {x y} {
+        set pitch [dict get $pitches $along]
+        expr {$pitch eq "" ? "none" : [half $pitch]}
+    }]
+    return [list 1 "core declared, [llength $dummies] core dummies [join $dummies { }] of $size,\
+        rows pitch [lindex $shown 0], columns pitch [lindex $shown 1], symmetric about [join $centre { }]"]
+}
+
+# Array pitch in each direction
+# Adjacent member units set it where there are any, so a dummy off the pitch can't set it.
+proc checker::core_pitches {units owner lines} {
     set member_spacings [dict create x {} y {}]
     set all_spacings [dict create x {} y {}]
     dict for {key line} $lines {
@@ -324,10 +343,8 @@ proc checker::passive_core {facts spec layout} {
             }
         }
     }
-
-    # Array pitch in each direction
-    # Adjacent member units set it where there are any, so a dummy off the pitch can't set it.
     set pitches [dict create]
+    set problems {}
     foreach along {x y} label {rows columns} {
         set spacings [dict get $member_spacings $along]
         if {[llength $spacings] == 0} {
@@ -341,8 +358,12 @@ proc checker::passive_core {facts spec layout} {
             dict set pitches $along [lindex $spacings 0]
         }
     }
+    return [list $pitches $problems]
+}
 
-    # Judge each core dummy against its neighbours
+# Core dummies against their neighbours
+proc checker::core_spacings {units owner lines pitches} {
+    set problems {}
     dict for {key line} $lines {
         set label [line_label mim $key]
         set along [other [lindex $key 0]]
@@ -359,10 +380,13 @@ proc checker::passive_core {facts spec layout} {
             }
         }
     }
+    return $problems
+}
 
-    # Size and plates of each core dummy
-    set size [majority [unit_sizes mim $units [dict keys $owner]]]
-    set bottoms [lsort -unique [lmap {name member} [dict get $spec members] {dict get $member bottom}]]
+# Size and plates of each core dummy
+proc checker::core_units {units dummies size members} {
+    set bottoms [lsort -unique [lmap {name member} $members {dict get $member bottom}]]
+    set problems {}
     if {$size eq ""} {
         lappend problems "no members' size to judge the core dummies by"
     }
@@ -378,10 +402,13 @@ proc checker::passive_core {facts spec layout} {
             lappend problems "core dummy $id on [dict get $dummy bottom], member bottom [join $bottoms { or }]"
         }
     }
+    return $problems
+}
 
-    # Require point-symmetric core dummies
-    # A dummy whose top is tied to a member's plate is counted as a member unit,
-    # so only the empty place at its mirror shows it.
+# Point symmetry of the core dummies
+# A dummy whose top is tied to a member's plate is counted as a member unit,
+# so only the empty place at its mirror shows it.
+proc checker::core_symmetry {units lines dummies} {
     set placed {}
     dict for {key line} $lines {
         foreach id [dict get $line order] {
@@ -396,6 +423,9 @@ proc checker::passive_core {facts spec layout} {
         set rect [dict get $units $id rect]
         dict set places [list [centre2 $rect x] [centre2 $rect y]] $id
     }
+
+    # Find each dummy's mirror about the array's centre
+    set problems {}
     foreach id $dummies {
         set rect [dict get $units $id rect]
         set mirror [list [expr {2 * ($x1 + $x2) - [centre2 $rect x]}] [expr {2 * ($y1 + $y2) - [centre2 $rect y]}]]
@@ -403,16 +433,7 @@ proc checker::passive_core {facts spec layout} {
             lappend problems "core dummy $id has no core dummy at its point-symmetric place"
         }
     }
-    if {[llength $problems]} {
-        return [list 0 "core declared, but [join $problems {; }]"]
-    }
-    set shown [lmap along {x y} {
-        set pitch [dict get $pitches $along]
-        expr {$pitch eq "" ? "none" : [half $pitch]}
-    }]
-    set centre [list [half [expr {$x1 + $x2}]] [half [expr {$y1 + $y2}]]]
-    return [list 1 "core declared, [llength $dummies] core dummies [join $dummies { }] of $size,\
-        rows pitch [lindex $shown 0], columns pitch [lindex $shown 1], symmetric about [join $centre { }]"]
+    return [list [list [half [expr {$x1 + $x2}]] [half [expr {$y1 + $y2}]]] $problems]
 }
 
 # Passive orientation rule
