@@ -190,7 +190,7 @@ checker_fail "resistor centroid outlier first of three" layout_res_outlier_first
 checker_fail "resistor centroid outlier last of three" layout_res_outlier_last.facts layout_res_outlier.match \
     centroid resistors "*spread x 2490.000 (R1 R3)*" 1
 
-puts "checker unit sizes just past the members'"
+puts "checker units one step off the members' size"
 checker_pass "resistor string of seven series bodies" layout_res_string.facts layout_res_string.match resistors
 checker_fail "gate finger 5 nm longer inside the row" layout_units_gate_l.facts layout_pair_p.match \
     units pair "finger g5 W 1000 L 505, members W 1000 L 500" 2
