@@ -324,5 +324,98 @@ Primitives and layout checker
        the substrate off the ground net". The channel's use of it is not
        built yet (``channel:lvs``).
 
+   * - R32
+     - A finger too wide for its body ring fails latch-up
+     - serious
+     - A body ring is the only tap of the fingers inside it, and on a long
+       row it reaches the middle of each finger only from above and below.
+       ``arrolay::pair`` and ``arrolay::mirror`` now measure the farthest
+       diffusion from the ring's contacts and refuse a finger past 14.5 um
+       with a one-line error that names the widest legal width. Before the
+       fix ``pair -type p -w 60.575 -l 7.315 -units 34 -dummies 3 -ring
+       ntap`` failed LU.3 in 139 places and ``pair -type n -w 28.735 -l
+       16.475 -units 50 -ring ptap`` failed LU.2 in 201 places.
+     - The unit tests under "latch-up reach inside a body ring": both calls
+       refused, the widest legal widths (24.71 and 25.37 um) accepted and
+       5 nm more refused, the same for a two-row mirror and a deep n-well
+       group. The nearest legal calls, ``pair_p_w24p71_l7p315_u34_abba_d3_ntap``
+       and ``pair_n_w25p37_l16p475_u50_abba_d1_ptap``, are swept and pass
+       drc in ``signoff run signoff/primitives.toml``.
+   * - R33
+     - A MiM array without a dummy ring fails the dummies rule
+     - serious
+     - The free core places of such an array are drawn as dummies, while the
+       match file said ``dummies caps none``. The array now writes
+       ``dummies caps core``, under which the checker judges every unit
+       that no member owns for size, pitch, plates and point symmetry.
+     - The swept ``caparray_w29p575_l11p045_r9_c3_Cb20_d0`` in ``make
+       check-layout``, and the checker cases under "checker core dummies of
+       a MiM array without a ring", each a core dummy one step off in size
+       or pitch, or with its top off the bottom plate.
+   * - R34
+     - A unit of another size inside a group passes
+     - serious
+     - Only the end dummies were compared with the end members, so a
+       resistor body 5 nm or 1000 nm shorter in the middle of a string, or
+       a gate finger lengthened on both sides, passed every rule. The new
+       units rule requires every member unit to have the size that most
+       member units share.
+     - The checker cases under "checker units one step off the members'
+       size": a gate finger 5 nm longer at one end and on both sides, 5 nm
+       narrower, a resistor body 5 nm and 1000 nm shorter, first and last
+       in the row, and MiM units first and last and in a tie, and the
+       units rule of ``make check-layout`` on every swept cell.
+   * - R35
+     - Two pieces of geometry under one label read as one net
+     - serious
+     - The facts named each piece by its label, so two n-wells or two
+       source diffusions that nothing joins passed the wells and match
+       rules, and Magic's netlist merges them too, so LVS can't see it. The
+       facts script now fails such a cell with one line naming the net and
+       both pieces. The p-taps and p-wells of one region (the substrate, or
+       the p-well of one deep n-well) count as one piece.
+     - The ``make test-facts`` cases "n-wells apart on one net", "n-wells
+       meeting at a corner on one net", "source diffusions apart on one
+       net", "NMOS source apart from the p-taps of its net" and "p-taps of
+       two regions on one net", which must fail, and the joined wells and
+       substrate taps, which must pass.
+   * - R36
+     - Two calls can give one cell name
+     - serious
+     - ``arrolay::tag`` wrote six significant digits, so ``-w 1000.005``
+       and ``-w 1000`` named one cell, and one build overwrote the other.
+       Lengths are now written exactly in um.
+     - The unit tests under "cell names", with that pair and names that
+       keep every digit of 0.425 and 19.995 um.
+   * - R37
+     - The primitives were signed off without the spacing fault
+     - minor
+     - The fault ``pair_finger_spacing`` is planted on the primitives (R9).
+     - The faults check of ``signoff run signoff/primitives.toml``.
+   * - R38
+     - The documents lay in two folders, and the results named runs older
+       than the rules in force
+     - minor
+     - ``doc/`` is the one document folder. The README's results name the
+       run that backs every rule now in force, and each figure appears once,
+       in the README.
+     - ``doc/runs.md`` and the README's results.
+   * - R39
+     - The checker and the facts script were too long to review
+     - minor
+     - The checker is split by what its parts do (reading, geometry, shared
+       rules, transistor rules, passive rules, core dummies), and the facts
+       script describes a cell in one proc per record kind.
+     - The checker's output on every case under ``tests/cases/`` and every
+       swept cell, line for line the same before and after the split, and
+       the facts of every swept cell, byte for byte the same. The unit tests
+       and ``make test-facts`` passed unchanged on the split code.
+   * - R40
+     - The facts time of a large cell was not known
+     - minor
+     - The largest swept cell's facts run is timed, so that the channel's
+       check can be planned.
+     - ``doc/runs.md``.
+
 When a pending row is met and leaves ``signoff/pending``, you should replace
 its name in this table with the test or run that now covers the finding.

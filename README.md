@@ -250,10 +250,10 @@ The tests in `tests/checker.tcl` run the checker on the cases `tests/cases/layou
 
 | Primitive | Cells | Edges covered |
 |---|---|---|
-| pair | 16 | both device types, both patterns, L of 0.5, 4 and 20 um, finger widths of 0.42 (the least the model bins allow), 1, 2 and 10 um, 2 and 4 units per device, 1 and 2 dummies, every ring kind and three deep n-well pairs |
+| pair | 18 | both device types, both patterns, L of 0.5 to 20 um, finger widths of 0.42 (the least the model bins allow) to 25.37 um, 2 to 50 units per device, 1 to 3 dummies, every ring kind, three deep n-well pairs, and two rows of 142 and 202 fingers at the widest finger their body ring allows |
 | mirror | 7 | both device types, one and two rows, ratios from 1 2 to 4 8 4 and four outputs, L of 0.5 to 20 um, finger widths of 0.42 to 10 um, every ring kind |
 | dnwell | 2 | a one-row mirror and a two-row pair inside the deep n-well |
-| caparray | 5 | units of 2 and 30 um, one unit to a 5 x 5 core of four groups, with and without the dummy ring, and Cf 4 with Cinj 1 |
+| caparray | 6 | units of 2 to 30 um, one unit to a 9 x 3 core, four groups, with and without the dummy ring, core dummies without the ring, and Cf 4 with Cinj 1 |
 | resarray | 8 | every width from 0.35 to 5.73 um but one, lengths of 0.51 to 50 um, series and parallel, one to four groups, a 64-unit row and a string like the shaper resistor |
 
 ## Results
