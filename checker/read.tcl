@@ -29,12 +29,12 @@ namespace eval checker {
     # Tap regions by kind
     variable tap_regions {ptap {substrate dnpwell} ntap {nwell dnring}}
 
-    # Member forms and net fields
+    # Member forms, net fields and optional tails
     variable member_forms [dict create \
-        p   {{@name @name drain @net gate @net source @net} {drain gate source}} \
-        n   {{@name @name drain @net gate @net source @net} {drain gate source}} \
-        mim {{@name @name top @net bottom @net} {top bottom}} \
-        res {{@name @name ends @net @net} {first second}}]
+        p   {{@name @name drain @net gate @net source @net} {drain gate source} {}} \
+        n   {{@name @name drain @net gate @net source @net} {drain gate source} {}} \
+        mim {{@name @name top @net bottom @net} {top bottom} {units @count}} \
+        res {{@name @name ends @net @net} {first second} {}}]
 }
 
 # Input error
@@ -63,6 +63,12 @@ proc checker::fields {template words} {
                 }
                 # Scan as decimal, because expr reads a leading zero as octal.
                 # A number past 64 bits stays exact, so it can't wrap to a small count.
+                scan $word %lld word
+            }
+            count {
+                if {![regexp {^[0-9]+$} $word] || [scan $word %lld] < 1} {
+                    return -code error "'$word' is not a whole number from 1"
+                }
                 scan $word %lld word
             }
             gid - tid - did - oid - mid - rid {
@@ -294,10 +300,17 @@ proc checker::read_match {path} {
         set first 0
 
         # Member form of the group's type
+        # Read a tail only where its keyword follows the form, so any other line
+        # keeps the form's own field count in its error.
         set template [dict get $match_templates $keyword]
         set group [lindex $words 1]
+        set tailed 0
         if {$keyword eq "member" && [dict exists $match groups $group]} {
-            lassign [dict get $member_forms [dict get $match groups $group type]] template slots
+            lassign [dict get $member_forms [dict get $match groups $group type]] template slots tail
+            if {[llength $tail] && [lindex $words [llength $template]+1] eq [lindex $tail 0]} {
+                lappend template {*}$tail
+                set tailed 1
+            }
         }
         if {[catch {fields $template [lrange $words 1 end]} values]} {
             unreadable "$where: $keyword line: $values"
@@ -322,8 +335,9 @@ proc checker::read_match {path} {
                 if {[dict exists $match groups $group members $member]} {
                     unreadable "$where: member $member twice in group $group"
                 }
-                set nets [lrange $values 2 end]
-                set entry [dict create name $member nets $nets]
+                set nets [lrange $values 2 [llength $slots]+1]
+                set count [expr {$tailed ? [lindex $values end] : ""}]
+                set entry [dict create name $member nets $nets units $count]
                 foreach slot $slots net $nets {
                     dict set entry $slot $net
                 }

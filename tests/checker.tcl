@@ -317,6 +317,18 @@ checker_error "match dummies core with a word after it" layout_mim_core.facts la
     "*dummies line: 3 fields after the keyword, expected 2"
 checker_error "match dummies core on a resistor group" layout_res_string.facts layout_error_dummies_core_res.match \
     "*dummies core on the type res group resistors"
+checker_error "match MiM count garbled" layout_mim_none.facts layout_error_units_garbled.match \
+    "*member line: '2O' is not a whole number from 1"
+checker_error "match MiM count of zero" layout_mim_none.facts layout_error_units_zero.match \
+    "*member line: '0' is not a whole number from 1"
+checker_error "match MiM count negative" layout_mim_none.facts layout_error_units_negative.match \
+    "*member line: '-2' is not a whole number from 1"
+checker_error "match MiM count missing after units" layout_mim_none.facts layout_error_units_missing.match \
+    "*member line: 7 fields after the keyword, expected 8"
+checker_error "match MiM count after another word" layout_mim_none.facts layout_error_units_word.match \
+    "*member line: 8 fields after the keyword, expected 6"
+checker_error "match count on a resistor member" layout_res_series.facts layout_error_units_res.match \
+    "*member line: 7 fields after the keyword, expected 5"
 
 # The procs judge directly, without a subprocess
 puts "checker closed loop on the grid"
@@ -384,10 +396,12 @@ puts "checker match files of MiM and resistor arrays"
 set lines [arrolay::caparray_match [arrolay::caparray_check {-w 30 -l 30 -rows 2 -columns 2 -groups {A 2 B 2} -dummies 0}]]
 report "checker MiM match without dummies declares none" \
     [expr {[lrange $lines 1 end] eq [list "cell caparray_w30_l30_r2_c2_A2_B2_d0" "group caps type mim" \
-        "member caps A top A bottom BOT" "member caps B top B bottom BOT" "dummies caps none"]}] [join $lines { | }]
+        "member caps A top A bottom BOT units 2" "member caps B top B bottom BOT units 2" "dummies caps none"]}] \
+    [join $lines { | }]
 set lines [arrolay::caparray_match [arrolay::caparray_check {-w 2 -l 5 -rows 3 -columns 4 -groups {C 12} -dummies 1 -bottom VREF}]]
 report "checker MiM match with dummies on its own bottom plate" \
-    [expr {[lrange $lines 2 end] eq [list "group caps type mim" "member caps C top C bottom VREF"]}] [join $lines { | }]
+    [expr {[lrange $lines 2 end] eq [list "group caps type mim" "member caps C top C bottom VREF units 12"]}] \
+    [join $lines { | }]
 set lines [arrolay::resarray_match [arrolay::resarray_check {-w 0.35 -l 2 -units 2 -groups 3 -connect parallel -dummies 1}]]
 report "checker resistor match of three groups" \
     [expr {[lrange $lines 2 end] eq [list "group resistors type res" "member resistors R1 ends A1 B1" \

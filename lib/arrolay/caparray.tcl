@@ -244,12 +244,12 @@ proc arrolay::caparray {args} {
     return $cell
 }
 
-# Match file: one member a group on the shared bottom plate
+# Match file: one member a group on the shared bottom plate, with its unit count
 proc arrolay::caparray_match {values} {
     dict with values {}
     set lines [list "# $name MiM array, written by arrolay::caparray_match" "cell $name" "group caps type mim"]
-    foreach group $names {
-        lappend lines "member caps $group top $group bottom $bottom"
+    foreach group $names number $counts {
+        lappend lines "member caps $group top $group bottom $bottom units $number"
     }
     # Without a dummy ring, the free core places are the only dummies
     if {!$dummies} {

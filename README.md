@@ -190,6 +190,7 @@ A match file names each matched group of a cell by the nets of its members, and 
 | `group GROUP type T` | a matched group of type `p`, `n` (transistors), `mim` or `res` |
 | `member GROUP M drain D gate G source S` | a transistor member, found by its gate net and its diffusion nets |
 | `member GROUP M top T bottom B` | a MiM member, found by its plate nets |
+| `member GROUP M top T bottom B units N` | a MiM member with its unit count N, a whole number from 1, which `arrolay::caparray` writes for every group |
 | `member GROUP M ends A B` | a resistor member, the units on its path from A to B |
 | `ring GROUP KIND NET` | a closed loop of `ptap` or `ntap` on NET around the group |
 | `well GROUP NET` | the clean n-well net of a PMOS group |
