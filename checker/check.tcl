@@ -14,7 +14,7 @@ namespace eval checker {
 
 # Checker parts
 apply {{folder} {
-    foreach part {read geometry group gate passive core} {
+    foreach part {read geometry group gate passive core mim} {
         if {[catch {uplevel #0 [list source [file join $folder $part.tcl]]} message]} {
             puts "ERROR: checker part $part.tcl can't be loaded: $message"
             exit 2

@@ -3,7 +3,7 @@
 # Core dummies
 # Every unit on the group's lines that no member owns is a core dummy, inside the
 # members' run or beyond it.
-proc checker::passive_core {facts spec layout} {
+proc checker::passive_core {facts spec layout problems} {
     set units [dict get $facts mims]
     set owner [dict get $layout owner]
     set lines [dict get $layout lines]
@@ -13,7 +13,8 @@ proc checker::passive_core {facts spec layout} {
     }
 
     # Pitch, size, plates and places
-    lassign [core_pitches $units $owner $lines] pitches problems
+    lassign [core_pitches $units $owner $lines] pitches found
+    lappend problems {*}$found
     lappend problems {*}[core_spacings $units $owner $lines $pitches]
     set size [majority [unit_sizes mim $units [dict keys $owner]]]
     lappend problems {*}[core_units $units $dummies $size [dict get $spec members]]
@@ -110,7 +111,7 @@ proc checker::core_units {units dummies size members} {
 
 # Point symmetry of the core dummies
 # A dummy whose top is tied to a member's plate is counted as a member unit,
-# so only the empty place at its mirror shows it.
+# so only the empty place at its mirror or the member's unit count shows it.
 proc checker::core_symmetry {units lines dummies} {
     set placed {}
     dict for {key line} $lines {

@@ -166,29 +166,31 @@ proc checker::passive_layout {facts spec} {
 }
 
 # Passive dummies rule
+# MiM unit counts are judged here, because a dummy tied to a member's top is what changes them.
 proc checker::rule_passive_dummies {facts match spec layout} {
     set form [dict get $spec dummies]
-    switch -- $form {
-        "" {
-            return [passive_ends $facts $spec $layout]
-        }
-        none {
-            return [passive_none $facts $spec $layout]
-        }
-        core {
-            return [passive_core $facts $spec $layout]
-        }
+    set problems {}
+    set notes {}
+    if {[dict get $spec type] eq "mim"} {
+        lassign [mim_counts $facts $spec $layout] problems notes
     }
-    return -code error "dummies form '$form' has no rule"
+    set procs [dict create "" passive_ends none passive_none core passive_core]
+    if {![dict exists $procs $form]} {
+        return -code error "dummies form '$form' has no rule"
+    }
+    lassign [[dict get $procs $form] $facts $spec $layout $problems] ok text
+    if {$ok && [llength $notes]} {
+        append text "; units as declared: [join $notes {, }]"
+    }
+    return [list $ok $text]
 }
 
 # Declared without dummies
-proc checker::passive_none {facts spec layout} {
+proc checker::passive_none {facts spec layout problems} {
     set type [dict get $spec type]
     set units [dict get $facts [expr {$type eq "mim" ? "mims" : "resistors"}]]
     set noun [expr {$type eq "mim" ? "unit" : "body"}]
     set lines [dict get $layout lines]
-    set problems {}
     dict for {key line} $lines {
         set label [line_label $type $key]
         dict with line {}
@@ -209,14 +211,13 @@ proc checker::passive_none {facts spec layout} {
 }
 
 # Line-end dummies
-proc checker::passive_ends {facts spec layout} {
+proc checker::passive_ends {facts spec layout problems} {
     set type [dict get $spec type]
     set units [dict get $facts [expr {$type eq "mim" ? "mims" : "resistors"}]]
     set members [dict get $spec members]
     set owner [dict get $layout owner]
     set noun [expr {$type eq "mim" ? "unit" : "body"}]
     set lines [dict get $layout lines]
-    set problems {}
 
     # Spacings inside each run
     set scopes [dict create]

@@ -231,12 +231,13 @@ checker_fail "MiM core dummy with its top on a member net" layout_core_top.facts
     dummies caps "*core dummy m27 has no core dummy at its point-symmetric place*" 1
 checker_fail "MiM core dummy with its top off the bottom plate" layout_core_float.facts layout_mim_core.match \
     dummies caps "*core dummy m14 top on a_45560_n59300#, bottom BOT*" 1
-
-# A centre dummy tied to a member's top reads as a member unit that keeps the
-# member point symmetric, and the match file carries no unit count to tell it by
-lappend known_miss "checker MiM centre core dummy with its top on a member net"
 checker_fail "MiM centre core dummy with its top on a member net" layout_core_top_centre.facts \
-    layout_mim_core.match dummies caps "*m14*" 1
+    layout_mim_core.match dummies caps "core declared, but Cb has 21 units, its member line says units 20,\
+    and the centre unit m14 is on Cb although an even count leaves the centre free" 1
+lassign [checker_run layout_mim_core.facts layout_mim_core.match] code lines
+report "checker MiM core dummies and unit count named" [expr {"dummies caps: pass, core declared, 7 core dummies\
+    m1 m2 m3 m14 m25 m26 m27 of W 29575 L 11045, rows pitch 30775, columns pitch 13445, symmetric about\
+    45562.5 -59302.5; units as declared: Cb 20" in $lines}] [join $lines { | }]
 checker_pass "MiM array of 3 x 3 with core dummies off every member line" layout_mim_core_offline.facts \
     layout_mim_core_offline.match caps
 
@@ -248,6 +249,24 @@ checker_fail "MiM core dummy off every member line 5 nm narrower" layout_core_of
     layout_mim_core_offline.match dummies caps "*m2*" 1
 checker_fail "MiM ring corner dummy 5 nm narrower" layout_mim_corner_small.facts layout_mim.match \
     dummies caps "*m1*" 1
+
+puts "checker MiM unit counts"
+checker_pass "MiM array of 5 x 5 with unit counts" layout_mim.facts layout_mim_units.match caps
+checker_fail "MiM core count one more than found" layout_mim_core.facts layout_mim_core_more.match \
+    dummies caps "core declared, but Cb has 20 units, its member line says units 21" 1
+checker_fail "MiM core count one less than found" layout_mim_core.facts layout_mim_core_less.match \
+    dummies caps "core declared, but Cb has 20 units, its member line says units 19" 1
+checker_fail "MiM first member count one more than found" layout_mim_none.facts layout_mim_units_a_more.match \
+    dummies caps "none declared, but A has 2 units, its member line says units 3" 1
+checker_fail "MiM second member count one more than found" layout_mim_none.facts layout_mim_units_b_more.match \
+    dummies caps "none declared, but B has 2 units, its member line says units 3" 1
+checker_fail "MiM first member count one less than found" layout_mim_none.facts layout_mim_units_a_less.match \
+    dummies caps "none declared, but A has 2 units, its member line says units 1" 1
+checker_fail "MiM second member count one less than found" layout_mim_none.facts layout_mim_units_b_less.match \
+    dummies caps "none declared, but B has 2 units, its member line says units 1" 1
+checker_fail "MiM even count on the centre unit" layout_mim.facts layout_mim_units_cinj_more.match \
+    dummies caps "Cinj has 1 unit, its member line says units 2, and the centre unit m13 is on Cinj although\
+    an even count leaves the centre free" 1
 
 puts "checker unreadable inputs"
 checker_error "missing facts" layout_missing.facts layout_pair_p.match "facts file *layout_missing.facts can't be read*"

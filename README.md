@@ -129,7 +129,7 @@ The ports are the group's ports followed by the ring net, or the ring net and th
 
 ### MiM capacitor array
 
-`arrolay::caparray` draws sky130_fd_pr__cap_mim_m3_1 units of one size in rows and columns, with a common bottom plate on metal3 and one top-plate port for each group of units. The groups are placed about the array's centre with point symmetry (a unit at row i and column j has a unit of the same group at R-1-i and C-1-j), so all their centroids coincide. A group with an odd count takes the centre unit, so it needs an odd number of rows and of columns, and only one group may be odd. Core places that no group takes become dummies, taken from the places farthest from the centre, and the centre itself when no group is odd. A ring of dummy units can surround the core. Without the ring, the core dummies are the array's only dummies, and the match file says so with `dummies caps core`. Every dummy has its top plate tied to the bottom plate.
+`arrolay::caparray` draws sky130_fd_pr__cap_mim_m3_1 units of one size in rows and columns, with a common bottom plate on metal3 and one top-plate port for each group of units. The groups are placed about the array's centre with point symmetry (a unit at row i and column j has a unit of the same group at R-1-i and C-1-j), so all their centroids coincide. A group with an odd count takes the centre unit, so it needs an odd number of rows and of columns, and only one group may be odd. Core places that no group takes become dummies, taken from the places farthest from the centre, and the centre itself when no group is odd. A ring of dummy units can surround the core. Without the ring, the core dummies are the array's only dummies, and the match file says so with `dummies caps core`. Every dummy has its top plate tied to the bottom plate. The match file also gives the unit count of each group, so a dummy whose top is tied to a group's plate is found even where the group stays point symmetric.
 
 Each unit drops a metal4 stub into the gap below it and meets its group's metal5 bus. Metal4 spines to the left of the array join each group's buses, so no group crosses another on one layer. The bottom plate is one metal3 strip for each row, joined by a rail on the right.
 
@@ -229,7 +229,7 @@ The p-taps and p-wells of the substrate count as one piece, as do those of the p
 |---|---|
 | centroid | the area-weighted centroids of all members of a group differ by less than 5 nm (one grid step) on both axes, and no unit belongs to two members |
 | units | every member unit of a group (each gate finger, resistor body or MiM unit) has the W and L that most member units share. A failing line names each odd unit with its W and L and the members' W and L, or every size when no size holds a majority |
-| dummies | every row of a group has, beyond its first and last member unit, a dummy of the member's W and L at the row's pitch, with its gate on the member's source net (a MiM dummy's top on its bottom, a resistor dummy's ends on the body net). A dummy finger or resistor body must also lie in line with its neighbour across the row. Under `dummies none`, no unit of the members' size lies beyond a line's end. Under `dummies core`, a line needs no end dummy, but every unit on the group's lines that no member owns is a core dummy of the members' W and L, on the array's pitch, with its top on the members' bottom net, and the core dummies lie in point-symmetric places about the array's centre |
+| dummies | every row of a group has, beyond its first and last member unit, a dummy of the member's W and L at the row's pitch, with its gate on the member's source net (a MiM dummy's top on its bottom, a resistor dummy's ends on the body net). A dummy finger or resistor body must also lie in line with its neighbour across the row. Under `dummies none`, no unit of the members' size lies beyond a line's end. Under `dummies core`, a line needs no end dummy, but every unit on the group's lines that no member owns is a core dummy of the members' W and L, on the array's pitch, with its top on the members' bottom net, and the core dummies lie in point-symmetric places about the array's centre. A MiM member with a unit count has exactly that many units |
 | orientation | every gate or resistor body of a group runs along one axis, and each transistor member has as many fingers with the source on the left as on the right |
 | ring | each ring line's taps form one closed loop around the group, contacted on all four sides |
 | metal | no li1, metal or MiM shape overlaps a gate of the group |
