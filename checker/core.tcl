@@ -1,23 +1,24 @@
 # MiM core dummies
 
 # Core dummies
-# Every unit on the group's lines that no member owns is a core dummy, inside the
-# members' run or beyond it.
+# Every MiM unit that no member owns is a core dummy, on the group's lines or off them.
 proc checker::passive_core {facts spec layout problems} {
     set units [dict get $facts mims]
     set owner [dict get $layout owner]
     set lines [dict get $layout lines]
-    set dummies [lsort -dictionary [dict get $layout dummies]]
-    if {[llength $dummies] == 0} {
+    if {[llength [dict get $layout dummies]] == 0} {
         return [list 0 "core declared, but every unit on the group's lines is a member unit"]
     }
+    set dummies [free_units $units $owner]
 
-    # Pitch, size, plates and places
+    # Pitch, size, plates, grid and places
     lassign [core_pitches $units $owner $lines] pitches found
     lappend problems {*}$found
     lappend problems {*}[core_spacings $units $owner $lines $pitches]
     set size [majority [unit_sizes mim $units [dict keys $owner]]]
-    lappend problems {*}[core_units $units $dummies $size [dict get $spec members]]
+    lappend problems {*}[dummy_units $units $dummies $size [dict get $spec members] {{core dummy} {core dummies}}]
+    set judged [core_judged $owner $lines $pitches]
+    lappend problems {*}[dummy_grid $units $owner $dummies $judged $pitches "core dummy"]
     lassign [core_symmetry $units $lines $dummies] centre found
     lappend problems {*}$found
     if {[llength $problems]} {
@@ -27,7 +28,8 @@ proc checker::passive_core {facts spec layout problems} {
         set pitch [dict get $pitches $along]
         expr {$pitch eq "" ? "none" : [half $pitch]}
     }]
-    return [list 1 "core declared, [llength $dummies] core dummies [join $dummies { }] of $size,\
+    set noun [expr {[llength $dummies] == 1 ? "core dummy" : "core dummies"}]
+    return [list 1 "core declared, [llength $dummies] $noun [join $dummies { }] of $size,\
         rows pitch [lindex $shown 0], columns pitch [lindex $shown 1], symmetric about [join $centre { }]"]
 }
 
@@ -87,26 +89,21 @@ proc checker::core_spacings {units owner lines pitches} {
     return $problems
 }
 
-# Size and plates of each core dummy
-proc checker::core_units {units dummies size members} {
-    set bottoms [lsort -unique [lmap {name member} $members {dict get $member bottom}]]
-    set problems {}
-    if {$size eq ""} {
-        lappend problems "no members' size to judge the core dummies by"
-    }
-    foreach id $dummies {
-        set dummy [dict get $units $id]
-        set dummy_size [unit_size mim $dummy]
-        if {$size ne "" && $dummy_size ne $size} {
-            lappend problems "core dummy $id $dummy_size, members $size"
+# Axes that the lines judge each core dummy along
+proc checker::core_judged {owner lines pitches} {
+    set judged [dict create]
+    dict for {key line} $lines {
+        set along [other [lindex $key 0]]
+        if {[dict get $pitches $along] eq ""} {
+            continue
         }
-        if {[dict get $dummy top] ne [dict get $dummy bottom]} {
-            lappend problems "core dummy $id top on [dict get $dummy top], bottom [dict get $dummy bottom]"
-        } elseif {[dict get $dummy bottom] ni $bottoms} {
-            lappend problems "core dummy $id on [dict get $dummy bottom], member bottom [join $bottoms { or }]"
+        foreach id [dict get $line order] {
+            if {![dict exists $owner $id]} {
+                dict lappend judged $id $along
+            }
         }
     }
-    return $problems
+    return $judged
 }
 
 # Point symmetry of the core dummies

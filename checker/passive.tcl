@@ -218,6 +218,8 @@ proc checker::passive_ends {facts spec layout problems} {
     set owner [dict get $layout owner]
     set noun [expr {$type eq "mim" ? "unit" : "body"}]
     set lines [dict get $layout lines]
+    set judged [dict create]
+    set sized {}
 
     # Spacings inside each run
     set scopes [dict create]
@@ -225,6 +227,11 @@ proc checker::passive_ends {facts spec layout problems} {
         set along [other [lindex $key 0]]
         set run [lrange [dict get $line order] [dict get $line first] [dict get $line last]]
         set scope [expr {$type eq "mim" ? $along : $key}]
+        foreach id $run {
+            if {![dict exists $owner $id]} {
+                dict lappend judged $id $along
+            }
+        }
         dict lappend scopes $scope {*}[lmap a [lrange $run 0 end-1] b [lrange $run 1 end] {
             expr {[centre2 [dict get $units $b rect] $along] - [centre2 [dict get $units $a rect] $along]}
         }]
@@ -263,6 +270,8 @@ proc checker::passive_ends {facts spec layout problems} {
                 continue
             }
             set d [dict get $units $dummy]
+            dict lappend judged $dummy $along
+            lappend sized $dummy
             set distance [expr {$sign * ([centre2 [dict get $d rect] $along] - \
                 [centre2 [dict get $units $neighbour rect] $along])}]
             dict lappend distances $scope $distance
@@ -282,6 +291,7 @@ proc checker::passive_ends {facts spec layout problems} {
     }
 
     # Pitch from the end dummies alone
+    set grid_pitches $pitches
     dict for {scope pitch} $pitches {
         if {$pitch ne "" || ![dict exists $distances $scope]} {
             continue
@@ -290,6 +300,17 @@ proc checker::passive_ends {facts spec layout problems} {
         if {[llength $found] > 1} {
             set label [expr {$type eq "mim" ? ($scope eq "x" ? "rows" : "columns") : [line_label $type $scope]}]
             lappend problems "$label: no two adjacent member ${noun}s, dummies at [join [lmap p $found {half $p}] {, }]"
+        } else {
+            dict set grid_pitches $scope [lindex $found 0]
+        }
+    }
+
+    # Every other MiM unit that no member owns
+    if {$type eq "mim"} {
+        lassign [ends_free $units $owner $members $judged $sized $grid_pitches] found note
+        lappend problems {*}$found
+        if {$note ne ""} {
+            lappend notes $note
         }
     }
     if {[llength $problems]} {

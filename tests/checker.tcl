@@ -238,17 +238,44 @@ lassign [checker_run layout_mim_core.facts layout_mim_core.match] code lines
 report "checker MiM core dummies and unit count named" [expr {"dummies caps: pass, core declared, 7 core dummies\
     m1 m2 m3 m14 m25 m26 m27 of W 29575 L 11045, rows pitch 30775, columns pitch 13445, symmetric about\
     45562.5 -59302.5; units as declared: Cb 20" in $lines}] [join $lines { | }]
+
+puts "checker MiM dummies off every member line"
 checker_pass "MiM array of 3 x 3 with core dummies off every member line" layout_mim_core_offline.facts \
     layout_mim_core_offline.match caps
-
-# Units that share no row or column with a member unit lie on none of the group's
-# lines, so neither the core nor the ring dummies judge them
-lappend known_miss "checker MiM core dummy off every member line 5 nm narrower" \
-    "checker MiM ring corner dummy 5 nm narrower"
+lassign [checker_run layout_mim_core_offline.facts layout_mim_core_offline.match] code lines
+report "checker MiM core dummies off every member line named" \
+    [expr {[lsearch -glob $lines "dummies caps: pass, core declared, 7 core dummies m1 m2 m3 m5 m7 m8 m9 of *"] >= 0}] \
+    [join $lines { | }]
 checker_fail "MiM core dummy off every member line 5 nm narrower" layout_core_offline_small.facts \
-    layout_mim_core_offline.match dummies caps "*m2*" 1
+    layout_mim_core_offline.match dummies caps "core declared, but core dummy m2 W 1995 L 2000, members W 2000 L 2000;*" 1
+checker_fail "MiM core dummy off every member line 5 nm off the pitch" layout_core_offline_pitch.facts \
+    layout_mim_core_offline.match dummies caps \
+    "core declared, but core dummy m2 at x 4205, off the grid of member centres at x 4200, pitch 3200;*" 1
+checker_fail "MiM core dummy off every member line with its top on a stray net" layout_core_offline_float.facts \
+    layout_mim_core_offline.match dummies caps "core declared, but core dummy m2 top on a_4200_n9800#, bottom BOT" 1
+checker_fail "MiM core dummy on no member column 5 nm off across its row" layout_core_offline_across.facts \
+    layout_mim_core_offline.match dummies caps \
+    "core declared, but core dummy m5 at y -5395, off the grid of member centres at y -5400, pitch 4400;*" 1
+checker_pass "MiM array of 3 x 1 with a centre core dummy" layout_mim_column.facts layout_mim_column.match caps
+checker_fail "MiM core dummy of a single column 5 nm off across it" layout_mim_column_across.facts \
+    layout_mim_column.match dummies caps \
+    "core declared, but core dummy m2 at x 1005, off the grid of member centres at x 1000;*" 1
+lassign [checker_run layout_mim.facts layout_mim.match] code lines
+report "checker MiM ring dummies off the line ends named" [expr {[lsearch -glob $lines "dummies caps: pass, *;\
+    12 dummies off the line ends m1 m2 m4 m5 m6 m10 m16 m20 m21 m22 m24 m25 of W 10000 L 10000 on the grid\
+    of member centres"] >= 0}] [join $lines { | }]
 checker_fail "MiM ring corner dummy 5 nm narrower" layout_mim_corner_small.facts layout_mim.match \
-    dummies caps "*m1*" 1
+    dummies caps "dummy m1 W 9995 L 10000, members W 10000 L 10000;*" 1
+checker_fail "MiM ring corner dummy 5 nm off the pitch" layout_mim_corner_pitch.facts layout_mim.match \
+    dummies caps "dummy m1 at x 5005, off the grid of member centres at x 5000, pitch 11200" 1
+checker_fail "MiM ring corner dummy with its top on a stray net" layout_mim_corner_float.facts layout_mim.match \
+    dummies caps "dummy m1 top on a_5000_n5000#, bottom BOT" 1
+checker_fail "MiM ring corner dummy with both plates on a stray net" layout_mim_corner_bottom.facts \
+    layout_mim.match dummies caps "dummy m1 on VREF, member bottom BOT" 1
+checker_fail "MiM row-end dummy 5 nm off across its row" layout_mim_dummy_across.facts layout_mim.match \
+    dummies caps "dummy m11 at y -36195, off the grid of member centres at y -36200, pitch 15600" 1
+checker_fail "MiM ring dummy second beyond a row end 5 nm narrower" layout_mim_second_small.facts \
+    layout_mim.match dummies caps "dummy m6 W 9995 L 10000, members W 10000 L 10000;*" 1
 
 puts "checker MiM unit counts"
 checker_pass "MiM array of 5 x 5 with unit counts" layout_mim.facts layout_mim_units.match caps
