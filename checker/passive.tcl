@@ -166,29 +166,31 @@ proc checker::passive_layout {facts spec} {
 }
 
 # Passive dummies rule
+# MiM unit counts are judged here, because a dummy tied to a member's top is what changes them.
 proc checker::rule_passive_dummies {facts match spec layout} {
     set form [dict get $spec dummies]
-    switch -- $form {
-        "" {
-            return [passive_ends $facts $spec $layout]
-        }
-        none {
-            return [passive_none $facts $spec $layout]
-        }
-        core {
-            return [passive_core $facts $spec $layout]
-        }
+    set problems {}
+    set notes {}
+    if {[dict get $spec type] eq "mim"} {
+        lassign [mim_counts $facts $spec $layout] problems notes
     }
-    return -code error "dummies form '$form' has no rule"
+    set procs [dict create "" passive_ends none passive_none core passive_core]
+    if {![dict exists $procs $form]} {
+        return -code error "dummies form '$form' has no rule"
+    }
+    lassign [[dict get $procs $form] $facts $spec $layout $problems] ok text
+    if {$ok && [llength $notes]} {
+        append text "; units as declared: [join $notes {, }]"
+    }
+    return [list $ok $text]
 }
 
 # Declared without dummies
-proc checker::passive_none {facts spec layout} {
+proc checker::passive_none {facts spec layout problems} {
     set type [dict get $spec type]
     set units [dict get $facts [expr {$type eq "mim" ? "mims" : "resistors"}]]
     set noun [expr {$type eq "mim" ? "unit" : "body"}]
     set lines [dict get $layout lines]
-    set problems {}
     dict for {key line} $lines {
         set label [line_label $type $key]
         dict with line {}
@@ -209,14 +211,15 @@ proc checker::passive_none {facts spec layout} {
 }
 
 # Line-end dummies
-proc checker::passive_ends {facts spec layout} {
+proc checker::passive_ends {facts spec layout problems} {
     set type [dict get $spec type]
     set units [dict get $facts [expr {$type eq "mim" ? "mims" : "resistors"}]]
     set members [dict get $spec members]
     set owner [dict get $layout owner]
     set noun [expr {$type eq "mim" ? "unit" : "body"}]
     set lines [dict get $layout lines]
-    set problems {}
+    set judged [dict create]
+    set sized {}
 
     # Spacings inside each run
     set scopes [dict create]
@@ -224,6 +227,11 @@ proc checker::passive_ends {facts spec layout} {
         set along [other [lindex $key 0]]
         set run [lrange [dict get $line order] [dict get $line first] [dict get $line last]]
         set scope [expr {$type eq "mim" ? $along : $key}]
+        foreach id $run {
+            if {![dict exists $owner $id]} {
+                dict lappend judged $id $along
+            }
+        }
         dict lappend scopes $scope {*}[lmap a [lrange $run 0 end-1] b [lrange $run 1 end] {
             expr {[centre2 [dict get $units $b rect] $along] - [centre2 [dict get $units $a rect] $along]}
         }]
@@ -262,6 +270,8 @@ proc checker::passive_ends {facts spec layout} {
                 continue
             }
             set d [dict get $units $dummy]
+            dict lappend judged $dummy $along
+            lappend sized $dummy
             set distance [expr {$sign * ([centre2 [dict get $d rect] $along] - \
                 [centre2 [dict get $units $neighbour rect] $along])}]
             dict lappend distances $scope $distance
@@ -281,6 +291,7 @@ proc checker::passive_ends {facts spec layout} {
     }
 
     # Pitch from the end dummies alone
+    set grid_pitches $pitches
     dict for {scope pitch} $pitches {
         if {$pitch ne "" || ![dict exists $distances $scope]} {
             continue
@@ -289,6 +300,17 @@ proc checker::passive_ends {facts spec layout} {
         if {[llength $found] > 1} {
             set label [expr {$type eq "mim" ? ($scope eq "x" ? "rows" : "columns") : [line_label $type $scope]}]
             lappend problems "$label: no two adjacent member ${noun}s, dummies at [join [lmap p $found {half $p}] {, }]"
+        } else {
+            dict set grid_pitches $scope [lindex $found 0]
+        }
+    }
+
+    # Every other MiM unit that no member owns
+    if {$type eq "mim"} {
+        lassign [ends_free $units $owner $members $judged $sized $grid_pitches] found note
+        lappend problems {*}$found
+        if {$note ne ""} {
+            lappend notes $note
         }
     }
     if {[llength $problems]} {

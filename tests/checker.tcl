@@ -231,23 +231,69 @@ checker_fail "MiM core dummy with its top on a member net" layout_core_top.facts
     dummies caps "*core dummy m27 has no core dummy at its point-symmetric place*" 1
 checker_fail "MiM core dummy with its top off the bottom plate" layout_core_float.facts layout_mim_core.match \
     dummies caps "*core dummy m14 top on a_45560_n59300#, bottom BOT*" 1
-
-# A centre dummy tied to a member's top reads as a member unit that keeps the
-# member point symmetric, and the match file carries no unit count to tell it by
-lappend known_miss "checker MiM centre core dummy with its top on a member net"
 checker_fail "MiM centre core dummy with its top on a member net" layout_core_top_centre.facts \
-    layout_mim_core.match dummies caps "*m14*" 1
+    layout_mim_core.match dummies caps "core declared, but Cb has 21 units, its member line says units 20,\
+    and the centre unit m14 is on Cb although an even count leaves the centre free" 1
+lassign [checker_run layout_mim_core.facts layout_mim_core.match] code lines
+report "checker MiM core dummies and unit count named" [expr {"dummies caps: pass, core declared, 7 core dummies\
+    m1 m2 m3 m14 m25 m26 m27 of W 29575 L 11045, rows pitch 30775, columns pitch 13445, symmetric about\
+    45562.5 -59302.5; units as declared: Cb 20" in $lines}] [join $lines { | }]
+
+puts "checker MiM dummies off every member line"
 checker_pass "MiM array of 3 x 3 with core dummies off every member line" layout_mim_core_offline.facts \
     layout_mim_core_offline.match caps
-
-# Units that share no row or column with a member unit lie on none of the group's
-# lines, so neither the core nor the ring dummies judge them
-lappend known_miss "checker MiM core dummy off every member line 5 nm narrower" \
-    "checker MiM ring corner dummy 5 nm narrower"
+lassign [checker_run layout_mim_core_offline.facts layout_mim_core_offline.match] code lines
+report "checker MiM core dummies off every member line named" \
+    [expr {[lsearch -glob $lines "dummies caps: pass, core declared, 7 core dummies m1 m2 m3 m5 m7 m8 m9 of *"] >= 0}] \
+    [join $lines { | }]
 checker_fail "MiM core dummy off every member line 5 nm narrower" layout_core_offline_small.facts \
-    layout_mim_core_offline.match dummies caps "*m2*" 1
+    layout_mim_core_offline.match dummies caps "core declared, but core dummy m2 W 1995 L 2000, members W 2000 L 2000;*" 1
+checker_fail "MiM core dummy off every member line 5 nm off the pitch" layout_core_offline_pitch.facts \
+    layout_mim_core_offline.match dummies caps \
+    "core declared, but core dummy m2 at x 4205, off the grid of member centres at x 4200, pitch 3200;*" 1
+checker_fail "MiM core dummy off every member line with its top on a stray net" layout_core_offline_float.facts \
+    layout_mim_core_offline.match dummies caps "core declared, but core dummy m2 top on a_4200_n9800#, bottom BOT" 1
+checker_fail "MiM core dummy on no member column 5 nm off across its row" layout_core_offline_across.facts \
+    layout_mim_core_offline.match dummies caps \
+    "core declared, but core dummy m5 at y -5395, off the grid of member centres at y -5400, pitch 4400;*" 1
+checker_pass "MiM array of 3 x 1 with a centre core dummy" layout_mim_column.facts layout_mim_column.match caps
+checker_fail "MiM core dummy of a single column 5 nm off across it" layout_mim_column_across.facts \
+    layout_mim_column.match dummies caps \
+    "core declared, but core dummy m2 at x 1005, off the grid of member centres at x 1000;*" 1
+lassign [checker_run layout_mim.facts layout_mim.match] code lines
+report "checker MiM ring dummies off the line ends named" [expr {[lsearch -glob $lines "dummies caps: pass, *;\
+    12 dummies off the line ends m1 m2 m4 m5 m6 m10 m16 m20 m21 m22 m24 m25 of W 10000 L 10000 on the grid\
+    of member centres"] >= 0}] [join $lines { | }]
 checker_fail "MiM ring corner dummy 5 nm narrower" layout_mim_corner_small.facts layout_mim.match \
-    dummies caps "*m1*" 1
+    dummies caps "dummy m1 W 9995 L 10000, members W 10000 L 10000;*" 1
+checker_fail "MiM ring corner dummy 5 nm off the pitch" layout_mim_corner_pitch.facts layout_mim.match \
+    dummies caps "dummy m1 at x 5005, off the grid of member centres at x 5000, pitch 11200" 1
+checker_fail "MiM ring corner dummy with its top on a stray net" layout_mim_corner_float.facts layout_mim.match \
+    dummies caps "dummy m1 top on a_5000_n5000#, bottom BOT" 1
+checker_fail "MiM ring corner dummy with both plates on a stray net" layout_mim_corner_bottom.facts \
+    layout_mim.match dummies caps "dummy m1 on VREF, member bottom BOT" 1
+checker_fail "MiM row-end dummy 5 nm off across its row" layout_mim_dummy_across.facts layout_mim.match \
+    dummies caps "dummy m11 at y -36195, off the grid of member centres at y -36200, pitch 15600" 1
+checker_fail "MiM ring dummy second beyond a row end 5 nm narrower" layout_mim_second_small.facts \
+    layout_mim.match dummies caps "dummy m6 W 9995 L 10000, members W 10000 L 10000;*" 1
+
+puts "checker MiM unit counts"
+checker_pass "MiM array of 5 x 5 with unit counts" layout_mim.facts layout_mim_units.match caps
+checker_fail "MiM core count one more than found" layout_mim_core.facts layout_mim_core_more.match \
+    dummies caps "core declared, but Cb has 20 units, its member line says units 21" 1
+checker_fail "MiM core count one less than found" layout_mim_core.facts layout_mim_core_less.match \
+    dummies caps "core declared, but Cb has 20 units, its member line says units 19" 1
+checker_fail "MiM first member count one more than found" layout_mim_none.facts layout_mim_units_a_more.match \
+    dummies caps "none declared, but A has 2 units, its member line says units 3" 1
+checker_fail "MiM second member count one more than found" layout_mim_none.facts layout_mim_units_b_more.match \
+    dummies caps "none declared, but B has 2 units, its member line says units 3" 1
+checker_fail "MiM first member count one less than found" layout_mim_none.facts layout_mim_units_a_less.match \
+    dummies caps "none declared, but A has 2 units, its member line says units 1" 1
+checker_fail "MiM second member count one less than found" layout_mim_none.facts layout_mim_units_b_less.match \
+    dummies caps "none declared, but B has 2 units, its member line says units 1" 1
+checker_fail "MiM even count on the centre unit" layout_mim.facts layout_mim_units_cinj_more.match \
+    dummies caps "Cinj has 1 unit, its member line says units 2, and the centre unit m13 is on Cinj although\
+    an even count leaves the centre free" 1
 
 puts "checker unreadable inputs"
 checker_error "missing facts" layout_missing.facts layout_pair_p.match "facts file *layout_missing.facts can't be read*"
@@ -317,6 +363,18 @@ checker_error "match dummies core with a word after it" layout_mim_core.facts la
     "*dummies line: 3 fields after the keyword, expected 2"
 checker_error "match dummies core on a resistor group" layout_res_string.facts layout_error_dummies_core_res.match \
     "*dummies core on the type res group resistors"
+checker_error "match MiM count garbled" layout_mim_none.facts layout_error_units_garbled.match \
+    "*member line: '2O' is not a whole number from 1"
+checker_error "match MiM count of zero" layout_mim_none.facts layout_error_units_zero.match \
+    "*member line: '0' is not a whole number from 1"
+checker_error "match MiM count negative" layout_mim_none.facts layout_error_units_negative.match \
+    "*member line: '-2' is not a whole number from 1"
+checker_error "match MiM count missing after units" layout_mim_none.facts layout_error_units_missing.match \
+    "*member line: 7 fields after the keyword, expected 8"
+checker_error "match MiM count after another word" layout_mim_none.facts layout_error_units_word.match \
+    "*member line: 8 fields after the keyword, expected 6"
+checker_error "match count on a resistor member" layout_res_series.facts layout_error_units_res.match \
+    "*member line: 7 fields after the keyword, expected 5"
 
 # The procs judge directly, without a subprocess
 puts "checker closed loop on the grid"
@@ -384,10 +442,12 @@ puts "checker match files of MiM and resistor arrays"
 set lines [arrolay::caparray_match [arrolay::caparray_check {-w 30 -l 30 -rows 2 -columns 2 -groups {A 2 B 2} -dummies 0}]]
 report "checker MiM match without dummies declares none" \
     [expr {[lrange $lines 1 end] eq [list "cell caparray_w30_l30_r2_c2_A2_B2_d0" "group caps type mim" \
-        "member caps A top A bottom BOT" "member caps B top B bottom BOT" "dummies caps none"]}] [join $lines { | }]
+        "member caps A top A bottom BOT units 2" "member caps B top B bottom BOT units 2" "dummies caps none"]}] \
+    [join $lines { | }]
 set lines [arrolay::caparray_match [arrolay::caparray_check {-w 2 -l 5 -rows 3 -columns 4 -groups {C 12} -dummies 1 -bottom VREF}]]
 report "checker MiM match with dummies on its own bottom plate" \
-    [expr {[lrange $lines 2 end] eq [list "group caps type mim" "member caps C top C bottom VREF"]}] [join $lines { | }]
+    [expr {[lrange $lines 2 end] eq [list "group caps type mim" "member caps C top C bottom VREF units 12"]}] \
+    [join $lines { | }]
 set lines [arrolay::resarray_match [arrolay::resarray_check {-w 0.35 -l 2 -units 2 -groups 3 -connect parallel -dummies 1}]]
 report "checker resistor match of three groups" \
     [expr {[lrange $lines 2 end] eq [list "group resistors type res" "member resistors R1 ends A1 B1" \
