@@ -416,6 +416,25 @@ Primitives and layout checker
      - The largest swept cell's facts run is timed, so that the channel's
        check can be planned.
      - ``doc/runs.md``.
+   * - R41
+     - MiM dummies that share no line with a member unit are never judged
+     - serious
+     - The dummies rule judged only units on a member's row or column, so a
+       ring corner or a core dummy off every member line could be of
+       another size, off the pitch or on a stray net. Every MiM unit that no
+       member owns is now judged for size, plates and its centre on the grid
+       of member centres.
+     - The checker cases under "checker MiM dummies off every member line",
+       each one step off in size or pitch or with a plate on a stray net.
+   * - R42
+     - A centre dummy tied to a member's top passes
+     - serious
+     - It keeps the member point-symmetric, and the match file held no unit
+       count. MiM member lines now carry ``units N``, written by the array,
+       and the dummies rule compares each member's units with it.
+     - The checker cases under "checker MiM unit counts", one more and one
+       less than drawn for each of two members, and the centre core dummy
+       with its top on Cb.
 
 When a pending row is met and leaves ``signoff/pending``, you should replace
 its name in this table with the test or run that now covers the finding.
