@@ -46,7 +46,7 @@ namespace eval facts {
 
     # Cell being described
     # Its steps set these in order, and clear_cell removes them before the next cell
-    variable cell_state {scale tiles bytype parent probes names regions gates dnwells}
+    variable cell_state {scale tiles bytype parent labels probes names regions gates dnwells}
 }
 
 # Plane of each tile type and alias
@@ -126,7 +126,7 @@ proc facts::check_gds {path cell} {
     }
 }
 
-# Paint of a saved cell in internal units
+# Paint and labels of a saved cell in internal units
 # Magic saves coordinates in lambda scaled by the magscale line, so each one is multiplied back
 proc facts::read_mag {path} {
     set channel [open $path]
@@ -149,6 +149,7 @@ proc facts::read_mag {path} {
     }
     set factor [expr {$numerator / $denominator}]
     set paint [dict create]
+    set labels {}
     set section ""
     set number 0
     foreach line $lines {
@@ -160,7 +161,17 @@ proc facts::read_mag {path} {
         if {[string match "use *" $line]} {
             error "$path holds subcells, which the facts do not read"
         }
-        if {$section in {"" checkpaint labels properties end error_p error_s error_ps}} {
+        if {$section eq "labels"} {
+            set label [read_label $line $factor]
+            if {$label eq ""} {
+                error "$path line $number is not a label with a one-word name: '$line'"
+            }
+            if {$label ne "port"} {
+                lappend labels $label
+            }
+            continue
+        }
+        if {$section in {"" checkpaint properties end error_p error_s error_ps}} {
             continue
         }
         if {[scan $line "rect %d %d %d %d%s" x1 y1 x2 y2 rest] != 4
@@ -170,7 +181,26 @@ proc facts::read_mag {path} {
         dict lappend paint $section [list [expr {$x1 * $factor}] [expr {$y1 * $factor}] \
             [expr {$x2 * $factor}] [expr {$y2 * $factor}]]
     }
-    return $paint
+    return [list $paint $labels]
+}
+
+# Text, type and rectangle of one saved label line, the word port for a port line, empty when garbled
+# A label's rectangle may be a line or a point
+proc facts::read_label {line factor} {
+    if {[regexp {^port \d+( \S+)*$} $line]} {
+        return port
+    }
+    set head {(\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+}
+    set font {\S+ -?\d+ -?\d+ -?\d+ -?\d+}
+    set word {([^\s{}"\\]+)$}
+    if {![regexp "^rlabel $head $word" $line -> type x1 y1 x2 y2 text]
+            && ![regexp "^flabel $head $font $word" $line -> type x1 y1 x2 y2 text]} {
+        return ""
+    }
+    if {$x1 > $x2 || $y1 > $y2} {
+        return ""
+    }
+    return [list $text $type {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $factor}}]]
 }
 
 proc facts::overlaps {a b} {
@@ -537,9 +567,12 @@ proc facts::read_tiles {cell outdir} {
     variable planes
     variable roles
     variable tech_planes
+    variable layers
+    variable scale
     variable tiles
     variable bytype
     variable parent
+    variable labels
 
     # Saved paint
     set work [file join $outdir work]
@@ -550,7 +583,7 @@ proc facts::read_tiles {cell outdir} {
     if {![file isfile $magfile]} {
         error "Magic did not save $magfile"
     }
-    set paint [read_mag $magfile]
+    lassign [read_mag $magfile] paint saved_labels
     file delete $magfile
 
     # Tiles of known types
@@ -569,6 +602,22 @@ proc facts::read_tiles {cell outdir} {
         foreach rect $rects {
             lappend tiles [list {*}$rect $type]
         }
+    }
+
+    # Labels on the planes read, as text, type and rectangle
+    set labels {}
+    foreach label $saved_labels {
+        lassign $label text type
+        if {![dict exists $tech_planes $type]} {
+            error "label $text is on type $type, which is not in the technology"
+        }
+        if {[dict get $tech_planes $type] ni $planes} {
+            continue
+        }
+        if {![dict exists $layers $type]} {
+            error "label $text on $type at [scaled [lrange $label 2 5] $scale] is on a type that no layer joins"
+        }
+        lappend labels $label
     }
 
     # Tiles by type, each its own piece
