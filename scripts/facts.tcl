@@ -46,7 +46,7 @@ namespace eval facts {
 
     # Cell being described
     # Its steps set these in order, and clear_cell removes them before the next cell
-    variable cell_state {scale tiles bytype parent labels probes names regions gates dnwells}
+    variable cell_state {scale tiles bytype parent labels probes names regions bodies gates dnwells}
 }
 
 # Plane of each tile type and alias
@@ -1024,32 +1024,20 @@ proc facts::res_records {} {
     return $lines
 }
 
-# Refuse a net name on pieces that nothing joins
-# Pieces on the p-taps and p-wells of one region are joined here, because Magic's extraction
+# Conductor of each piece that holds a p-tap or p-well
+# Pieces on the p-taps and p-wells of one region are one conductor, because Magic's extraction
 # holds the substrate, and the p-well of each deep n-well, as one conductor
-proc facts::check_pieces {} {
-    variable names
-    variable tiles
+proc facts::body_conductors {} {
+    variable bodies
     variable pbody
-    variable scale
-
-    # Names on more than one piece
-    set pieces [dict create]
-    dict for {root name} $names {
-        dict lappend pieces $name $root
-    }
-    set shared [dict filter $pieces script {name roots} {expr {[llength $roots] > 1}}]
-    if {[dict size $shared] == 0} {
-        return
+    if {[info exists bodies]} {
+        return $bodies
     }
 
-    # Regions of each named piece
+    # Regions of each piece
     set touched [dict create]
     foreach index [of_types $pbody] {
-        set root [find_root $index]
-        if {[dict exists $names $root]} {
-            dict set touched $root [dnwell_of [rect_of $index]] 1
-        }
+        dict set touched [find_root $index] [dnwell_of [rect_of $index]] 1
     }
 
     # Join the regions that one piece touches, each taking the least region it reaches
@@ -1072,43 +1060,72 @@ proc facts::check_pieces {} {
             }
         }
     }
+    set bodies [dict create]
+    dict for {root regions} $touched {
+        dict set bodies $root region[dict get $group [lindex [dict keys $regions] 0]]
+    }
+    return $bodies
+}
+
+proc facts::conductor_of {root} {
+    set bodies [body_conductors]
+    if {[dict exists $bodies $root]} {
+        return [dict get $bodies $root]
+    }
+    return $root
+}
+
+# Bounding box of each conductor, from a dict of piece roots and their conductors
+proc facts::conductor_boxes {conductors} {
+    variable tiles
+    set boxes [dict create]
+    set index 0
+    foreach tile $tiles {
+        set root [find_root $index]
+        incr index
+        if {![dict exists $conductors $root]} {
+            continue
+        }
+        set conductor [dict get $conductors $root]
+        lassign $tile x1 y1 x2 y2
+        if {[dict exists $boxes $conductor]} {
+            lassign [dict get $boxes $conductor] bx1 by1 bx2 by2
+            set x1 [expr {min($x1, $bx1)}]
+            set y1 [expr {min($y1, $by1)}]
+            set x2 [expr {max($x2, $bx2)}]
+            set y2 [expr {max($y2, $by2)}]
+        }
+        dict set boxes $conductor [list $x1 $y1 $x2 $y2]
+    }
+    return $boxes
+}
+
+# Refuse a net name on pieces that nothing joins
+proc facts::check_pieces {} {
+    variable names
+    variable scale
+
+    # Names on more than one piece
+    set pieces [dict create]
+    dict for {root name} $names {
+        dict lappend pieces $name $root
+    }
+    set shared [dict filter $pieces script {name roots} {expr {[llength $roots] > 1}}]
+    if {[dict size $shared] == 0} {
+        return
+    }
 
     # Conductors of each shared name
     foreach name [lsort [dict keys $shared]] {
         set conductors [dict create]
         foreach root [dict get $shared $name] {
-            if {[dict exists $touched $root]} {
-                set region [lindex [dict keys [dict get $touched $root]] 0]
-                dict set conductors $root region[dict get $group $region]
-            } else {
-                dict set conductors $root $root
-            }
+            dict set conductors $root [conductor_of $root]
         }
         if {[llength [lsort -unique [dict values $conductors]]] == 1} {
             continue
         }
-
-        # Bounding box of each conductor
-        set boxes [dict create]
-        set index 0
-        foreach tile $tiles {
-            set root [find_root $index]
-            incr index
-            if {![dict exists $conductors $root]} {
-                continue
-            }
-            set conductor [dict get $conductors $root]
-            lassign $tile x1 y1 x2 y2
-            if {[dict exists $boxes $conductor]} {
-                lassign [dict get $boxes $conductor] bx1 by1 bx2 by2
-                set x1 [expr {min($x1, $bx1)}]
-                set y1 [expr {min($y1, $by1)}]
-                set x2 [expr {max($x2, $bx2)}]
-                set y2 [expr {max($y2, $by2)}]
-            }
-            dict set boxes $conductor [list $x1 $y1 $x2 $y2]
-        }
-        set boxes [lsort -integer -index 0 [lsort -integer -index 1 [dict values $boxes]]]
+        set boxes [dict values [conductor_boxes $conductors]]
+        set boxes [lsort -integer -index 0 [lsort -integer -index 1 $boxes]]
         set places [lmap box $boxes {scaled $box $scale}]
         error "net $name is on [llength $places] unjoined pieces of geometry, within [join [lrange $places 0 end-1] {, }] and [lindex $places end]"
     }
