@@ -1100,6 +1100,81 @@ proc facts::conductor_boxes {conductors} {
     return $boxes
 }
 
+# Refuse a piece of geometry under labels of two names
+# A label lies on every piece of its layer that its rectangle meets, edges included, because
+# Magic attaches a label to paint that only touches it
+proc facts::check_labels {} {
+    variable labels
+    variable layers
+    variable tiles
+    variable scale
+
+    # Tile types on each layer
+    set layer_types [dict create]
+    dict for {type type_layers} $layers {
+        foreach layer $type_layers {
+            dict lappend layer_types $layer $type
+        }
+    }
+
+    # Piece under each label
+    set carried [dict create]
+    foreach label $labels {
+        lassign $label text type x1 y1 x2 y2
+        set types [lsort -unique [concat {*}[lmap layer [dict get $layers $type] {dict get $layer_types $layer}]]]
+        set roots [dict create]
+        foreach index [of_types $types] {
+            lassign [lindex $tiles $index] tx1 ty1 tx2 ty2
+            if {$tx1 <= $x2 && $x1 <= $tx2 && $ty1 <= $y2 && $y1 <= $ty2} {
+                dict set roots [find_root $index] 1
+            }
+        }
+        set place "label $text on $type at [scaled [list $x1 $y1 $x2 $y2] $scale]"
+        if {[dict size $roots] == 0} {
+            error "$place lies on no piece of geometry"
+        }
+        if {[dict size $roots] > 1} {
+            error "$place lies on [dict size $roots] unjoined pieces of geometry"
+        }
+        dict set carried [lindex [dict keys $roots] 0] $text $place
+    }
+
+    # Names on each conductor
+    set conductors [dict create]
+    set named [dict create]
+    dict for {root texts} $carried {
+        set conductor [conductor_of $root]
+        dict set conductors $root $conductor
+        foreach text [dict keys $texts] {
+            dict set named $conductor $text 1
+        }
+    }
+
+    # Report the conductor of the least names among those with two or more
+    set clashes {}
+    dict for {conductor texts} $named {
+        if {[dict size $texts] > 1} {
+            lappend clashes [list [lsort [dict keys $texts]] $conductor]
+        }
+    }
+    if {[llength $clashes]} {
+        lassign [lindex [lsort -index 0 $clashes] 0] texts conductor
+        set pieces [dict filter $conductors script {root key} {expr {$key eq $conductor}}]
+        set box [dict get [conductor_boxes $pieces] $conductor]
+        error "nets [join [lrange $texts 0 end-1] {, }] and [lindex $texts end] are on one piece of geometry, within [scaled $box $scale]"
+    }
+
+    # Check that Magic names each labelled piece by its label
+    # Magic attaches a label by its own rule, so a piece that it names otherwise holds a label misplaced here
+    dict for {root texts} $carried {
+        set text [lindex [dict keys $texts] 0]
+        set name [net_of $root]
+        if {$name ne $text} {
+            error "[dict get $texts $text] is on a piece that Magic names $name"
+        }
+    }
+}
+
 # Refuse a net name on pieces that nothing joins
 proc facts::check_pieces {} {
     variable names
@@ -1169,7 +1244,8 @@ proc facts::describe {cell gdsdir outdir} {
     # Records in file order
     set records [list [gate_records] [tap_records] [dnwell_records] [over_records] [mim_records] [res_records]]
 
-    # One conductor per net
+    # One net per conductor, one conductor per net
+    check_labels
     check_pieces
 
     # Output

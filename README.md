@@ -212,6 +212,14 @@ facts: facts_splitwell FAILED: net NW is on 2 unjoined pieces of geometry, withi
 
 The p-taps and p-wells of the substrate count as one piece, as do those of the p-well of one deep n-well, because Magic's extraction holds each of these regions as one conductor. Substrate taps on AVSS need no metal between them.
 
+A piece under labels of two or more names is a short between named nets, which Magic would read under one of the names. The cell fails with one line that names the nets and the bounding box of the piece, and no facts file is written. A li1 strip labelled LA that an mcon joins to a metal1 strip labelled LB gives:
+
+```
+facts: facts_labels_stack FAILED: nets LA and LB are on one piece of geometry, within 0 0 4000 340
+```
+
+Two substrate p-taps on different nets fail in the same way with no metal between them, because the substrate joins them. Each label lies on the pieces of its layer that its rectangle meets, edges included, and the cell also fails when a label meets no piece or two unjoined pieces, or when Magic names the piece otherwise. Labels of one name may appear any number of times on their piece. Labels on planes that the facts do not read, such as comment text, are ignored.
+
 | Record | Contents |
 |---|---|
 | `gate` | rectangle, type, current axis, W, L, gate net, body net, well region, and the nets of the left and right diffusion |
