@@ -10,10 +10,14 @@ file mkdir $gdsdir $factsdir
 
 source [file join $root tests report.tcl]
 
-# Paint a rectangle given in nm
-proc rect {layer x1 y1 x2 y2} {
+# Set the box to a rectangle given in nm
+proc place {x1 y1 x2 y2} {
     box [format %.3fum [expr {$x1 / 1000.0}]] [format %.3fum [expr {$y1 / 1000.0}]] \
         [format %.3fum [expr {$x2 / 1000.0}]] [format %.3fum [expr {$y2 / 1000.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    place $x1 $y1 $x2 $y2
     paint $layer
 }
 
@@ -29,8 +33,7 @@ proc frame_area {x1 y1 x2 y2 width} {
 }
 
 proc name {net layer x1 y1 x2 y2} {
-    box [format %.3fum [expr {$x1 / 1000.0}]] [format %.3fum [expr {$y1 / 1000.0}]] \
-        [format %.3fum [expr {$x2 / 1000.0}]] [format %.3fum [expr {$y2 / 1000.0}]]
+    place $x1 $y1 $x2 $y2
     label $net c $layer
 }
 
@@ -338,6 +341,135 @@ pmos 0 0 G S D
 name X locali 180 330 240 390
 gds write [file join $gdsdir $twolabelcell.gds]
 
+# Label with a font, which Magic saves as an flabel line
+proc font_name {net layer x1 y1 x2 y2} {
+    place $x1 $y1 $x2 $y2
+    label $net FreeSans 0.2um 0 0 0 c $layer
+}
+
+# Metal strip of 3 x 0.3 um at the origin with a label near each end
+proc named_strip {layer first second} {
+    rect $layer 0 0 3000 300
+    name $first $layer 100 65 270 235
+    name $second $layer 2730 65 2900 235
+}
+
+# Labelled cells, each painted by a script and written to GDS
+set labelcells [dict create]
+proc labelled {name script} {
+    global gdsdir labelcells
+    set cell facts_labels_$name
+    load $cell -silent
+    uplevel #0 $script
+    gds write [file join $gdsdir $cell.gds]
+    dict set labelcells $name $cell
+}
+
+# One metal1 strip under MA and MB, and the strip cut by one grid step between them
+labelled metal {named_strip metal1 MA MB}
+labelled metalcut {
+    rect metal1 0 0 1500 300
+    rect metal1 1505 0 3000 300
+    name MA metal1 100 65 270 235
+    name MB metal1 2730 65 2900 235
+}
+
+# A metal1 strip under MA, MB and MC
+labelled three {
+    named_strip metal1 MA MB
+    name MC metal1 1400 65 1570 235
+}
+
+# A metal2 strip under FA and under FB in a font
+labelled font {
+    rect metal2 0 0 3000 300
+    name FA metal2 100 65 270 235
+    font_name FB metal2 2730 65 2900 235
+}
+
+# LA on a li1 strip and LB on a metal1 strip that overlaps it, with an mcon joining them and without
+proc li1_metal1 {} {
+    rect locali 0 0 2000 340
+    name LA locali 100 85 270 255
+    rect metal1 1500 0 4000 340
+    name LB metal1 3730 85 3900 255
+}
+labelled stack {
+    li1_metal1
+    rect viali 1585 85 1755 255
+}
+labelled nostack li1_metal1
+
+# Two substrate p-taps on SUBA and SUBB with no metal between them
+labelled substrate two_substrates
+
+# A substrate p-tap on PA and the p-well taps of a deep n-well on PB
+labelled tworegions {
+    ptap 3000 PA
+    tapped_dnwell PB
+}
+
+# A substrate p-tap on SUB apart from the p-well taps on PW, which reach a second substrate p-tap on li1
+labelled regionjoin {
+    tapped_dnwell PW
+    contact mvpsc 15110 400 PW
+    rect locali 15360 320 18540 650
+    ptap 18500 PW
+    ptap 3000 SUB
+}
+
+# A PMOS source labelled S on li1 and again in a font on metal1, which an mcon joins to the li1 below the diffusion
+labelled samename {
+    tapped_nwell -600 -600 2700 1600 NW
+    pmos 0 0 G S D
+    rect locali 170 -500 500 320
+    rect viali 250 -420 420 -250
+    rect metal1 170 -500 500 -170
+    font_name S metal1 180 -490 240 -430
+}
+
+# Two names on the source and two on the drain of a PMOS, then the names swapped
+labelled leastsource {
+    tapped_nwell -600 -600 2700 1600 NW
+    pmos 0 0 G NA NC
+    name NB locali 180 330 240 390
+    name ND locali 1210 330 1270 390
+}
+labelled leastdrain {
+    tapped_nwell -600 -600 2700 1600 NW
+    pmos 0 0 G NC NA
+    name ND locali 180 330 240 390
+    name NB locali 1210 330 1270 390
+}
+
+# A point label PE on the left edge of a metal1 strip, alone and with MB on the strip
+proc edge_strip {} {
+    rect metal1 0 0 3000 300
+    name PE metal1 0 150 0 150
+}
+labelled edge edge_strip
+labelled edgeoff edge_strip
+labelled edgetwo {
+    edge_strip
+    name MB metal1 2730 65 2900 235
+}
+
+# A metal1 strip under MA and MB, whose MB text is made a comment
+labelled comment {named_strip metal1 MA MB}
+
+# Two metal1 strips that meet only at a corner, with a point label PC on the corner
+labelled corner {
+    rect metal1 0 0 1000 300
+    rect metal1 1000 300 2000 600
+    name PC metal1 1000 300 1000 300
+}
+
+# A label whose name holds a brace
+labelled brace {
+    rect metal1 0 0 3000 300
+    name "C\{" metal1 100 65 270 235
+}
+
 # A cell that places another as a subcell
 set parentcell facts_parent
 load $parentcell -silent
@@ -356,6 +488,53 @@ set channel [open [file join $gdsdir facts_truncated.gds] wb]
 puts -nonewline $channel [string range $data 0 [expr {[string length $data] / 2}]]
 close $channel
 file copy [file join $gdsdir $cell.gds] [file join $gdsdir facts_misnamed.gds]
+
+# Replace the body of one record of a named text in a GDS file
+# Magic writes a text's layer, text type and point before its string
+proc edit_text {path text record body} {
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    set kinds {13 layer 22 texttype 16 point}
+    set offset 0
+    set found [dict create]
+    while {$offset + 4 <= [string length $data]} {
+        binary scan $data @${offset}Sucu length type
+        if {$length < 4} {
+            break
+        }
+        if {[dict exists $kinds $type]} {
+            dict set found [dict get $kinds $type] $offset
+        }
+        set string [string range $data [expr {$offset + 4}] [expr {$offset + $length - 1}]]
+        if {$type == 25 && [string trimright $string "\0"] eq $text} {
+            set start [expr {[dict get $found $record] + 4}]
+            set data [string replace $data $start [expr {$start + [string length $body] - 1}] $body]
+            set channel [open $path wb]
+            puts -nonewline $channel $data
+            close $channel
+            return
+        }
+        incr offset $length
+    }
+    error "no text $text in $path"
+}
+
+# Magic never writes a label off its layer, so the point is moved here, in nm
+proc move_text {path text x y} {
+    edit_text $path $text point [binary format II $x $y]
+}
+
+proc relayer_text {path text layer texttype} {
+    edit_text $path $text layer [binary format S $layer]
+    edit_text $path $text texttype [binary format S $texttype]
+}
+
+# The edge label moved one grid step off the strip
+move_text [file join $gdsdir [dict get $labelcells edgeoff].gds] PE -5 150
+
+# The second label of a strip moved to the text layer 83/44, which Magic reads as a comment
+relayer_text [file join $gdsdir [dict get $labelcells comment].gds] MB 83 44
 
 # Run the facts script in its own Magic; returns the exit status and the output
 proc run_facts {cells args} {
@@ -568,6 +747,31 @@ foreach side {left right} {
     report "regions joined on li1, p-tap apart on the $side, p-taps on PW" [expr {$nets eq {{ntap DNR} {ptap PW}}}] $nets
 }
 
+puts "facts of labelled pieces"
+
+# Run the facts of a cell that must pass; returns its records
+proc accepted {name cell} {
+    global factsdir
+    lassign [run_facts $cell] status output
+    set path [file join $factsdir $cell.facts]
+    report "$name exits 0" [expr {$status == 0}] $output
+    report "$name writes its facts" [file isfile $path] $path
+    return [expr {[file isfile $path] ? [read_facts $path] : {}}]
+}
+
+set lines [accepted "same name on li1 and on metal1 in a font" [dict get $labelcells samename]]
+check_record $lines gate {600 0 1100 1000} {type p axis x w 1000 l 500 gate G body NW region nwell left S right D}
+accepted "metal1 strip cut by one grid step between MA and MB" [dict get $labelcells metalcut]
+accepted "LA on li1 and LB on metal1 without an mcon" [dict get $labelcells nostack]
+accepted "point label on the edge of a metal1 strip" [dict get $labelcells edge]
+accepted "metal1 strip under MA and a comment MB" [dict get $labelcells comment]
+set lines [accepted "substrate p-tap on PA and deep n-well p-well taps on PB" [dict get $labelcells tworegions]]
+set nets [lsort -unique [lmap record [records $lines tap] {
+    list [dict get [fields $record] region] [dict get [fields $record] net]
+}]]
+report "substrate p-tap on PA and p-well taps on PB keep their nets" \
+    [expr {$nets eq {{dnpwell PB} {dnring DNR} {substrate PA}}}] $nets
+
 puts "facts runs that must fail"
 proc refused {name cells pattern args} {
     global factsdir
@@ -620,10 +824,38 @@ refused "NMOS source apart from the p-taps of its net" $sourcetapcell \
 refused "p-taps of two regions on one net" $tworegionscell \
     "*net PW is on 2 unjoined pieces of geometry, within 6370 -130 7040 1130 and 10470 -1530 15530 3530\n*"
 
-# A piece under two labels reads under one of them, so a short between two named nets is not refused yet
-lappend known_miss "two labels on one piece exits non-zero" "two labels on one piece leaves no facts" \
-    "two labels on one piece says why"
+# One piece of geometry under two labels is a short between two named nets
 refused "two labels on one piece" $twolabelcell "*facts_twolabels FAILED: *S*X*"
+refused "MA and MB on one metal1 strip" [dict get $labelcells metal] \
+    "*nets MA and MB are on one piece of geometry, within 0 0 3000 300\n*"
+refused "MA, MB and MC on one metal1 strip" [dict get $labelcells three] \
+    "*nets MA, MB and MC are on one piece of geometry, within 0 0 3000 300\n*"
+refused "FA and FB in a font on one metal2 strip" [dict get $labelcells font] \
+    "*nets FA and FB are on one piece of geometry, within 0 0 3000 300\n*"
+refused "LA on li1 and LB on metal1 joined by an mcon" [dict get $labelcells stack] \
+    "*nets LA and LB are on one piece of geometry, within 0 0 4000 340\n*"
+refused "point label PE on the edge of a strip under MB" [dict get $labelcells edgetwo] \
+    "*nets MB and PE are on one piece of geometry, within 0 0 3000 300\n*"
+
+# Magic's extraction holds the substrate as one conductor, so two substrate p-taps on two names short them
+refused "substrate p-taps on SUBA and SUBB" [dict get $labelcells substrate] \
+    "*nets SUBA and SUBB are on one piece of geometry, within -3540 -130 3540 1130\n*"
+refused "substrate p-tap on SUB and p-well taps on PW that reach the substrate" [dict get $labelcells regionjoin] \
+    "*nets PW and SUB are on one piece of geometry, within 2870 -1530 19040 3530\n*"
+
+# The least names are given, first on the source and then on the drain
+refused "least names, NA and NB on the source" [dict get $labelcells leastsource] \
+    "*nets NA and NB are on one piece of geometry, within 0 0 600 1000\n*"
+refused "least names, NA and NB on the drain" [dict get $labelcells leastdrain] \
+    "*nets NA and NB are on one piece of geometry, within 1100 0 1700 1000\n*"
+
+# Labels that name no single piece, and a label that the facts can't write
+refused "point label one grid step off its strip" [dict get $labelcells edgeoff] \
+    "*label PE on metal1 at -5 150 -5 150 lies on no piece of geometry\n*"
+refused "point label on the corner of two strips" [dict get $labelcells corner] \
+    "*label PC on metal1 at 1000 300 1000 300 lies on 2 unjoined pieces of geometry\n*"
+refused "label name with a brace" [dict get $labelcells brace] \
+    "*is not a label with a one-word name: 'rlabel metal1 * C\\\{'\n*"
 
 lassign [run_facts -] status output
 report "no cells exits non-zero" [expr {$status != 0 && $status != -1}] "status $status"
