@@ -46,7 +46,7 @@ namespace eval facts {
 
     # Cell being described
     # Its steps set these in order, and clear_cell removes them before the next cell
-    variable cell_state {scale tiles bytype parent probes names regions gates dnwells}
+    variable cell_state {scale tiles bytype parent labels probes names regions bodies gates dnwells}
 }
 
 # Plane of each tile type and alias
@@ -126,7 +126,7 @@ proc facts::check_gds {path cell} {
     }
 }
 
-# Paint of a saved cell in internal units
+# Paint and labels of a saved cell in internal units
 # Magic saves coordinates in lambda scaled by the magscale line, so each one is multiplied back
 proc facts::read_mag {path} {
     set channel [open $path]
@@ -149,6 +149,7 @@ proc facts::read_mag {path} {
     }
     set factor [expr {$numerator / $denominator}]
     set paint [dict create]
+    set labels {}
     set section ""
     set number 0
     foreach line $lines {
@@ -160,7 +161,17 @@ proc facts::read_mag {path} {
         if {[string match "use *" $line]} {
             error "$path holds subcells, which the facts do not read"
         }
-        if {$section in {"" checkpaint labels properties end error_p error_s error_ps}} {
+        if {$section eq "labels"} {
+            set label [read_label $line $factor]
+            if {$label eq ""} {
+                error "$path line $number is not a label with a one-word name: '$line'"
+            }
+            if {$label ne "port"} {
+                lappend labels $label
+            }
+            continue
+        }
+        if {$section in {"" checkpaint properties end error_p error_s error_ps}} {
             continue
         }
         if {[scan $line "rect %d %d %d %d%s" x1 y1 x2 y2 rest] != 4
@@ -170,7 +181,26 @@ proc facts::read_mag {path} {
         dict lappend paint $section [list [expr {$x1 * $factor}] [expr {$y1 * $factor}] \
             [expr {$x2 * $factor}] [expr {$y2 * $factor}]]
     }
-    return $paint
+    return [list $paint $labels]
+}
+
+# Text, type and rectangle of one saved label line, the word port for a port line, empty when garbled
+# A label's rectangle may be a line or a point
+proc facts::read_label {line factor} {
+    if {[regexp {^port \d+( \S+)*$} $line]} {
+        return port
+    }
+    set head {(\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+}
+    set font {\S+ -?\d+ -?\d+ -?\d+ -?\d+}
+    set word {([^\s{}"\\]+)$}
+    if {![regexp "^rlabel $head $word" $line -> type x1 y1 x2 y2 text]
+            && ![regexp "^flabel $head $font $word" $line -> type x1 y1 x2 y2 text]} {
+        return ""
+    }
+    if {$x1 > $x2 || $y1 > $y2} {
+        return ""
+    }
+    return [list $text $type {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $factor}}]]
 }
 
 proc facts::overlaps {a b} {
@@ -537,9 +567,12 @@ proc facts::read_tiles {cell outdir} {
     variable planes
     variable roles
     variable tech_planes
+    variable layers
+    variable scale
     variable tiles
     variable bytype
     variable parent
+    variable labels
 
     # Saved paint
     set work [file join $outdir work]
@@ -550,7 +583,7 @@ proc facts::read_tiles {cell outdir} {
     if {![file isfile $magfile]} {
         error "Magic did not save $magfile"
     }
-    set paint [read_mag $magfile]
+    lassign [read_mag $magfile] paint saved_labels
     file delete $magfile
 
     # Tiles of known types
@@ -569,6 +602,22 @@ proc facts::read_tiles {cell outdir} {
         foreach rect $rects {
             lappend tiles [list {*}$rect $type]
         }
+    }
+
+    # Labels on the planes read, as text, type and rectangle
+    set labels {}
+    foreach label $saved_labels {
+        lassign $label text type
+        if {![dict exists $tech_planes $type]} {
+            error "label $text is on type $type, which is not in the technology"
+        }
+        if {[dict get $tech_planes $type] ni $planes} {
+            continue
+        }
+        if {![dict exists $layers $type]} {
+            error "label $text on $type at [scaled [lrange $label 2 5] $scale] is on a type that no layer joins"
+        }
+        lappend labels $label
     }
 
     # Tiles by type, each its own piece
@@ -975,32 +1024,20 @@ proc facts::res_records {} {
     return $lines
 }
 
-# Refuse a net name on pieces that nothing joins
-# Pieces on the p-taps and p-wells of one region are joined here, because Magic's extraction
+# Conductor of each piece that holds a p-tap or p-well
+# Pieces on the p-taps and p-wells of one region are one conductor, because Magic's extraction
 # holds the substrate, and the p-well of each deep n-well, as one conductor
-proc facts::check_pieces {} {
-    variable names
-    variable tiles
+proc facts::body_conductors {} {
+    variable bodies
     variable pbody
-    variable scale
-
-    # Names on more than one piece
-    set pieces [dict create]
-    dict for {root name} $names {
-        dict lappend pieces $name $root
-    }
-    set shared [dict filter $pieces script {name roots} {expr {[llength $roots] > 1}}]
-    if {[dict size $shared] == 0} {
-        return
+    if {[info exists bodies]} {
+        return $bodies
     }
 
-    # Regions of each named piece
+    # Regions of each piece
     set touched [dict create]
     foreach index [of_types $pbody] {
-        set root [find_root $index]
-        if {[dict exists $names $root]} {
-            dict set touched $root [dnwell_of [rect_of $index]] 1
-        }
+        dict set touched [find_root $index] [dnwell_of [rect_of $index]] 1
     }
 
     # Join the regions that one piece touches, each taking the least region it reaches
@@ -1023,43 +1060,147 @@ proc facts::check_pieces {} {
             }
         }
     }
+    set bodies [dict create]
+    dict for {root regions} $touched {
+        dict set bodies $root region[dict get $group [lindex [dict keys $regions] 0]]
+    }
+    return $bodies
+}
+
+proc facts::conductor_of {root} {
+    set bodies [body_conductors]
+    if {[dict exists $bodies $root]} {
+        return [dict get $bodies $root]
+    }
+    return $root
+}
+
+# Bounding box of each conductor, from a dict of piece roots and their conductors
+proc facts::conductor_boxes {conductors} {
+    variable tiles
+    set boxes [dict create]
+    set index 0
+    foreach tile $tiles {
+        set root [find_root $index]
+        incr index
+        if {![dict exists $conductors $root]} {
+            continue
+        }
+        set conductor [dict get $conductors $root]
+        lassign $tile x1 y1 x2 y2
+        if {[dict exists $boxes $conductor]} {
+            lassign [dict get $boxes $conductor] bx1 by1 bx2 by2
+            set x1 [expr {min($x1, $bx1)}]
+            set y1 [expr {min($y1, $by1)}]
+            set x2 [expr {max($x2, $bx2)}]
+            set y2 [expr {max($y2, $by2)}]
+        }
+        dict set boxes $conductor [list $x1 $y1 $x2 $y2]
+    }
+    return $boxes
+}
+
+# Refuse a piece of geometry under labels of two names
+# A label lies on every piece of its layer that its rectangle meets, edges included, because
+# Magic attaches a label to paint that only touches it
+proc facts::check_labels {} {
+    variable labels
+    variable layers
+    variable tiles
+    variable scale
+
+    # Tile types on each layer
+    set layer_types [dict create]
+    dict for {type type_layers} $layers {
+        foreach layer $type_layers {
+            dict lappend layer_types $layer $type
+        }
+    }
+
+    # Piece under each label
+    set carried [dict create]
+    foreach label $labels {
+        lassign $label text type x1 y1 x2 y2
+        set types [lsort -unique [concat {*}[lmap layer [dict get $layers $type] {dict get $layer_types $layer}]]]
+        set roots [dict create]
+        foreach index [of_types $types] {
+            lassign [lindex $tiles $index] tx1 ty1 tx2 ty2
+            if {$tx1 <= $x2 && $x1 <= $tx2 && $ty1 <= $y2 && $y1 <= $ty2} {
+                dict set roots [find_root $index] 1
+            }
+        }
+        set place "label $text on $type at [scaled [list $x1 $y1 $x2 $y2] $scale]"
+        if {[dict size $roots] == 0} {
+            error "$place lies on no piece of geometry"
+        }
+        if {[dict size $roots] > 1} {
+            error "$place lies on [dict size $roots] unjoined pieces of geometry"
+        }
+        dict set carried [lindex [dict keys $roots] 0] $text $place
+    }
+
+    # Names on each conductor
+    set conductors [dict create]
+    set named [dict create]
+    dict for {root texts} $carried {
+        set conductor [conductor_of $root]
+        dict set conductors $root $conductor
+        foreach text [dict keys $texts] {
+            dict set named $conductor $text 1
+        }
+    }
+
+    # Report the conductor of the least names among those with two or more
+    set clashes {}
+    dict for {conductor texts} $named {
+        if {[dict size $texts] > 1} {
+            lappend clashes [list [lsort [dict keys $texts]] $conductor]
+        }
+    }
+    if {[llength $clashes]} {
+        lassign [lindex [lsort -index 0 $clashes] 0] texts conductor
+        set pieces [dict filter $conductors script {root key} {expr {$key eq $conductor}}]
+        set box [dict get [conductor_boxes $pieces] $conductor]
+        error "nets [join [lrange $texts 0 end-1] {, }] and [lindex $texts end] are on one piece of geometry, within [scaled $box $scale]"
+    }
+
+    # Check that Magic names each labelled piece by its label
+    # Magic attaches a label by its own rule, so a piece that it names otherwise holds a label misplaced here
+    dict for {root texts} $carried {
+        set text [lindex [dict keys $texts] 0]
+        set name [net_of $root]
+        if {$name ne $text} {
+            error "[dict get $texts $text] is on a piece that Magic names $name"
+        }
+    }
+}
+
+# Refuse a net name on pieces that nothing joins
+proc facts::check_pieces {} {
+    variable names
+    variable scale
+
+    # Names on more than one piece
+    set pieces [dict create]
+    dict for {root name} $names {
+        dict lappend pieces $name $root
+    }
+    set shared [dict filter $pieces script {name roots} {expr {[llength $roots] > 1}}]
+    if {[dict size $shared] == 0} {
+        return
+    }
 
     # Conductors of each shared name
     foreach name [lsort [dict keys $shared]] {
         set conductors [dict create]
         foreach root [dict get $shared $name] {
-            if {[dict exists $touched $root]} {
-                set region [lindex [dict keys [dict get $touched $root]] 0]
-                dict set conductors $root region[dict get $group $region]
-            } else {
-                dict set conductors $root $root
-            }
+            dict set conductors $root [conductor_of $root]
         }
         if {[llength [lsort -unique [dict values $conductors]]] == 1} {
             continue
         }
-
-        # Bounding box of each conductor
-        set boxes [dict create]
-        set index 0
-        foreach tile $tiles {
-            set root [find_root $index]
-            incr index
-            if {![dict exists $conductors $root]} {
-                continue
-            }
-            set conductor [dict get $conductors $root]
-            lassign $tile x1 y1 x2 y2
-            if {[dict exists $boxes $conductor]} {
-                lassign [dict get $boxes $conductor] bx1 by1 bx2 by2
-                set x1 [expr {min($x1, $bx1)}]
-                set y1 [expr {min($y1, $by1)}]
-                set x2 [expr {max($x2, $bx2)}]
-                set y2 [expr {max($y2, $by2)}]
-            }
-            dict set boxes $conductor [list $x1 $y1 $x2 $y2]
-        }
-        set boxes [lsort -integer -index 0 [lsort -integer -index 1 [dict values $boxes]]]
+        set boxes [dict values [conductor_boxes $conductors]]
+        set boxes [lsort -integer -index 0 [lsort -integer -index 1 $boxes]]
         set places [lmap box $boxes {scaled $box $scale}]
         error "net $name is on [llength $places] unjoined pieces of geometry, within [join [lrange $places 0 end-1] {, }] and [lindex $places end]"
     }
@@ -1103,7 +1244,8 @@ proc facts::describe {cell gdsdir outdir} {
     # Records in file order
     set records [list [gate_records] [tap_records] [dnwell_records] [over_records] [mim_records] [res_records]]
 
-    # One conductor per net
+    # One net per conductor, one conductor per net
+    check_labels
     check_pieces
 
     # Output
