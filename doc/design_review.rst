@@ -435,6 +435,17 @@ Primitives and layout checker
      - The checker cases under "checker MiM unit counts", one more and one
        less than drawn for each of two members, and the centre core dummy
        with its top on Cb.
+   * - R43
+     - One piece of geometry under two labels reads as one of them
+     - serious
+     - A short between two named nets was read under one name, and the
+       other vanished from the facts. The facts script now reads every
+       label of the cell and fails a piece that carries two or more names,
+       with the p-taps and p-wells of one region as one piece.
+     - The ``make test-facts`` cases "two labels on one piece", two and
+       three names on one metal1 strip, names on li1 and metal1 joined by
+       an mcon, two substrate p-taps under two names, and the least names
+       in both orders, which must fail, and same-name labels, which pass.
 
 When a pending row is met and leaves ``signoff/pending``, you should replace
 its name in this table with the test or run that now covers the finding.

@@ -294,7 +294,7 @@ Every swept cell passes the layout checker in the CI run of commit 2b89b3e, list
 
 ## Not built yet
 
-The channel is not written yet. `signoff/pending` lists every open sign-off item with its reason, and `doc/design_review.rst` maps each design-review finding to its test or pending row. `docs/runs.md` records the timed runs.
+The channel is not written yet. `signoff/pending` lists every open sign-off item with its reason, and `doc/design_review.rst` maps each design-review finding to its test or pending row. `doc/runs.md` records the timed runs.
 
 | Folder | Contents |
 |---|---|
@@ -305,4 +305,4 @@ The channel is not written yet. `signoff/pending` lists every open sign-off item
 | `benches/` | sign-off decks |
 | `signoff/` | configurations, locked limits, pending list |
 | `tests/` | unit tests, `cases/` with the project's own inputs, `faults/` with the planted bugs |
-| `doc/`, `docs/` | the design review table and the timed runs |
+| `doc/` | the design review table and the timed runs |
