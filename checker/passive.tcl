@@ -191,6 +191,7 @@ proc checker::passive_none {facts spec layout problems} {
     set units [dict get $facts [expr {$type eq "mim" ? "mims" : "resistors"}]]
     set noun [expr {$type eq "mim" ? "unit" : "body"}]
     set lines [dict get $layout lines]
+    set named [dict create]
     dict for {key line} $lines {
         set label [line_label $type $key]
         dict with line {}
@@ -200,7 +201,19 @@ proc checker::passive_none {facts spec layout problems} {
             foreach id $beyond {
                 if {[unit_size $type [dict get $units $id]] eq $size} {
                     lappend problems "$label: $noun $id of the members' size beyond the $side end"
+                    dict set named $id 1
                 }
+            }
+        }
+    }
+
+    # Units of the members' size off every line end
+    if {$type eq "mim"} {
+        set owner [dict get $layout owner]
+        set sizes [lsort -unique [lmap id [dict keys $owner] {unit_size mim [dict get $units $id]}]]
+        foreach id [free_units $units $owner] {
+            if {[unit_size mim [dict get $units $id]] in $sizes && ![dict exists $named $id]} {
+                lappend problems "unit $id of the members' size off the group's lines"
             }
         }
     }

@@ -423,9 +423,12 @@ Primitives and layout checker
        ring corner or a core dummy off every member line could be of
        another size, off the pitch or on a stray net. Every MiM unit that no
        member owns is now judged for size, plates and its centre on the grid
-       of member centres.
+       of member centres, and an array declared without dummies may hold no
+       unit of the members' size anywhere off its lines.
      - The checker cases under "checker MiM dummies off every member line",
-       each one step off in size or pitch or with a plate on a stray net.
+       each one step off in size or pitch or with a plate on a stray net,
+       and a unit of the members' size off the lines of an array declared
+       without dummies, which must fail.
    * - R42
      - A centre dummy tied to a member's top passes
      - serious

@@ -276,6 +276,11 @@ checker_fail "MiM row-end dummy 5 nm off across its row" layout_mim_dummy_across
     dummies caps "dummy m11 at y -36195, off the grid of member centres at y -36200, pitch 15600" 1
 checker_fail "MiM ring dummy second beyond a row end 5 nm narrower" layout_mim_second_small.facts \
     layout_mim.match dummies caps "dummy m6 W 9995 L 10000, members W 10000 L 10000;*" 1
+checker_fail "MiM unit of the members' size off the lines of an array declared without dummies" \
+    layout_mim_none_diagonal.facts layout_mim_none.match dummies caps \
+    "none declared, but unit m5 of the members' size off the group's lines" 1
+checker_pass "MiM unit 5 nm narrower off the lines of an array declared without dummies" \
+    layout_mim_none_diagonal_small.facts layout_mim_none.match caps
 
 puts "checker MiM unit counts"
 checker_pass "MiM array of 5 x 5 with unit counts" layout_mim.facts layout_mim_units.match caps

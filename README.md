@@ -237,7 +237,7 @@ Two substrate p-taps on different nets fail in the same way with no metal betwee
 |---|---|
 | centroid | the area-weighted centroids of all members of a group differ by less than 5 nm (one grid step) on both axes, and no unit belongs to two members |
 | units | every member unit of a group (each gate finger, resistor body or MiM unit) has the W and L that most member units share. A failing line names each odd unit with its W and L and the members' W and L, or every size when no size holds a majority |
-| dummies | every row of a group has, beyond its first and last member unit, a dummy of the member's W and L at the row's pitch, with its gate on the member's source net (a MiM dummy's top on its bottom, a resistor dummy's ends on the body net). A dummy finger or resistor body must also lie in line with its neighbour across the row. Every other MiM unit that no member owns, such as a ring corner, is a dummy of the members' W and L with its top on the members' bottom net, and its centre lies on the grid of member centres at the array's pitch. Under `dummies none`, no unit of the members' size lies beyond a line's end. Under `dummies core`, a line needs no end dummy, but every MiM unit that no member owns is a core dummy of the members' W and L, on the array's pitch, with its top on the members' bottom net, and the core dummies lie in point-symmetric places about the array's centre. A MiM member with a unit count has exactly that many units |
+| dummies | every row of a group has, beyond its first and last member unit, a dummy of the member's W and L at the row's pitch, with its gate on the member's source net (a MiM dummy's top on its bottom, a resistor dummy's ends on the body net). A dummy finger or resistor body must also lie in line with its neighbour across the row. Every other MiM unit that no member owns, such as a ring corner, is a dummy of the members' W and L with its top on the members' bottom net, and its centre lies on the grid of member centres at the array's pitch. Under `dummies none`, no unit of the members' size lies beyond a line's end, nor, in a MiM array, anywhere off the group's lines. Under `dummies core`, a line needs no end dummy, but every MiM unit that no member owns is a core dummy of the members' W and L, on the array's pitch, with its top on the members' bottom net, and the core dummies lie in point-symmetric places about the array's centre. A MiM member with a unit count has exactly that many units |
 | orientation | every gate or resistor body of a group runs along one axis, and each transistor member has as many fingers with the source on the left as on the right |
 | ring | each ring line's taps form one closed loop around the group, contacted on all four sides |
 | metal | no li1, metal or MiM shape overlaps a gate of the group |
