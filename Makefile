@@ -5,6 +5,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC_BATCH := $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)
 SOURCES := $(wildcard lib/arrolay/*.tcl) layout/sweep.tcl scripts/build.tcl
+FACTS_SOURCES := scripts/facts.tcl $(wildcard scripts/facts/*.tcl)
 
 export PDK_ROOT
 export OMP_NUM_THREADS := 1
@@ -41,7 +42,7 @@ check-resistors: build/sweep.stamp
 facts: build/facts.stamp
 
 # Layout facts of every swept cell, in one Magic run
-build/facts.stamp: build/sweep.stamp scripts/facts.tcl
+build/facts.stamp: build/sweep.stamp $(FACTS_SOURCES)
 	@cells=$$(tclsh scripts/cells.tcl) || { echo "facts: scripts/cells.tcl failed"; exit 1; }; \
 	[ -n "$$cells" ] || { echo "facts: no cell in the sweep"; exit 1; }; \
 	mkdir -p build/facts; \
