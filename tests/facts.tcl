@@ -208,22 +208,14 @@ resistor y 0 0 350 2000 RB RA
 two_substrates
 gds write [file join $gdsdir $subcell.gds]
 
-# PMOS of 1 um by 0.5 um across x, with both diffusions contacted and named
-proc pmos {x y gate source drain} {
-    rect mvpdiff $x $y [expr {$x + 1700}] [expr {$y + 1000}]
+# PMOS or NMOS of 1 um by 0.5 um across x, with both diffusions contacted and named
+proc mos {type x y gate source drain} {
+    lassign [dict get {p {mvpdiff mvpdc} n {mvndiff mvndc}} $type] diffusion contact
+    rect $diffusion $x $y [expr {$x + 1700}] [expr {$y + 1000}]
     rect poly [expr {$x + 600}] [expr {$y - 200}] [expr {$x + 1100}] [expr {$y + 1400}]
     name $gate poly [expr {$x + 750}] [expr {$y + 1250}] [expr {$x + 950}] [expr {$y + 1350}]
-    contact mvpdc [expr {$x + 250}] [expr {$y + 400}] $source
-    contact mvpdc [expr {$x + 1280}] [expr {$y + 400}] $drain
-}
-
-# NMOS of the same size
-proc nmos {x y gate source drain} {
-    rect mvndiff $x $y [expr {$x + 1700}] [expr {$y + 1000}]
-    rect poly [expr {$x + 600}] [expr {$y - 200}] [expr {$x + 1100}] [expr {$y + 1400}]
-    name $gate poly [expr {$x + 750}] [expr {$y + 1250}] [expr {$x + 950}] [expr {$y + 1350}]
-    contact mvndc [expr {$x + 250}] [expr {$y + 400}] $source
-    contact mvndc [expr {$x + 1280}] [expr {$y + 400}] $drain
+    contact $contact [expr {$x + 250}] [expr {$y + 400}] $source
+    contact $contact [expr {$x + 1280}] [expr {$y + 400}] $drain
 }
 
 # N-well with an n-tap near its right edge
@@ -241,9 +233,9 @@ proc ptap {x net} {
 # Two PMOS, each in its own n-well with an n-tap
 proc two_wells {well first_source second_source} {
     tapped_nwell -600 -600 2700 1600 $well
-    pmos 0 0 G1 $first_source D1
+    mos p 0 0 G1 $first_source D1
     tapped_nwell 4400 -600 7700 1600 $well
-    pmos 5000 0 G2 $second_source D2
+    mos p 5000 0 G2 $second_source D2
 }
 
 # Deep n-well with its n-tap ring on DNR and a p-tap ring inside on a given net
@@ -273,17 +265,17 @@ gds write [file join $gdsdir $joinedwellcell.gds]
 set cornerwellcell facts_cornerwell
 load $cornerwellcell -silent
 tapped_nwell -600 -600 2700 1600 NW
-pmos 0 0 G1 S1 D1
+mos p 0 0 G1 S1 D1
 tapped_nwell 2700 1600 6000 3800 NW
-pmos 3300 2200 G2 S2 D2
+mos p 3300 2200 G2 S2 D2
 gds write [file join $gdsdir $cornerwellcell.gds]
 
 # Two PMOS in one n-well whose source diffusions are both named S and joined by nothing
 set splitsourcecell facts_splitsource
 load $splitsourcecell -silent
 tapped_nwell -600 -600 7700 1600 NW
-pmos 0 0 G1 S D1
-pmos 4400 0 G2 S D2
+mos p 0 0 G1 S D1
+mos p 4400 0 G2 S D2
 gds write [file join $gdsdir $splitsourcecell.gds]
 
 # Split wells on NB and split sources on NA, then the names swapped
@@ -299,7 +291,7 @@ gds write [file join $gdsdir $wellsfirstcell.gds]
 # An NMOS in the substrate between two p-taps named AVSS, with no metal between the taps
 set substratetapscell facts_substratetaps
 load $substratetapscell -silent
-nmos 0 0 G S D
+mos n 0 0 G S D
 ptap 3000 AVSS
 ptap -3410 AVSS
 gds write [file join $gdsdir $substratetapscell.gds]
@@ -307,7 +299,7 @@ gds write [file join $gdsdir $substratetapscell.gds]
 # An NMOS whose source is named AVSS like the p-tap beside it, with no metal between them
 set sourcetapcell facts_sourcetap
 load $sourcetapcell -silent
-nmos 0 0 G AVSS D
+mos n 0 0 G AVSS D
 ptap 3000 AVSS
 gds write [file join $gdsdir $sourcetapcell.gds]
 
@@ -337,7 +329,7 @@ foreach {side x} {left 3000 right 23000} {
 set twolabelcell facts_twolabels
 load $twolabelcell -silent
 tapped_nwell -600 -600 2700 1600 NW
-pmos 0 0 G S D
+mos p 0 0 G S D
 name X locali 180 330 240 390
 gds write [file join $gdsdir $twolabelcell.gds]
 
@@ -421,7 +413,7 @@ labelled regionjoin {
 # A PMOS source labelled S on li1 and again in a font on metal1, which an mcon joins to the li1 below the diffusion
 labelled samename {
     tapped_nwell -600 -600 2700 1600 NW
-    pmos 0 0 G S D
+    mos p 0 0 G S D
     rect locali 170 -500 500 320
     rect viali 250 -420 420 -250
     rect metal1 170 -500 500 -170
@@ -431,13 +423,13 @@ labelled samename {
 # Two names on the source and two on the drain of a PMOS, then the names swapped
 labelled leastsource {
     tapped_nwell -600 -600 2700 1600 NW
-    pmos 0 0 G NA NC
+    mos p 0 0 G NA NC
     name NB locali 180 330 240 390
     name ND locali 1210 330 1270 390
 }
 labelled leastdrain {
     tapped_nwell -600 -600 2700 1600 NW
-    pmos 0 0 G NC NA
+    mos p 0 0 G NC NA
     name ND locali 180 330 240 390
     name NB locali 1210 330 1270 390
 }
