@@ -44,20 +44,25 @@ namespace eval facts {
 
     variable usage "usage: CELLS='CELL ...' \[FACTS_GDS=folder\] \[FACTS_OUT=folder under build\] magic -dnull -noconsole -rcfile \$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc scripts/facts.tcl (reads FACTS_GDS/CELL.gds, build/gds by default, and writes FACTS_OUT/CELL.facts, build/facts by default)"
 
+    # Parts in scripts/facts
+    variable parts {read geometry pieces gate passive nets}
+
     # Cell being described
     # Its steps set these in order, and clear_cell removes them before the next cell
     variable cell_state {scale tiles bytype parent labels probes names regions bodies gates dnwells}
 }
 
-# Facts parts
-apply {{folder} {
-    foreach part {read geometry pieces gate passive nets} {
-        if {[catch {uplevel #0 [list source [file join $folder $part.tcl]]} message]} {
-            puts "facts: FAILED: facts part $part.tcl can't be loaded: $message"
-            exit 2
+# Load every part, or name the first that can't be loaded
+proc facts::load_parts {root} {
+    variable parts
+    foreach part $parts {
+        set path [file join scripts facts $part.tcl]
+        if {[catch {uplevel #0 [list source [file join $root $path]]} message]} {
+            return "part $path can't be loaded: $message"
         }
     }
-}} [file rootname [file normalize [info script]]]
+    return ""
+}
 
 # Forget the previous cell
 proc facts::clear_cell {} {
@@ -148,6 +153,13 @@ proc facts::main {root} {
     }
     if {[llength $garbled]} {
         puts "facts: cell names [join $garbled {, }] are not names of letters, digits and underscores"
+        return 2
+    }
+
+    # Load the parts only now, so that a missing part also leaves no stale facts
+    set problem [load_parts $root]
+    if {$problem ne ""} {
+        puts "facts: $problem"
         return 2
     }
 

@@ -528,15 +528,20 @@ move_text [file join $gdsdir [dict get $labelcells edgeoff].gds] PE -5 150
 # The second label of a strip moved to the text layer 83/44, which Magic reads as a comment
 relayer_text [file join $gdsdir [dict get $labelcells comment].gds] MB 83 44
 
-# Run the facts script in its own Magic; returns the exit status and the output
+# Run the facts script on the painted cells; returns the exit status and the output
 proc run_facts {cells args} {
-    global magicrc gdsdir factsdir
-    set variables [list FACTS_GDS=$gdsdir FACTS_OUT=$factsdir {*}$args]
+    global gdsdir factsdir
+    return [run_script scripts/facts.tcl $cells [list FACTS_GDS=$gdsdir FACTS_OUT=$factsdir {*}$args]]
+}
+
+# Run a facts script in its own Magic, where a cell list of - leaves CELLS unset
+proc run_script {script cells variables} {
+    global magicrc
     if {$cells ne "-"} {
         lappend variables CELLS=$cells
     }
     set code [catch {exec env -u CELLS {*}$variables magic -dnull -noconsole -rcfile $magicrc \
-        scripts/facts.tcl < /dev/null 2>@1} output options]
+        $script < /dev/null 2>@1} output options]
     set status 0
     if {$code} {
         set error [dict get $options -errorcode]
@@ -868,5 +873,20 @@ lassign [run_facts "$cell facts_missing"] status output
 report "mixed run exits non-zero" [expr {$status != 0 && $status != -1}] "status $status"
 report "mixed run keeps the good facts" [file isfile [file join $factsdir $cell.facts]] $output
 report "mixed run writes no missing facts" [expr {![file exists [file join $factsdir facts_missing.facts]]}] $output
+
+# A copy of the facts script without its passive part, with stale facts in the copy's own build folder
+set copy [file join $out copy]
+file mkdir [file join $copy scripts] [file join $copy build facts]
+file copy scripts/facts.tcl scripts/facts [file join $copy scripts]
+file delete [file join $copy scripts facts passive.tcl]
+set stale [file join $copy build facts $cell.facts]
+set channel [open $stale w]
+puts $channel "stale"
+close $channel
+lassign [run_script [file join $copy scripts facts.tcl] $cell {}] status output
+report "missing part exits non-zero" [expr {$status != 0 && $status != -1}] "status $status"
+report "missing part names its file" [string match "*part scripts/facts/passive.tcl can't be loaded*" $output] $output
+report "missing part describes no cell" [expr {![string match "*facts: $cell*" $output]}] $output
+report "missing part removes the stale facts" [expr {![file exists $stale]}] $stale
 
 exit [summary "facts tests: "]
