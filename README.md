@@ -246,12 +246,13 @@ Two substrate p-taps on different nets fail in the same way with no metal betwee
 
 The checker prints one line per rule and group, with the figures it judged (each member's centroid, the row pitch, the finger counts of each current direction). A failing rule's line begins with `FAIL`. It exits with 0 when every rule holds, 1 on a violation, and 2 with a line beginning `ERROR` when a file is missing, cut off, has a line it can't parse, places a tap or gate in a region that its kind or the deep n-wells rule out, or names a different cell.
 
-The tests in `tests/checker.tcl` run the checker on the cases `tests/cases/layout_*`, one that passes and one just past each rule. `make test-facts` paints cells of known geometry and checks their facts field by field. Two faults in `signoff/primitives.toml` plant a bug in a copy of the library and expect `make check-layout` to catch it.
+The tests in `tests/checker.tcl` run the checker on the cases `tests/cases/layout_*`, one that passes and one just past each rule. `make test-facts` paints cells of known geometry and checks their facts field by field. Three faults in `signoff/primitives.toml` plant a bug in a copy of the library. Two expect `make check-layout` to catch it, and the third expects the drc check of the sign-off run to fail.
 
 | Fault | Planted bug | Caught by |
 |---|---|---|
 | `no_guard_ring` | the guard ring of a group is not painted | `FAIL ring pair` |
 | `finger_off_centroid` | in a one-row pair, the first unit of device 1 trades places with the first unit of device 2 | `FAIL centroid pair` |
+| `pair_finger_spacing` | the contact-to-gate spacing of the rules table drops from 110 nm to 40 nm, so adjacent fingers sit 140 nm closer | drc (licon.11 on every pair and mirror) |
 
 ## The sweep
 
@@ -274,9 +275,9 @@ Each sign-off run checks DRC, LVS and extraction for every swept cell. The `pair
 | pair_offset_p | pair_p_w10_l4_u4_cross_d2_ntap | 320 um2 | 0.949 mV | 1.233 mV | 1.050 mV (ss) |
 | pair_offset_n | pair_n_w10_l4_u2_abba_d2_ptap | 160 um2 | 0.917 mV | 1.191 mV | 1.048 mV (ss) |
 
-The hand figures come from `tests/bench.tcl`, which also checks that each limit is 1.3 times its hand figure. The simulated figures come from `signoff run signoff/primitives.toml` in the CI run of commit 63e8ca2, listed in `docs/runs.md`. Note that a pair extracted as one merged device would carry the mismatch of a single finger and fail its row.
+The hand figures come from `tests/bench.tcl`, which also checks that each limit is 1.3 times its hand figure. The simulated figures come from `signoff run signoff/primitives.toml` in the `.ci/run` of commit 5e3c2a6, listed in `doc/runs.md`, where the three corners ranged from 1.0472 to 1.0503 mV (p) and from 1.0386 to 1.0485 mV (n). Note that a pair extracted as one merged device would carry the mismatch of a single finger and fail its row.
 
-The passive arrays are compared with their hand figures in the unit tests, on extracted netlists simulated in ngspice at tt. The figures below come from the CI run of commit 7a3d0c6, listed in `docs/runs.md`.
+The passive arrays are compared with their hand figures in the unit tests, on extracted netlists simulated in ngspice at tt. The figures below come from the same run.
 
 | Cell | Figure | Hand figure | Simulated |
 |---|---|---|---|
@@ -285,7 +286,7 @@ The passive arrays are compared with their hand figures in the unit tests, on ex
 
 The resistor reads above 2 kohm per square because the model narrows the body by 56 nm and adds a head resistance at each end. At 0.35 um the body formula of the model gives about 29 % more than 2 kohm per square (an effective width of 0.271 um), so size narrow resistors on the model.
 
-Every swept cell passes the layout checker in the CI run of commit 2b89b3e, listed in `docs/runs.md`. The unit tests compare the checker's centroids of two pairs with a hand figure from the drawn pitch (L plus 0.39 um of diffusion between gates, the first gate 0.39 um in from the row's edge, and for two rows the second row's offset from the bus pitch).
+All 41 swept cells pass every rule of the layout checker now in force (centroid, units, dummies with the MiM unit counts and the core and off-line dummies, orientation, ring, metal, wells and match) in the same run, on facts that refuse a net in unjoined pieces and a piece under two names. The three faults are caught there too. The unit tests compare the checker's centroids of two pairs with a hand figure from the drawn pitch (L plus 0.39 um of diffusion between gates, the first gate 0.39 um in from the row's edge, and for two rows the second row's offset from the bus pitch).
 
 | Cell | Members' fingers | Hand centroid (x, y) | Checker, both members |
 |---|---|---|---|

@@ -4,6 +4,9 @@ Each run below was timed with `time` on a fresh clone of the named commit beside
 
 | Run | Commit | Wall time | Note |
 |---|---|---|---|
+| `.ci/run` with an empty `HOME` and `CI=true` | 5e3c2a6 | 568.7 s | 545 unit tests and 286 facts tests passed with no listed miss, 41 cells passed the layout checker, primitives SIGNOFF PASS over 41 cells with the three faults caught (their runs took 278 s of it, drc 125 s), channel SIGNOFF OPEN. One single-core facts run went on beside it on another core |
+| facts of `pair_n_w25p37_l16p475_u50_abba_d1_ptap`, the largest swept cell (0.102 mm2, 202 gates, 40 780 tap tiles), with Magic start-up | 5e3c2a6 | 48.4 s | pinned to one core (`taskset -c 4`) in the work tree, not a fresh clone. In a copy of the script that timed each step, Magic's first `getnode` on the substrate piece of its p-tap ring took 43.4 s of 50 s. The facts file is 3.5 MB, and the checker takes 13.2 s on it |
+| facts of `pair_p_w24p71_l7p315_u34_abba_d3_ntap` (0.033 mm2, 142 gates, 13 580 tap tiles) | 5e3c2a6 | 12.1 s | the same way |
 | `.ci/run` with an empty `HOME` and `CI=true` | 2b89b3e | 84.7 s | 452 unit tests and 149 facts tests passed, 38 cells passed the layout checker, primitives SIGNOFF PASS over 38 cells with both checker faults caught, channel SIGNOFF OPEN. A review helper ran on the other cores at the time |
 | `make facts` (facts of 38 cells in one Magic run) | 2b89b3e | 6.9 s | |
 | `make check-layout` once the facts are written | 2b89b3e | 1.7 s | 38 cells pass |
@@ -18,24 +21,6 @@ Each run below was timed with `time` on a fresh clone of the named commit beside
 | draw one pair cell (`pair_p_w10_l4_u4_cross_d2_ntap`, with Magic start-up and its GDS) | 63e8ca2 | 0.39 s | `CELLS=pair_p_w10_l4_u4_cross_d2_ntap` on `scripts/build.tcl` |
 | `make` (16 pair cells, their GDS and netlists) | 63e8ca2 | 0.75 s | |
 | `make test` on the 12-cell sweep | 57e24ae | 26.7 s | the clone had no shared folder beside it, so the lock check was not applicable there |
-
-## Sign-off figures
-
-`signoff run signoff/primitives.toml` inside the `.ci/run` of commit 63e8ca2 gave these mismatch figures, 30 fixed-seed samples at each corner. Commits 57e24ae and 7a3d0c6 gave the same worst figures.
-
-| Row | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| pair_offset_p (mV) | 1.0488 | 1.0503 | 1.0472 | 1.233 |
-| pair_offset_n (mV) | 1.0425 | 1.0485 | 1.0386 | 1.191 |
-
-## Passive hand figures
-
-The unit tests in the `.ci/run` of commit 7a3d0c6 simulated these extracted netlists in ngspice at tt and compared them with the hand figures.
-
-| Cell | Figure | Hand figure | Simulated | Tolerance of the test |
-|---|---|---|---|---|
-| caparray_w10_l10_r3_c3_Cf4_Cinj1_d1 | Cf to BOT, 4 units of 10 by 10 um | 824.2 fF (2.0 fF/um2 on (W+0.15)(L+0.15)) | 876.7 fF | 15 % |
-| resarray_w1p41_l10_u4_g1_series_d1 | A1 to B1, 4 units of 1.41 by 10 um in series | 56 738 ohm (2 kohm per square) | 59 277 ohm | 10 % |
 
 ## Cells without devices
 
