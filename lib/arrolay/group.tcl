@@ -165,8 +165,8 @@ proc arrolay::group_outline {spec} {
         box [list $x0 $ylow [expr {max($xend, $right)}] $yhigh]]
 }
 
-# Inner edge of the body ring
-proc arrolay::body_ring_box {spec outline} {
+# Inner edge of the first ring, which is also the n-well edge of a PMOS group
+proc arrolay::ring_box {spec outline} {
     set box [grow [dict get $outline box] [rule ring_clearance]]
     if {[dict get $spec type] eq "p"} {
         set box [grow $box [rule nwell_pdiff]]
@@ -177,7 +177,7 @@ proc arrolay::body_ring_box {spec outline} {
 # Farthest distance from any diffusion point to the body ring's contacts
 proc arrolay::ring_reach {spec} {
     set outline [group_outline $spec]
-    lassign [body_ring_box $spec $outline] bx0 by0 bx1 by1
+    lassign [ring_box $spec $outline] bx0 by0 bx1 by1
     set w [dict get $spec wnm]
     set width [dict get $outline frame width]
     set contact [expr {([rule tap_width] - [rule licon]) / 2}]
@@ -295,22 +295,17 @@ proc arrolay::group_paint {spec} {
     }
 
     # Rings and deep n-well
-    set clear [rule ring_clearance]
-    set inner [list [expr {$x0 - $clear}] [expr {$ylow - $clear}] [expr {$x1 + $clear}] [expr {$yhigh + $clear}]]
+    set inner [ring_box $spec $outline]
+    if {$type eq "p"} {
+        rect nwell {*}$inner
+    }
     if {$body_ring} {
-        set inner [grow $inner [expr {$type eq "p" ? [rule nwell_pdiff] : 0}]]
         set outer [paint_ring $ring {*}$inner $tapw]
         if {$type eq "p"} {
             rect nwell {*}[grow $outer [rule nwell_ntap]]
-            rect nwell {*}$inner
         }
         set body_outer $outer
         set inner $outer
-    } else {
-        if {$type eq "p"} {
-            set inner [grow $inner [rule nwell_pdiff]]
-            rect nwell {*}$inner
-        }
     }
     if {$dnwell} {
         lassign [dnwell_paint $inner] dnw_outer inner
