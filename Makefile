@@ -6,11 +6,12 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC_BATCH := $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)
 SOURCES := $(wildcard lib/arrolay/*.tcl) layout/sweep.tcl scripts/build.tcl
 FACTS_SOURCES := scripts/facts.tcl $(wildcard scripts/facts/*.tcl)
+CHARACTERISE := devices mismatch passives reference feedback
 
 export PDK_ROOT
 export OMP_NUM_THREADS := 1
 
-.PHONY: all test unit match check-resistors facts test-facts check-layout signoff signoff-primitives signoff-channel pending clean
+.PHONY: all test unit characterise match check-resistors facts test-facts check-layout signoff signoff-primitives signoff-channel pending clean
 
 all: build/sweep.stamp
 
@@ -22,6 +23,12 @@ build/sweep.stamp: $(SOURCES)
 
 unit: build/facts.stamp
 	tclsh tests/run.tcl
+
+# Device, mismatch, passive, reference and feedback tables under sizing/data/, outside CI
+characterise: $(CHARACTERISE:%=characterise-%)
+
+characterise-%:
+	tclsh sizing/$*.tcl
 
 # Copy the match files that the primitives write to layout/
 match: build/sweep.stamp
