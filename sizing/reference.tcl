@@ -1,9 +1,8 @@
 #!/usr/bin/env tclsh
 # Reference spread over corners
 
-set here [file dirname [file normalize [info script]]]
 foreach part {spice table reference_decks} {
-    source [file join $here $part.tcl]
+    source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
 
 namespace eval reference {
@@ -42,7 +41,7 @@ proc reference::started {ratio} {
     }
 }
 
-# Table row of one candidate at one corner point; the tt 27 C current is run when not given
+# Table row of one candidate at one corner point, against the tt 27 C current, which is run when not given
 proc reference::point {candidate corner temp {nominal {}}} {
     set figures [reference::operate $candidate $corner $temp]
     set iref [dict get $figures iref]
@@ -56,6 +55,20 @@ proc reference::point {candidate corner temp {nominal {}}} {
     set row [list $candidate $corner $temp [expr {$iref * 1e6}] [expr {$iref / $nominal}]]
     foreach name {iavdd istartup isense} {
         lappend row [expr {[dict get $figures $name] * 1e6}]
+    }
+    return $row
+}
+
+# Committed row of one candidate at one corner point, as a dict by column
+proc reference::committed {candidate corner temp {path {}}} {
+    variable table
+    if {$path eq ""} {
+        set path $table
+    }
+    set committed [sizing::read_table $path]
+    set row [dict create]
+    foreach column [dict get $committed columns] {
+        dict set row $column [sizing::value $committed [list candidate $candidate corner $corner temp $temp] $column]
     }
     return $row
 }

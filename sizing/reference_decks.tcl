@@ -49,7 +49,7 @@ proc reference::subckt {candidate} {
     return [lindex $names 1]
 }
 
-# Sizes from the deck's .param lines; a value that is not a number fails
+# Sizes from the deck's .param lines, refused when a value is not a number
 proc reference::sizes {candidate} {
     set sizes [dict create]
     foreach line [split [reference::text $candidate] \n] {
@@ -126,7 +126,7 @@ proc reference::startup_lines {candidate corner temp} {
     return $lines
 }
 
-# Figures of an ngspice output; each named figure must be there
+# Named figures of an ngspice output, each one required
 proc reference::readings {output names} {
     set figures [sizing::figures $output]
     set readings [dict create]
