@@ -167,4 +167,7 @@ source [file join $root tests caparray.tcl]
 puts "layout checker"
 source [file join $root tests checker.tcl]
 
+puts "reference spread"
+source [file join $root tests sizing_reference.tcl]
+
 exit [summary ""]
