@@ -170,4 +170,7 @@ source [file join $root tests checker.tcl]
 puts "sizing library"
 source [file join $root tests sizing.tcl]
 
+puts "reference spread"
+source [file join $root tests sizing_reference.tcl]
+
 exit [summary ""]
