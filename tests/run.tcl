@@ -167,4 +167,7 @@ source [file join $root tests caparray.tcl]
 puts "layout checker"
 source [file join $root tests checker.tcl]
 
+puts "passives and feedback"
+source [file join $root tests sizing_passives.tcl]
+
 exit [summary ""]
