@@ -173,4 +173,7 @@ source [file join $root tests sizing.tcl]
 puts "reference spread"
 source [file join $root tests sizing_reference.tcl]
 
+puts "passives and feedback"
+source [file join $root tests sizing_passives.tcl]
+
 exit [summary ""]
