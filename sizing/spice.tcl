@@ -80,7 +80,7 @@ proc sizing::run {folder lines} {
         return -code error "sizing: ngspice failed on $deck: [lindex [split $output \n] end]"
     }
     foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*error\b|simulation\(s\) aborted|no simulations run|singular matrix|timestep too small} $line]} {
+        if {[regexp -nocase {^\s*error\M|simulation\(s\) aborted|no simulations run|singular matrix|timestep too small} $line]} {
             return -code error "sizing: ngspice reported '[string trim $line]' on $deck"
         }
     }
