@@ -44,7 +44,7 @@ proc mismatch::area {w l fingers multiplier} {
     return [expr {$w * $l * $fingers * $multiplier}]
 }
 
-# Table row of one deck; this is the unit that CI reruns
+# Table row of one deck, the unit that CI reruns
 proc mismatch::row {device study w l fingers multiplier seed {samples {}}} {
     variable count
     if {$samples eq ""} {
@@ -179,8 +179,9 @@ proc mismatch::kit_constant {path device} {
 proc mismatch::read_rows {path} {
     variable columns
     set table [sizing::read_table $path]
-    if {[dict get $table columns] ne $columns} {
-        return -code error "mismatch: $path has columns '[dict get $table columns]', not '$columns'"
+    set found [list {*}[dict get $table columns]]
+    if {$found ne [list {*}$columns]} {
+        return -code error "mismatch: $path has columns '$found', not '[list {*}$columns]'"
     }
     return [dict get $table rows]
 }

@@ -9,7 +9,7 @@ namespace eval mismatch {
     variable ratio 4
     variable supply 3.3
 
-    variable defaults {fingers 1 multiplier 1 count 200 seed 1 mismatch 1 offsets {0 0} scales {1 1}}
+    variable defaults {fingers 1 multiplier 1 count 200 seed 1 mismatch 1 offsets {0 0} scales {1 1} shifts {0 0}}
 }
 
 # Kit model of a short device name
@@ -41,12 +41,19 @@ proc mismatch::settings {spec} {
             return -code error "mismatch: $key '$value' is not a positive integer"
         }
     }
-    foreach key {offsets scales} {
+    foreach key {offsets scales shifts} {
         set values [dict get $spec $key]
         if {[llength $values] != 2 || ![string is double -strict [lindex $values 0]] ||
                 ![string is double -strict [lindex $values 1]]} {
             return -code error "mismatch: $key '$values' is not two numbers"
         }
+    }
+    if {[dict get $spec mismatch] ni {0 1}} {
+        return -code error "mismatch: switch '[dict get $spec mismatch]' is not 0 or 1"
+    }
+    lassign [dict get $spec shifts] first second
+    if {[dict get $spec mismatch] && ($first != 0 || $second != 0)} {
+        return -code error "mismatch: a threshold shift would replace the draw, so it needs mismatch 0"
     }
     return $spec
 }
@@ -63,7 +70,8 @@ proc mismatch::current {spec} {
 # Deck of diode-connected pairs fed by current sources that one control source scales
 # Each side of a pair is its own instances with m = 1 unless the spec asks for more, so every
 # instance gets its own draw. A planted offset is a series source that raises the measured
-# gate-source voltage of that side, as a higher threshold would.
+# gate-source voltage of that side, as a higher threshold would. A shift sets the model's own
+# delvto of that side, which raises an NMOS threshold and lowers a PMOS one.
 proc mismatch::deck {spec} {
     variable supply
     variable ratio
@@ -106,8 +114,18 @@ proc mismatch::deck {spec} {
         }
     }
 
-    # Gate voltage difference and mean overdrive at both currents
+    # Threshold shifts given to the model, then gate voltage difference and mean overdrive at both currents
     lappend lines ".control"
+    foreach side {a b} shift $shifts {
+        if {$shift == 0} {
+            continue
+        }
+        for {set pair 1} {$pair <= $count} {incr pair} {
+            for {set finger 1} {$finger <= $fingers} {incr finger} {
+                lappend lines "alter @m.x$side${pair}f$finger.m$model\[delvto\] = $shift"
+            }
+        }
+    }
     foreach {step level} [list low 1 high $ratio] {
         lappend lines "alter vctl dc=$level" "op"
         for {set pair 1} {$pair <= $count} {incr pair} {
@@ -130,7 +148,7 @@ proc mismatch::deck {spec} {
 }
 
 # Threshold and current-factor differences of every pair in one deck's output, and mean overdrives
-# dVGS = dVT - (Vov / 2) dbeta/beta at two currents gives both; beta is in parts of one.
+# Solving dVGS = dVT - (Vov / 2) dbeta/beta at both currents gives both, dbeta/beta in parts of one.
 proc mismatch::parse {output count} {
     set figures [sizing::figures $output]
     set thresholds {}
