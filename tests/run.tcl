@@ -176,4 +176,7 @@ source [file join $root tests sizing_reference.tcl]
 puts "passives and feedback"
 source [file join $root tests sizing_passives.tcl]
 
+puts "mismatch"
+source [file join $root tests sizing_mismatch.tcl]
+
 exit [summary ""]
