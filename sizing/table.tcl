@@ -20,7 +20,8 @@ proc sizing::write_table {path title generator columns units rows {notes {}}} {
         foreach value $row unit $units {
             if {$unit eq "-"} {
                 lappend fields $value
-            } elseif {[string is double -strict $value]} {
+            } elseif {[string is double -strict $value] && ![string match -nocase *nan* $value] &&
+                    ![string match -nocase *inf* $value]} {
                 lappend fields [format %.6g $value]
             } else {
                 return -code error "sizing: value '$value' in row '$row' is not a number"
