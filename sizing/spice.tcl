@@ -72,7 +72,12 @@ proc sizing::run {folder lines} {
     puts $channel [join $lines \n]
     close $channel
     set env(OMP_NUM_THREADS) 1
+
+    # Run inside the folder, because the BSIM4 parameter check writes bsim4v5.out to the working directory
+    set here [pwd]
+    cd $dir
     set status [catch {exec ngspice -b $deck 2>@1} output]
+    cd $here
     set channel [open [file join $dir run.out] w]
     puts $channel $output
     close $channel
