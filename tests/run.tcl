@@ -167,4 +167,7 @@ source [file join $root tests caparray.tcl]
 puts "layout checker"
 source [file join $root tests checker.tcl]
 
+puts "device tables"
+source [file join $root tests sizing_devices.tcl]
+
 exit [summary ""]
