@@ -94,7 +94,7 @@ proc devices::servo_deck {type corner temp cases} {
     lappend lines ".option reltol=1e-6 abstol=1e-15 vntol=1e-10 gmin=1e-15" .control "set numdgt=10" op
     for {set index 1} {$index <= [llength $cases]} {incr index} {
         lappend lines {*}[devices::echo o${index}_vg v(g$index)] {*}[devices::echo o${index}_vd v(d$index)]
-        foreach parameter {id gm gds cgg vdsat} {
+        foreach parameter {id gm gds cgg cgso cgdo cgbo vdsat} {
             lappend lines {*}[devices::echo o${index}_$parameter "@m.x$index.m$model\[$parameter\]"]
         }
     }
@@ -112,11 +112,15 @@ proc devices::operating_points {type output cases} {
     foreach case $cases {
         incr index
         set point [dict create l [lindex $case 0] w [lindex $case 1] id [lindex $case 2]]
-        foreach name {vg vd id gm gds cgg vdsat} {
+        foreach name {vg vd id gm gds cgg cgso cgdo cgbo vdsat} {
             dict set point op_$name [sizing::figure $figures o${index}_$name]
         }
         dict set point vgs [expr {$sign * [dict get $point op_vg]}]
         dict set point vds [expr {$sign * [dict get $point op_vd]}]
+
+        # Add the overlaps, because the model's cgg leaves them out
+        dict set point gate [expr {[dict get $point op_cgg] + [dict get $point op_cgso] +
+            [dict get $point op_cgdo] + [dict get $point op_cgbo]}]
 
         # Refuse a point whose servo did not hold the drain
         if {abs([dict get $point vds] - $drain) > 1e-3} {
@@ -181,7 +185,7 @@ proc devices::rows {type corner temp {cases {}}} {
         lappend rows [list $corner $temp [dict get $point l] [dict get $point w] $id \
             [dict get $point vgs] [dict get $point vds] [dict get $point op_vdsat] \
             [devices::saturated [dict get $point vds] [dict get $point op_vdsat]] \
-            $gm [expr {$gm / $id}] [dict get $point op_gds] [dict get $point op_cgg] \
+            $gm [expr {$gm / $id}] [dict get $point op_gds] [dict get $point gate] \
             $white $gamma $flicker $slope [devices::corner $flicker $slope $white]]
     }
     return $rows
@@ -196,6 +200,7 @@ proc devices::notes {type} {
         "[devices::model $type], one finger (nf 1), no diffusion areas, swept at |VDS| = $drain V and VSB = 0" \
         "every current is forced by a servo on the gate; pass 2 reruns each gate voltage and matches the currents within [expr {100 * $tolerance}] %" \
         "saturated: |VDS| above vdsat + $margin V" \
+        "cgg: gate capacitance with the overlaps (the model's cgg plus cgso, cgdo and cgbo)" \
         "white: gate-referred white density, the sum of every generator but 1/f at 1 Hz over gm" \
         "gamma_n: white drain current noise over 4 k T gm" \
         "flicker: gate-referred 1/f density at 1 Hz fitted as flicker / f^slope over 1 Hz to 1 MHz; fc: where it meets the white density"]
