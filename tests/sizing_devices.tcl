@@ -85,7 +85,10 @@ proc devicetest::main {} {
     if {[catch {
         set conditions {corner tt temp 27 l 1 w 10 id 3e-6}
         set vgs [sizing::value $committed $conditions vgs]
-        set figures [devicetest::direct devices_check_gm 1 10 $vgs {} {}]
+        set figures [devicetest::direct devices_check_gm 1 10 $vgs {"ac dec 5 1e5 1e6"} \
+            [list {*}[devices::echo gate imag(i(vg)\[5\])] {*}[devices::echo hertz real(frequency\[5\])]]]
+        set capacitance [expr {abs([sizing::figure $figures gate]) / (2 * 3.141592653589793 * [sizing::figure $figures hertz])}]
+        set table_cgg [sizing::value $committed $conditions cgg]
         set gm [sizing::figure $figures gm]
 
         # Take the pfet current as it leaves the drain into the held node
@@ -101,6 +104,9 @@ proc devicetest::main {} {
             [expr {abs($current / $table_id - 1) < 0.01}] "direct $current A, table $table_id A"
         report "pfet gm/Id at L 1 um, W 10 um, 3 uA equals a direct run within 2 %" \
             [expr {abs($ratio / $table_ratio - 1) < 0.02}] "direct [format %.4g $ratio] /V, table $table_ratio /V"
+        puts "  gate capacitance from the AC gate current [format %.4g $capacitance] F, table $table_cgg F"
+        report "pfet Cgg at L 1 um, W 10 um, 3 uA equals the AC gate current at 1 MHz within 3 %" \
+            [expr {abs($capacitance / $table_cgg - 1) < 0.03}] "AC [format %.4g $capacitance] F, table $table_cgg F"
     }
 
     puts "device tables: white noise against a direct noise run and the lecture's figure"
@@ -112,12 +118,18 @@ proc devicetest::main {} {
 
         # Read the total output noise at 1 MHz and take off the table's 1/f part
         set figures [devicetest::direct devices_check_noise 4 10 $noise_point(vgs) \
-            {"noise v(out) Vg dec 5 1e5 1e6" "setplot noise1"} \
-            [list {*}[devices::echo total onoise_spectrum\[5\]] {*}[devices::echo frequency frequency\[5\]]]]
+            {"noise v(out) Vg dec 5 10 1e6" "setplot noise1"} \
+            [list {*}[devices::echo total onoise_spectrum\[25\]] {*}[devices::echo top frequency\[25\]] \
+                {*}[devices::echo low onoise_spectrum\[0\]] {*}[devices::echo bottom frequency\[0\]]]]
         set gm [sizing::figure $figures gm]
-        set frequency [sizing::figure $figures frequency]
+        set frequency [sizing::figure $figures top]
         set power [expr {([sizing::figure $figures total] / $gm) ** 2 - $noise_point(flicker) / $frequency ** $noise_point(slope)}]
         set direct_white [expr {sqrt($power)}]
+
+        # Take the white part off the total at 10 Hz to leave the 1/f part
+        set low_frequency [sizing::figure $figures bottom]
+        set direct_flicker [expr {([sizing::figure $figures low] / $gm) ** 2 - $noise_point(white) ** 2}]
+        set table_flicker [expr {$noise_point(flicker) / $low_frequency ** $noise_point(slope)}]
 
         # Hand figure 4 k T n gamma / gm, n from the weakest-inversion row, IC from gm/Id
         set temp 27
@@ -140,6 +152,9 @@ proc devicetest::main {} {
         report "pfet white density at L 4 um, 0.75 uA equals a direct noise run within 2 %" \
             [expr {abs($direct_white / $noise_point(white) - 1) < 0.02}] \
             "direct [format %.4g $direct_white], table $noise_point(white) V/rtHz"
+        report "pfet 1/f density at L 4 um, 0.75 uA, 10 Hz equals a direct noise run within 2 %" \
+            [expr {abs($direct_flicker / $table_flicker - 1) < 0.02}] \
+            [format "direct %.4g, table %.4g V^2/Hz at %g Hz" $direct_flicker $table_flicker $low_frequency]
         report "pfet excess noise factor at L 4 um, 0.75 uA lies within 0.7 to 1.4" \
             [expr {$excess >= 0.7 && $excess <= 1.4}] \
             [format "Gamma %.3f: table %.4g V/rtHz, hand %.4g V/rtHz at n %.3f, IC %.3f, F %.3f" \
