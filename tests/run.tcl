@@ -179,4 +179,7 @@ source [file join $root tests sizing_passives.tcl]
 puts "mismatch"
 source [file join $root tests sizing_mismatch.tcl]
 
+puts "device tables"
+source [file join $root tests sizing_devices.tcl]
+
 exit [summary ""]
