@@ -12,7 +12,13 @@ proc spice_figures {folder title lines} {
     puts $channel [join $lines \n]
     close $channel
     set env(OMP_NUM_THREADS) 1
-    if {[catch {exec ngspice -b $deck 2>@1} output]} {
+
+    # Run inside the folder, because the BSIM4 parameter check writes bsim4v5.out to the working directory
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b $deck 2>@1} output]
+    cd $here
+    if {$status} {
         return -code error "ngspice failed on $deck: [lindex [split $output \n] end]"
     }
     set figures [dict create]
