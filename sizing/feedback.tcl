@@ -99,14 +99,6 @@ proc feedback::deck {corner temp gate current} {
     return $lines
 }
 
-# Refuse a value that is not positive
-proc feedback::positive {name value} {
-    if {![string is double -strict $value] || !($value > 0)} {
-        return -code error "feedback: $name is $value, not positive"
-    }
-    return $value
-}
-
 # Refuse a step resistance that misses 1/gds by more than the agreement
 proc feedback::agree {name gds step} {
     variable agreement
@@ -123,15 +115,15 @@ proc feedback::values {output} {
     set figures [sizing::figures $output]
     set values [dict create vg_replica [sizing::figure $figures vg_replica]]
     foreach {name label} {fix fixed feed replica} {
-        set gds [feedback::positive "r_$label" [sizing::figure $figures r_$name]]
+        set gds [sizing::positive "r_$label" [sizing::figure $figures r_$name]]
         foreach suffix {zero up down forward} {
             set $suffix [sizing::figure $figures ${name}_$suffix]
         }
-        set resistance [feedback::positive "r_${label}_step" [expr {2.0 * $step / ($up - $down)}]]
+        set resistance [sizing::positive "r_${label}_step" [expr {2.0 * $step / ($up - $down)}]]
         feedback::agree $label $gds $resistance
         dict set values r_$label $gds
         dict set values r_${label}_step $resistance
-        dict set values i_$label [feedback::positive "i_$label" [expr {$zero - $forward}]]
+        dict set values i_$label [sizing::positive "i_$label" [expr {$zero - $forward}]]
     }
     return $values
 }

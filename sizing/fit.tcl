@@ -19,6 +19,14 @@ proc sizing::numbers {name values {least 1}} {
     }
 }
 
+# Refuse a value that is not a positive number
+proc sizing::positive {name value} {
+    if {![string is double -strict $value] || !($value > 0)} {
+        return -code error "sizing: $name is $value, not positive"
+    }
+    return $value
+}
+
 # Weighted least-squares line; returns slope and intercept
 proc sizing::line_fit {xs ys {weights {}}} {
     sizing::numbers x $xs 2

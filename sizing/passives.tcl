@@ -83,14 +83,6 @@ proc passives::deck {corner temp} {
     return $lines
 }
 
-# Refuse a value that is not positive
-proc passives::positive {name value} {
-    if {![string is double -strict $value] || !($value > 0)} {
-        return -code error "passives: $name is $value, not positive"
-    }
-    return $value
-}
-
 # Figures of one ngspice output: every capacitance in fF and resistance in ohm, all positive
 proc passives::values {output} {
     variable sizes
@@ -100,12 +92,12 @@ proc passives::values {output} {
     set values [dict create]
     foreach size $sizes {
         set name [passives::name c {*}$size]
-        dict set values $name [passives::positive $name [sizing::figure $figures $name]]
+        dict set values $name [sizing::positive $name [sizing::figure $figures $name]]
     }
     foreach w $widths {
         foreach l $lengths {
             set name [passives::name r $w $l]
-            dict set values $name [passives::positive $name [sizing::figure $figures $name]]
+            dict set values $name [sizing::positive $name [sizing::figure $figures $name]]
         }
     }
     return $values

@@ -61,23 +61,29 @@ proc sizing::header {corner temp {mismatch 0}} {
     return $lines
 }
 
+# Run ngspice on one thread in the deck's folder; return its exit status and set the output
+# The BSIM4 parameter check writes bsim4v5.out to the working directory, hence the folder
+proc sizing::ngspice {deck variable} {
+    global env
+    upvar 1 $variable output
+    set env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd [file dirname $deck]
+    set status [catch {exec ngspice -b $deck 2>@1} output]
+    cd $here
+    return $status
+}
+
 # Write a deck under build/sizing/FOLDER and run ngspice on one thread; return its output
 proc sizing::run {folder lines} {
     variable root
-    global env
     set dir [file join $root build sizing $folder]
     file mkdir $dir
     set deck [file join $dir run.sp]
     set channel [open $deck w]
     puts $channel [join $lines \n]
     close $channel
-    set env(OMP_NUM_THREADS) 1
-
-    # Run inside the folder, because the BSIM4 parameter check writes bsim4v5.out to the working directory
-    set here [pwd]
-    cd $dir
-    set status [catch {exec ngspice -b $deck 2>@1} output]
-    cd $here
+    set status [sizing::ngspice $deck output]
     set channel [open [file join $dir run.out] w]
     puts $channel $output
     close $channel

@@ -1,5 +1,7 @@
 # Deck runner for the tests
 
+source [file join $root sizing spice.tcl]
+
 # Write a deck at tt under build/, run ngspice on one thread, return its printed figures
 proc spice_figures {folder title lines} {
     global root env
@@ -11,14 +13,7 @@ proc spice_figures {folder title lines} {
     puts $channel ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"
     puts $channel [join $lines \n]
     close $channel
-    set env(OMP_NUM_THREADS) 1
-
-    # Run inside the folder, because the BSIM4 parameter check writes bsim4v5.out to the working directory
-    set here [pwd]
-    cd $dir
-    set status [catch {exec ngspice -b $deck 2>@1} output]
-    cd $here
-    if {$status} {
+    if {[sizing::ngspice $deck output]} {
         return -code error "ngspice failed on $deck: [lindex [split $output \n] end]"
     }
     set figures [dict create]

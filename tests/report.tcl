@@ -33,3 +33,12 @@ proc summary {prefix} {
     }
     return [expr {$failed > 0}]
 }
+
+# Text of a file in tests/cases
+proc case_text {name} {
+    global root
+    set channel [open [file join $root tests cases $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}

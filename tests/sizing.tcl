@@ -92,6 +92,10 @@ fails "garbled pick refused" "*'x' is not a number*" {sizing::extreme {1 x} leas
 fails "unknown pick refused" "*mode 'worst'*" {sizing::extreme {1 2} worst}
 
 puts "sizing fits"
+report "positive 1e-30 accepted" [expr {[sizing::positive c 1e-30] == 1e-30}] ""
+fails "positive 0 refused" "*c is 0, not positive*" {sizing::positive c 0}
+fails "positive -1e-30 refused" "*not positive*" {sizing::positive c -1e-30}
+fails "positive as text refused" "*c is abc, not positive*" {sizing::positive c abc}
 lassign [sizing::line_fit {0 1 2 3} {1 3 5 7}] slope intercept
 report "line 2x + 1" [expr {[near $slope 2.0] && [near $intercept 1.0]}] "$slope $intercept"
 fails "line of one point refused" "*at least 2*" {sizing::line_fit {1} {1}}

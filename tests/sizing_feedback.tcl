@@ -17,10 +17,6 @@ if {[catch {
 }
 
 puts "  feedback limits"
-passive_fails "feedback value 0 refused" {feedback::positive r 0}
-passive_fails "feedback value -1 refused" {feedback::positive r -1}
-passive_runs "feedback value 1e-30 accepted" {feedback::positive r 1e-30}
-passive_fails "feedback value as text refused" {feedback::positive r abc}
 passive_fails "step 2.01 % above 1/gds refused" {feedback::agree test 1e9 1.0201e9}
 passive_runs "step 1.99 % above 1/gds accepted" {feedback::agree test 1e9 1.0199e9}
 passive_fails "step 2.01 % below 1/gds refused" {feedback::agree test 1e9 0.9799e9}
@@ -54,11 +50,11 @@ foreach {label rows} [list "in order" $feedback_rows "reversed" [lreverse $feedb
 passive_fails "span of an unknown column refused" {feedback::span $feedback_rows ratio}
 
 puts "  feedback inputs"
-passive_runs "feedback output of tt 27 C read" {feedback::values [passive_case feedback_good.out]}
-passive_fails "feedback output with a garbled current refused" {feedback::values [passive_case feedback_garbled.out]}
-passive_fails "feedback output without a forward current refused" {feedback::values [passive_case feedback_missing.out]}
-passive_fails "feedback output with the drain steps swapped refused" {feedback::values [passive_case feedback_swapped.out]}
-passive_fails "feedback output with a step 2.3 % off 1/gds refused" {feedback::values [passive_case feedback_disagree.out]}
+passive_runs "feedback output of tt 27 C read" {feedback::values [case_text feedback_good.out]}
+passive_fails "feedback output with a garbled current refused" {feedback::values [case_text feedback_garbled.out]}
+passive_fails "feedback output without a forward current refused" {feedback::values [case_text feedback_missing.out]}
+passive_fails "feedback output with the drain steps swapped refused" {feedback::values [case_text feedback_swapped.out]}
+passive_fails "feedback output with a step 2.3 % off 1/gds refused" {feedback::values [case_text feedback_disagree.out]}
 passive_fails "feedback output empty refused" {feedback::values ""}
 set feedback_path [file join $root tests cases feedback_garbled.txt]
 passive_fails "feedback table with a garbled resistance refused" \

@@ -13,13 +13,6 @@ proc mismatch_case {name} {
     return [file join $root tests cases $name]
 }
 
-proc mismatch_text {name} {
-    set channel [open [mismatch_case $name]]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Row of the per-area table with sigma = A_pair / sqrt(area) times a factor
 proc mismatch_synthetic {device study area samples factor {fingers 1} {multiplier 1}} {
     set sigma [expr {$factor * 10.0 / sqrt($area)}]
@@ -152,7 +145,7 @@ mismatch_refused "delvto shift with mismatch on refused" "*needs mismatch 0*" \
     {mismatch::deck {device nfet w 1 l 1 mismatch 1 shifts {0.01 0}}}
 
 puts "mismatch extraction"
-set output [mismatch_text mismatch_output_good.txt]
+set output [case_text mismatch_output_good.txt]
 lassign [mismatch::parse $output 2] thresholds factors overdrives
 report "hand case: dVT 8 mV and dbeta 2 % from 6 and 4 mV at 0.2 and 0.4 V" \
     [expr {abs([lindex $thresholds 0] - 0.008) < 1e-12 && abs([lindex $factors 0] - 0.02) < 1e-12}] "$thresholds $factors"
@@ -160,11 +153,11 @@ report "hand case: equal differences read as threshold alone" \
     [expr {abs([lindex $thresholds 1] + 0.003) < 1e-12 && [lindex $factors 1] == 0}] "$thresholds $factors"
 report "hand case: mean overdrives 0.225 and 0.425 V" \
     [expr {abs([lindex $overdrives 0] - 0.225) < 1e-12 && abs([lindex $overdrives 1] - 0.425) < 1e-12}] $overdrives
-mismatch_refused "missing figure refused" "*no figure ohigh_2*" {mismatch::parse [mismatch_text mismatch_output_missing.txt] 2}
-mismatch_refused "garbled figure refused" "*dhigh_1 has no number*" {mismatch::parse [mismatch_text mismatch_output_garbled.txt] 2}
-mismatch_refused "flat overdrive refused" "*pair 2 has overdrives*" {mismatch::parse [mismatch_text mismatch_output_flat.txt] 2}
-mismatch_refused "extra pair refused" "*9 figures printed for 2 pairs*" {mismatch::parse [mismatch_text mismatch_output_extra.txt] 2}
-mismatch_refused "empty output refused" "*no figure dlow_1*" {mismatch::parse [mismatch_text mismatch_output_empty.txt] 2}
+mismatch_refused "missing figure refused" "*no figure ohigh_2*" {mismatch::parse [case_text mismatch_output_missing.txt] 2}
+mismatch_refused "garbled figure refused" "*dhigh_1 has no number*" {mismatch::parse [case_text mismatch_output_garbled.txt] 2}
+mismatch_refused "flat overdrive refused" "*pair 2 has overdrives*" {mismatch::parse [case_text mismatch_output_flat.txt] 2}
+mismatch_refused "extra pair refused" "*9 figures printed for 2 pairs*" {mismatch::parse [case_text mismatch_output_extra.txt] 2}
+mismatch_refused "empty output refused" "*no figure dlow_1*" {mismatch::parse [case_text mismatch_output_empty.txt] 2}
 mismatch_refused "ngspice error line fails the run" "*reported 'Error:*" \
     {sizing::run test-mismatch/error [list "* error line" "V1 a 0 1" "R1 a 0 1k" ".control" "op" \
         "let x = nowhere + 1" ".endc" ".end"]}

@@ -21,15 +21,6 @@ proc passive_near {name value expected tolerance} {
     report $name $ok [format "%.6g against %.6g, tolerance %.3g %%" $value $expected [expr {100 * $tolerance}]]
 }
 
-# Read a case file of ngspice output
-proc passive_case {name} {
-    global root
-    set channel [open [file join $root tests cases $name]]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Corner-factor value of one kit parameter: the nominal plus its corner term
 proc passive_kit {file name} {
     global env

@@ -1,10 +1,6 @@
 # Passive characterisation limits and inputs
 
 puts "  passive limits"
-passive_fails "passive value 0 refused" {passives::positive c 0}
-passive_fails "passive value -1e-30 refused" {passives::positive c -1e-30}
-passive_runs "passive value 1e-30 accepted" {passives::positive c 1e-30}
-passive_fails "passive value as text refused" {passives::positive c abc}
 passive_fails "fit 1.01 % above a value refused" {passives::residuals test {100.0} {101.01}}
 passive_runs "fit 0.99 % above a value accepted" {passives::residuals test {100.0} {100.99}}
 passive_fails "fit 1.01 % below a value refused" {passives::residuals test {100.0} {98.99}}
@@ -50,10 +46,10 @@ foreach {label rows} [list "in order" $passive_rows "reversed" [lreverse $passiv
 }
 
 puts "  passive inputs"
-passive_runs "passive output of tt 27 C read" {passives::values [passive_case passives_good.out]}
-passive_fails "passive output with a garbled capacitance refused" {passives::values [passive_case passives_garbled.out]}
-passive_fails "passive output without one resistance refused" {passives::values [passive_case passives_missing.out]}
-passive_fails "passive output with a negative capacitance refused" {passives::values [passive_case passives_negative.out]}
+passive_runs "passive output of tt 27 C read" {passives::values [case_text passives_good.out]}
+passive_fails "passive output with a garbled capacitance refused" {passives::values [case_text passives_garbled.out]}
+passive_fails "passive output without one resistance refused" {passives::values [case_text passives_missing.out]}
+passive_fails "passive output with a negative capacitance refused" {passives::values [case_text passives_negative.out]}
 passive_fails "passive output empty refused" {passives::values ""}
 set passive_path [file join $root tests cases passive_corners_garbled.txt]
 passive_fails "corner table with a garbled ratio refused" {compare::rows $passive_path {corner temp} {{tt 27 1 1 1 1 1}} 1e-5}

@@ -8,15 +8,6 @@ proc refuses {name script} {
     report $name [expr {$code == 1}] $message
 }
 
-# Text of a case file
-proc case_text {name} {
-    global root
-    set channel [open [file join $root tests cases $name]]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Relative difference within a tolerance
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
