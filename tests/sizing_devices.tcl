@@ -161,6 +161,23 @@ proc devicetest::main {} {
                 $excess $noise_point(white) [expr {sqrt($hand)}] $n $ic $f]
     }
 
+    puts "device tables: the plan's 400/1 um pfet at 100 uA"
+    if {[catch {lindex [devices::rows pfet tt 27 {{1 400 1e-4}}] 0} row]} {
+        report "pfet 400/1 um at 100 uA runs" 0 $row
+    } else {
+        foreach {name index expected tolerance} {
+            "gm 1.53 mS" 9 1.53e-3 0.05
+            "Cgg 0.73 pF" 12 0.73e-12 0.05
+            "white 2.5 nV/rtHz" 13 2.5e-9 0.05
+            "1/f slope 0.88" 16 0.88 0.02
+            "1/f corner 27 kHz" 17 27e3 0.2
+        } {
+            set value [lindex $row $index]
+            report "pfet 400/1 um at 100 uA: $name within [expr {round(100 * $tolerance)}] %" \
+                [expr {abs($value / $expected - 1) <= $tolerance}] "reads $value"
+        }
+    }
+
     puts "device tables: saturation margin"
     report "vdsat 0.899 V at VDS 1 V is saturated" [expr {[devices::saturated 1.0 0.899] eq "yes"}] [devices::saturated 1.0 0.899]
     report "vdsat 0.901 V at VDS 1 V is not saturated" [expr {[devices::saturated 1.0 0.901] eq "no"}] [devices::saturated 1.0 0.901]
