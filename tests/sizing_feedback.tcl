@@ -59,3 +59,20 @@ passive_fails "feedback output empty refused" {feedback::values ""}
 set feedback_path [file join $root tests cases feedback_garbled.txt]
 passive_fails "feedback table with a garbled resistance refused" \
     {compare::rows $feedback_path {corner temp} [list $feedback_row] 1e-5}
+
+puts "  feedback tracking over the nine points"
+if {[catch {
+    set table [sizing::read_table [file join $feedback::data feedback.txt]]
+    set points [llength [dict get $table rows]]
+    set fixed [sizing::value $table {corner ff temp 85} ratio_fixed]
+    set replica [lmap row [dict get $table rows] {lindex $row [sizing::column $table ratio_replica]}]
+    set least [lindex $replica [sizing::extreme $replica least]]
+    set greatest [lindex $replica [sizing::extreme $replica greatest]]
+} message]} {
+    report "feedback table reads" 0 $message
+} else {
+    report "feedback table holds nine points" [expr {$points == 9}] $points
+    report "fixed gate falls more than 10 times from tt 27 C to ff 85 C" [expr {$fixed < 0.1}] $fixed
+    report "replica-biased resistance within 0.8 to 1.25 of tt 27 C at every point" \
+        [expr {$least >= 0.8 && $greatest <= 1.25}] "$least to $greatest"
+}
