@@ -42,7 +42,12 @@ Channel and flow
        corner ratio of the chosen reference, with about 60 uA in each pair
        device. ENC is checked at ss, high R, -20 C, where the currents drop
        to 0.6 times nominal.
-     - Not built yet (``channel:spec:avdd_current*``).
+     - The reference spread of ``make -j2 characterise`` at 0760c73
+       (``sizing/data/reference.txt``): the beta multiplier spans 0.586 to
+       1.861 of its tt 27 C current, which gives a nominal of 145.1 uA, and
+       a threshold-referenced source spans 0.860 to 1.186, which gives
+       227.6 uA. The supply row is not built yet
+       (``channel:spec:avdd_current*``).
    * - R3
      - The self-biased reference does not start at ss, cold
      - serious
@@ -129,8 +134,13 @@ Channel and flow
      - serious
      - The feedback gate is biased by a replica of the feedback transistor,
        so the resistance tracks over process and temperature.
-     - Not built yet (``channel:spec:enc*``, with the noise bench at ff,
-       85 C after extraction).
+     - The feedback table of ``make -j2 characterise`` at 0760c73
+       (``sizing/data/feedback.txt``): with a fixed gate the resistance of
+       a 1/10 um device falls 25 times from tt 27 C to ff 85 C, and with
+       the replica it stays within 0.90 to 1.12 of tt 27 C. The unit test
+       "replica-biased resistance within 0.8 to 1.25 of tt 27 C at every
+       point" holds the table to it. The ENC row at ff, 85 C after
+       extraction is not built yet (``channel:spec:enc*``).
    * - R13
      - The feedback cannot carry leakage of one sign, and no bench applies
        leakage
@@ -449,6 +459,73 @@ Primitives and layout checker
        three names on one metal1 strip, names on li1 and metal1 joined by
        an mcon, two substrate p-taps under two names, and the least names
        in both orders, which must fail, and same-name labels, which pass.
+
+Device characterisation
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 8 36 30
+
+   * - Label
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - R44
+     - The kit's pfet thermal noise lies below the long-channel figure
+     - serious
+     - At L 4 um in moderate inversion the white density gives an excess
+       factor of 0.528 against 4kT n gamma / gm, and in weak inversion the
+       drain noise is about 0.31 of 4kT gm where shot noise gives n/2. The
+       kit is not changed, so the sizing must carry this margin in the ENC
+       budget and say which figure it uses.
+     - The listed miss "pfet excess noise factor at L 4 um, 0.75 uA lies
+       within 0.7 to 1.4", and the direct ``.noise`` run of the same point
+       that the table matches.
+   * - R45
+     - The plan's 1/f corner of the 400/1 um input device is 27 kHz, and
+       the kit gives 60 kHz
+     - minor
+     - The sizing reads the 1/f coefficient and slope from the tables, not
+       a corner frequency. gm, white noise, slope and Cgg agree with the
+       plan.
+     - The listed miss "pfet 400/1 um at 100 uA: 1/f corner 27 kHz within
+       20 %", beside its four passing figures.
+   * - R46
+     - The kit has no current-factor mismatch, and ``m=`` shares one draw
+     - minor
+     - The fitted A_beta is the threshold draw seen through the mobility
+       (correlation -0.99 or closer, no area law), so the baseline sigma
+       uses A_VT alone. A device with m = 4 shows twice the sigma of its
+       drawn area, so matched devices are built from separate fingers.
+     - ``sizing/data/pelgrom.txt`` and the mismatch tests of the finger
+       and m = 4 decks.
+   * - R47
+     - At a 1.2 V input level the feedback gate for 1 Gohm lies below AVSS
+     - serious
+     - The gate sits at -44 mV for the fixed gate and the replica alike. At
+       1.5 V it would sit at +0.32 V with the same corner ratios, so the
+       sizing chooses the CSA input level with this in view.
+     - Not built yet (``sizing:csa``).
+   * - R48
+     - An ngspice error line never failed a characterisation run
+     - minor
+     - The deck runner matched ``error`` with ``\b``, which Tcl reads as a
+       backspace. It now ends the word with ``\M``. The table writer also
+       refuses NaN and Inf, which the reader would refuse.
+     - The unit tests "ngspice error line fails the run", "deck with an ngspice
+       Error line refused" and "table row with inf refused when written".
+   * - R49
+     - The two-current extraction reads a threshold shift 2.5 % low at
+       L 0.5 um
+     - minor
+     - The gate-voltage shift at L 0.5 um is about 0.976 of the planted
+       shift, so the 0.5 um2 rows read low and the fitted constants about
+       0.4 % low. The fit is kept, because it lies within its uncertainty.
+     - The listed misses "pfet delvto 10 mV reads -10.0 mV within 1 % at
+       W 1 L 0.5" and "nfet delvto 10 mV reads 10.0 mV within 1 % at W 1
+       L 0.5".
 
 When a pending row is met and leaves ``signoff/pending``, you should replace
 its name in this table with the test or run that now covers the finding.

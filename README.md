@@ -14,6 +14,7 @@ You need Magic 8.3, netgen, ngspice 45, KLayout, tclsh 8.6 and the sky130A kit u
 | `make match` | copies the match files that the primitives wrote to `layout/` |
 | `make test-facts` | checks the facts script on cells of known geometry |
 | `make test` | runs the unit tests, the facts tests, the resistor body check, the layout checker, both sign-off runs (`signoff/primitives.toml` and `signoff/channel.toml`) and prints `signoff/pending` |
+| `make -j2 characterise` | writes the device, passive, mismatch, reference and feedback tables under `sizing/data/` (outside CI, see `doc/characterisation.md`) |
 | `make clean` | removes `build/` |
 
 `make test` fails unless the primitives end in `SIGNOFF PASS`. The channel is not built yet, so its run ends in `SIGNOFF OPEN`, with every failure on the pending list. `.ci/run` installs the system packages it needs and calls `make test` with an empty home folder.
@@ -293,6 +294,10 @@ All 41 swept cells pass every rule of the layout checker now in force (centroid,
 | pair_p_w1_l0p5_u2_abba_d1_ptap | 1, 2, 7, 8 and 3 to 6, counted from the first dummy as 0 | 4645 nm, 500 nm | 4645.000 nm, 500.000 nm |
 | pair_p_w1_l0p5_u2_cross_d1_ntap | 1, 2 of the first row with 3, 4 of the second, and the reverse | 2865 nm, 3295 nm | 2865.000 nm, 3295.000 nm |
 
+## Device characterisation
+
+The hand sizing of the channel reads its figures from the tables under `sizing/data/`, which `make -j2 characterise` writes with the ngspice scripts under `sizing/` at the nine corner points of the specification. `doc/characterisation.md` gives the figures that the sizing needs: gm/Id, white and 1/f noise of both 5 V devices, the MiM and res_xhigh_po corner ratios, the fitted Pelgrom constants, the spread of two self-biased references and the feedback resistance with a fixed and a replica-biased gate. The unit tests rerun one point of each script and compare it with the committed table.
+
 ## Not built yet
 
 The channel is not written yet. `signoff/pending` lists every open sign-off item with its reason, and `doc/design_review.rst` maps each design-review finding to its test or pending row. `doc/runs.md` records the timed runs.
@@ -303,7 +308,8 @@ The channel is not written yet. `signoff/pending` lists every open sign-off item
 | `layout/` | the sweep and the match files |
 | `scripts/` | Magic build and facts scripts, the netlist reader and the resistor body check |
 | `checker/` | the layout checker |
+| `sizing/` | characterisation scripts, their library and the tables under `data/` |
 | `benches/` | sign-off decks |
 | `signoff/` | configurations, locked limits, pending list |
 | `tests/` | unit tests, `cases/` with the project's own inputs, `faults/` with the planted bugs |
-| `doc/` | the design review table and the timed runs |
+| `doc/` | the design review table, the characterisation figures and the timed runs |
