@@ -4,6 +4,7 @@ Each run below was timed with `time` on a fresh clone of the named commit beside
 
 | Run | Commit | Wall time | Note |
 |---|---|---|---|
+| `.ci/run` with an empty `HOME` and `CI=true` | b757b1c | 595.9 s | 844 unit tests passed with four listed misses (two threshold readings at L 0.5 um, the kit's pfet excess noise factor, the 1/f corner of the 400/1 um pfet), 286 facts tests passed, 41 cells passed the layout checker, primitives SIGNOFF PASS over 41 cells with the three faults caught, channel SIGNOFF OPEN. The sizing tests, with their ngspice reruns of one point of each characterisation script, are part of the unit tests |
 | `make -j2 characterise` (five characterisation scripts, 18 device decks of two passes, 16 mismatch decks of 200 pairs, passives, references and feedback at nine corner points) | 0760c73 | 169.8 s | on a fresh clone, pinned to two cores with `taskset -c 0,1`. Every table under `sizing/data/` came out byte for byte as committed. The two mismatch decks of four-finger devices took about 30 s each |
 | `.ci/run` with an empty `HOME` and `CI=true` | 5e3c2a6 | 568.7 s | 545 unit tests and 286 facts tests passed with no listed miss, 41 cells passed the layout checker, primitives SIGNOFF PASS over 41 cells with the three faults caught (their runs took 278 s of it, drc 125 s), channel SIGNOFF OPEN. One single-core facts run went on beside it on another core |
 | facts of `pair_n_w25p37_l16p475_u50_abba_d1_ptap`, the largest swept cell (0.102 mm2, 202 gates, 40 780 tap tiles), with Magic start-up | 5e3c2a6 | 48.4 s | pinned to one core (`taskset -c 4`) in the work tree, not a fresh clone. In a copy of the script that timed each step, Magic's first `getnode` on the substrate piece of its p-tap ring took 43.4 s of 50 s. The facts file is 3.5 MB, and the checker takes 13.2 s on it |
