@@ -6,7 +6,6 @@ namespace eval feedback {
 source [file join $feedback::directory spice.tcl]
 source [file join $feedback::directory table.tcl]
 source [file join $feedback::directory fit.tcl]
-source [file join $feedback::directory compare.tcl]
 
 namespace eval feedback {
     # Feedback device and replica copies of it in parallel

@@ -6,7 +6,6 @@ namespace eval passives {
 source [file join $passives::directory spice.tcl]
 source [file join $passives::directory table.tcl]
 source [file join $passives::directory fit.tcl]
-source [file join $passives::directory compare.tcl]
 
 namespace eval passives {
     # MiM sizes as W and L

@@ -21,26 +21,6 @@ proc devicetest::text {name} {
     return $text
 }
 
-# First difference between two row lists, numbers within a relative tolerance, words exactly
-proc devicetest::difference {columns units expected actual tolerance} {
-    if {[llength $expected] != [llength $actual]} {
-        return "[llength $actual] rows, not [llength $expected]"
-    }
-    foreach want $expected have $actual {
-        foreach column $columns unit $units a $want b $have {
-            if {$unit eq "-"} {
-                set same [expr {$a eq $b}]
-            } else {
-                set same [expr {abs($a - $b) <= $tolerance * max(abs($a), abs($b))}]
-            }
-            if {!$same} {
-                return "$column is $b, table has $a in row '$want'"
-            }
-        }
-    }
-    return ""
-}
-
 # Run one pfet deck of our own at the table's gate voltage; returns its printed figures
 proc devicetest::direct {folder l w vgs analysis names} {
     set model [devices::model pfet]
@@ -62,6 +42,7 @@ proc devicetest::main {} {
         set committed [sizing::read_table $devicetest::table]
         set stored [sizing::select $committed {corner tt temp 27}]
         set rerun [devices::rows pfet tt 27]
+        set differences [sizing::compare $devicetest::table {corner temp l w id} $rerun 1e-3]
     } message]} {
         report "pfet tt 27 C rerun equals the committed table" 0 $message
     } else {
@@ -69,16 +50,11 @@ proc devicetest::main {} {
         report "pfet table has the script's columns and units" \
             [expr {[dict get $committed columns] eq [join $devices::columns] && [dict get $committed units] eq [join $devices::units]}] \
             "[dict get $committed columns] / [dict get $committed units]"
-        set rows {}
-        foreach row $rerun {
-            set fields {}
-            foreach value $row unit $devices::units {
-                lappend fields [expr {$unit eq "-" ? $value : [format %.6g $value]}]
-            }
-            lappend rows $fields
+        if {[llength $rerun] != [llength $stored]} {
+            lappend differences "[llength $rerun] rerun rows, [llength $stored] in the table"
         }
-        set difference [devicetest::difference $devices::columns $devices::units $stored $rows 1e-3]
-        report "pfet tt 27 C rerun equals the committed table ([llength $rerun] rows)" [expr {$difference eq ""}] $difference
+        report "pfet tt 27 C rerun equals the committed table ([llength $rerun] rows)" \
+            [expr {[llength $differences] == 0}] [join [lrange $differences 0 4] "; "]
     }
 
     puts "device tables: gm/Id against a direct operating point"

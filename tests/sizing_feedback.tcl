@@ -58,7 +58,7 @@ passive_fails "feedback output with a step 2.3 % off 1/gds refused" {feedback::v
 passive_fails "feedback output empty refused" {feedback::values ""}
 set feedback_path [file join $root tests cases feedback_garbled.txt]
 passive_fails "feedback table with a garbled resistance refused" \
-    {compare::rows $feedback_path {corner temp} [list $feedback_row] 1e-5}
+    {sizing::compare $feedback_path {corner temp} [list $feedback_row] 1e-5}
 
 puts "  feedback tracking over the nine points"
 if {[catch {

@@ -42,19 +42,13 @@ if {[catch {mismatch::read_rows [file join $data mismatch.txt]} committed]} {
     set rows [sizing::select [sizing::read_table [file join $data mismatch.txt]] {device pfet study single area 8}]
     if {[llength $rows] != 1} {
         report "pfet deck at 8 um2 reruns to its committed row" 0 "[llength $rows] committed rows at 8 um2"
-    } elseif {[catch {mismatch::row pfet single {*}[lrange [lindex $rows 0] 2 5] [lindex $rows 0 8]} row]} {
-        report "pfet deck at 8 um2 reruns to its committed row" 0 $row
+    } elseif {[catch {
+        set row [mismatch::row pfet single {*}[lrange [lindex $rows 0] 2 5] [lindex $rows 0 8]]
+        sizing::compare [file join $data mismatch.txt] {device study w l seed} [list $row] 1e-5
+    } differences]} {
+        report "pfet deck at 8 um2 reruns to its committed row" 0 $differences
     } else {
-        set same 1
-        foreach new $row old [lindex $rows 0] {
-            if {[string is double -strict $old]} {
-                set same [expr {$same && [string is double -strict $new] &&
-                    abs($new - $old) <= 1e-5 * max(abs($new), abs($old)) + 1e-12}]
-            } else {
-                set same [expr {$same && $new eq $old}]
-            }
-        }
-        report "pfet deck at 8 um2 reruns to its committed row" $same "new $row, committed [lindex $rows 0]"
+        report "pfet deck at 8 um2 reruns to its committed row" [expr {[llength $differences] == 0}] [join $differences "; "]
     }
 }
 

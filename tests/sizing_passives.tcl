@@ -47,7 +47,7 @@ if {[catch {
     foreach {table keys rows} [list mim {corner temp} [list [dict get $passive_tt mim]] \
             xhigh_po {corner temp w} [dict get $passive_tt xhigh_po] \
             corners {corner temp} [list [dict get $passive_tt corners]]] {
-        set differences [compare::rows [passives::path $table] $keys $rows 1e-5]
+        set differences [sizing::compare [passives::path $table] $keys $rows 1e-5]
         report "passives tt 27 C equals [file tail [passives::path $table]]" \
             [expr {[llength $differences] == 0}] [join $differences "; "]
     }
@@ -59,7 +59,7 @@ if {[catch {
     set feedback_gate [sizing::value $feedback_table {corner tt temp 27} gate]
     set feedback_current [sizing::value $feedback_table {corner tt temp 27} current]
     set feedback_row [feedback::point tt 27 $feedback_gate $feedback_current]
-    set differences [compare::rows [file join $feedback::data feedback.txt] {corner temp} [list $feedback_row] 1e-5]
+    set differences [sizing::compare [file join $feedback::data feedback.txt] {corner temp} [list $feedback_row] 1e-5]
     report "feedback tt 27 C equals feedback.txt" [expr {[llength $differences] == 0}] [join $differences "; "]
 } message]} {
     report "feedback tt 27 C reruns" 0 $message

@@ -52,19 +52,19 @@ passive_fails "passive output without one resistance refused" {passives::values 
 passive_fails "passive output with a negative capacitance refused" {passives::values [case_text passives_negative.out]}
 passive_fails "passive output empty refused" {passives::values ""}
 set passive_path [file join $root tests cases passive_corners_garbled.txt]
-passive_fails "corner table with a garbled ratio refused" {compare::rows $passive_path {corner temp} {{tt 27 1 1 1 1 1}} 1e-5}
+passive_fails "corner table with a garbled ratio refused" {sizing::compare $passive_path {corner temp} {{tt 27 1 1 1 1 1}} 1e-5}
 set passive_path [file join $root tests cases passive_corners_no_tt27.txt]
-passive_fails "corner table without tt 27 C refused" {compare::rows $passive_path {corner temp} {{tt 27 1 1 1 1 1}} 1e-5}
+passive_fails "corner table without tt 27 C refused" {sizing::compare $passive_path {corner temp} {{tt 27 1 1 1 1 1}} 1e-5}
 set passive_path [file join $root tests cases no_such_table.txt]
-passive_fails "missing corner table refused" {compare::rows $passive_path {corner temp} {{tt 27 1 1 1 1 1}} 1e-5}
+passive_fails "missing corner table refused" {sizing::compare $passive_path {corner temp} {{tt 27 1 1 1 1 1}} 1e-5}
 set passive_path [passives::path corners]
 set passive_row [lindex [sizing::select [sizing::read_table $passive_path] {corner ss temp 85}] 0]
 foreach {label factor count} {"1.1e-5 above" 1.000011 1 "0.9e-5 above" 1.000009 0 "1.1e-5 below" 0.999989 1 "0.9e-5 below" 0.999991 0} {
     set row [lreplace $passive_row 4 4 [expr {[lindex $passive_row 4] * $factor}]]
-    set differences [compare::rows $passive_path {corner temp} [list $row] 1e-5]
+    set differences [sizing::compare $passive_path {corner temp} [list $row] 1e-5]
     report "table comparison with rc_ratio $label" [expr {[llength $differences] == $count}] $differences
 }
-passive_fails "table comparison of a row with the wrong fields refused" {compare::rows $passive_path {corner temp} [list [lrange $passive_row 0 end-1]] 1e-5}
+passive_fails "table comparison of a row with the wrong fields refused" {sizing::compare $passive_path {corner temp} [list [lrange $passive_row 0 end-1]] 1e-5}
 
 # Wrong kit
 set passive_kit_root $env(PDK_ROOT)
