@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC_BATCH := $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)
 SOURCES := $(wildcard lib/arrolay/*.tcl) layout/sweep.tcl scripts/build.tcl
 FACTS_SOURCES := scripts/facts.tcl $(wildcard scripts/facts/*.tcl)
-CHARACTERISE := devices mismatch passives reference feedback
+CHARACTERISE := devices mismatch passives reference feedback extraction
 
 export PDK_ROOT
 export OMP_NUM_THREADS := 1
@@ -24,11 +24,14 @@ build/sweep.stamp: $(SOURCES)
 unit: build/facts.stamp
 	tclsh tests/run.tcl
 
-# Device, mismatch, passive, reference and feedback tables under sizing/data/, outside CI
+# Device, mismatch, passive, reference, feedback and extracted MiM tables under sizing/data/, outside CI
 characterise: $(CHARACTERISE:%=characterise-%)
 
 characterise-%:
 	tclsh sizing/$*.tcl
+
+# The extracted MiM table reads the swept arrays
+characterise-extraction: build/sweep.stamp
 
 # Copy the match files that the primitives write to layout/
 match: build/sweep.stamp
