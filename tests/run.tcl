@@ -182,4 +182,7 @@ source [file join $root tests sizing_mismatch.tcl]
 puts "device tables"
 source [file join $root tests sizing_devices.tcl]
 
+puts "MiM extraction"
+source [file join $root tests sizing_extraction.tcl]
+
 exit [summary ""]
