@@ -17,7 +17,7 @@ namespace eval extraction {
 
     # Largest relative distance of a group's per-unit value from the fit
     # Hold the fit to 6 %, because the wiring share of a small unit depends on its group's place in
-    # the array. The four groups of 4 x 2 um units read 19.07 to 20.55 fF a unit, so no fit in W and
+    # the array. The four groups of 4 x 2 um units read 19.08 to 20.55 fF a unit, so no fit in W and
     # L alone comes closer than 3.7 % to all of them.
     variable residual 0.06
 

@@ -58,6 +58,31 @@ The budgets need the ratios of the corners to tt 27 C. The table gives them for 
 
 Temperature moves each ratio by less than 0.05 %. The gain budget takes the MiM ratios (Cf sets the gain), and the peaking-time budget takes the RC ratios. For a peaking time of 0.7 to 1.3 us at every corner, the nominal must lie between 0.943 and 0.995 us for the 10 x 10 um MiM with the 1.41 um resistor, or between 0.962 and 0.978 us for every pair measured.
 
+## Extracted MiM unit
+
+Magic's extraction adds the metal4 over metal3 capacitance under each unit and the wiring of its group, so every MiM group reads more on the extracted netlist than on the schematic (design review, R24). Size Cf, Cinj and the shaper capacitors on the extracted unit, which `sizing/data/mim_extracted.txt` gives at tt 27 C as per_area W L + per_perimeter 2 (W + L) per unit. Read it with `sizing::read_table` and take each constant with `sizing::value` and an empty condition list, because the table holds one row.
+
+The script `sizing/extraction.tcl` extracts every MiM array of the sweep in one `signoff extract` run. It measures each group from its top plate to the common bottom plate with an AC run at 1 MHz, every other port on AC ground, on the written and on the extracted netlist, and writes one row per group to `sizing/data/mim_groups.txt`. The fit weighs each group by the inverse square of its per-unit value, and the script stops with the name of the group if any group misses the fit by more than 6 %.
+
+| Fit at tt 27 C | Extracted | Schematic |
+|---|---|---|
+| Per area | 2.0913 fF/um2 | 1.9988 fF/um2 |
+| Per perimeter | 0.2267 fF/um | 0.1549 fF/um |
+| 10 x 10 um unit | 218.19 fF | 206.08 fF |
+
+| Unit (um) | Groups (units) | Extracted over schematic | Miss from the fit |
+|---|---|---|---|
+| 2 x 2 | C (1) | 1.069 | -2.95 % |
+| 2 x 5 | C (12) | 1.095 | +0.68 % |
+| 4 x 2 | A, B, C, D (8, 8, 4, 5) | 1.069 to 1.152 | -1.96 to +5.36 % |
+| 10 x 10 | Cf, Cinj (4, 1) | 1.064, 1.066 | +0.45, +0.66 % |
+| 29.575 x 11.045 | Cb (20) | 1.047 | -0.65 % |
+| 30 x 30 | A, B (2, 2) | 1.044 | -0.60, -0.63 % |
+
+A positive miss means that the group reads above the fit. The ratio runs from 1.044 to 1.152 and falls as the unit grows, because the wiring of a unit grows more slowly than its plate. Units of 10 um and more lie within 0.7 % of the fit. On small units the wiring share depends on where the group sits in the array. The four groups of 4 x 2 um units spread by 7.7 % among themselves, with D (the group that holds the centre unit) highest, so no fit in W and L alone holds them closer than 3.7 %, and the limit is 6 % for that reason. Note that the fit reads a 10 x 10 um unit 0.45 % below the Cf group and 0.66 % below Cinj, so a gain budget on 10 x 10 um units can take the Cf row of `mim_groups.txt` directly.
+
+`make characterise` runs the script with the others, and `make characterise-extraction` runs it alone once the sweep is built. At commit 9e3a8f1 it took 1.7 s in the work tree with the sweep already built, and a second run gave both tables again byte for byte. The unit tests rerun the Cf and Cinj array against its two committed rows.
+
 ## Mismatch
 
 Each mismatch deck holds 200 diode-connected pairs with the kit's mismatch on and its own fixed seed, so each side of each pair has its own draw. Every device is one instance with m = 1 and one finger. The gate voltages of each pair are read at two drain currents (overdrive near 0.25 V and 0.5 V), and dVGS = dVT - (Vov/2) dbeta/beta gives the threshold and current-factor differences. The Pelgrom fit takes sigma = A / sqrt(W L) over six gate areas, each sigma with its uncertainty sigma / sqrt(2 (N - 1)).
