@@ -431,10 +431,10 @@ proc sizing::choose_psrr {designVar} {
 # Baseline sigma: holder and buffer input pairs with their loads, at the least area that meets the design
 proc sizing::choose_offset {designVar} {
     upvar 1 $designVar design
-    variable root
+    variable data
     variable offset_areas
     set targets [dict get $design targets]
-    set table [sizing::read_table [file join $root sizing data pelgrom.txt]]
+    set table [sizing::read_table [file join $data pelgrom.txt]]
     set pfet [sizing::value $table {device pfet} a_vt_pair]
     set nfet [sizing::value $table {device nfet} a_vt_pair]
     foreach area $offset_areas {

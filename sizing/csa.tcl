@@ -34,9 +34,9 @@ proc sizing::point_key {corner temp} {
 # Reference: the candidate whose worst corner ratio leaves the largest nominal current
 proc sizing::choose_reference {designVar} {
     upvar 1 $designVar design
-    variable root
+    variable data
     set targets [dict get $design targets]
-    set table [sizing::read_table [file join $root sizing data reference.txt]]
+    set table [sizing::read_table [file join $data reference.txt]]
     set limit [sizing::target $targets avdd_current_max]
     set margin [sizing::target $targets current_margin]
     set names {}

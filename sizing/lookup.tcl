@@ -1,19 +1,22 @@
 # Device figures from the characterisation tables
 
 namespace eval sizing {
+    # Folder of the tables; tests point it at a copy
+    variable data [file join $root sizing data]
+
     # Rows of this width carry the density law; narrower ones add edge effects
     variable lookup_width 100
 }
 
 # Table of one device kind, read once
 proc sizing::device_table {kind} {
-    variable root
+    variable data
     variable device_tables
     if {$kind ni {pfet nfet}} {
         return -code error "sizing: device kind '$kind' is not pfet or nfet"
     }
     if {![info exists device_tables($kind)]} {
-        set device_tables($kind) [sizing::read_table [file join $root sizing data ${kind}_g5v0d10v5.txt]]
+        set device_tables($kind) [sizing::read_table [file join $data ${kind}_g5v0d10v5.txt]]
     }
     return $device_tables($kind)
 }
@@ -21,7 +24,9 @@ proc sizing::device_table {kind} {
 # Forget the tables read so far
 proc sizing::forget_tables {} {
     variable device_tables
+    variable resistor_table
     array unset device_tables
+    unset -nocomplain resistor_table
 }
 
 # Figures of a device of width W at drain current id, interpolated in log current density

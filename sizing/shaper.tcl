@@ -28,13 +28,13 @@ proc sizing::mim_unit {per_area per_perimeter w l} {
 # MiM unit and Cf: the square unit whose extracted capacitance times the Cf units lies nearest the Cf target
 proc sizing::choose_unit {designVar} {
     upvar 1 $designVar design
-    variable root
+    variable data
     variable unit_sides_from
     variable unit_sides_to
     variable unit_step
     set targets [dict get $design targets]
-    set extracted [sizing::read_table [file join $root sizing data mim_extracted.txt]]
-    set schematic [sizing::read_table [file join $root sizing data mim.txt]]
+    set extracted [sizing::read_table [file join $data mim_extracted.txt]]
+    set schematic [sizing::read_table [file join $data mim.txt]]
     set units [expr {int([sizing::target $targets cf_units])}]
     set cf [expr {1e-15 * [sizing::target $targets cf]}]
     set area [sizing::value $extracted {} per_area]
@@ -80,9 +80,9 @@ proc sizing::group {design units view corner temp} {
 # Feedback PMOS and its replica from the feedback table
 proc sizing::choose_feedback {designVar} {
     upvar 1 $designVar design
-    variable root
+    variable data
     set targets [dict get $design targets]
-    set table [sizing::read_table [file join $root sizing data feedback.txt]]
+    set table [sizing::read_table [file join $data feedback.txt]]
     set notes [join [dict get $table notes] \n]
     if {![regexp {W ([0-9.]+) um, L ([0-9.]+) um} $notes -> w l] ||
             ![regexp {Replica: ([0-9]+) copies} $notes -> copies]} {
@@ -111,11 +111,11 @@ proc sizing::choose_feedback {designVar} {
 
 # Resistor of a shaper segment at one point, from the xhigh_po table at the chosen width
 proc sizing::resistor_ratio {corner temp} {
-    variable root
+    variable data
     variable resistor_width
     variable resistor_table
     if {![info exists resistor_table]} {
-        set resistor_table [sizing::read_table [file join $root sizing data xhigh_po.txt]]
+        set resistor_table [sizing::read_table [file join $data xhigh_po.txt]]
     }
     set length 20
     set values {}
@@ -130,9 +130,9 @@ proc sizing::resistor_ratio {corner temp} {
 
 # Length of an xhigh_po body of the chosen width for a resistance at tt 27 C
 proc sizing::resistor_length {resistance} {
-    variable root
+    variable data
     variable resistor_width
-    set table [sizing::read_table [file join $root sizing data xhigh_po.txt]]
+    set table [sizing::read_table [file join $data xhigh_po.txt]]
     set sheet [sizing::value $table [list corner tt temp 27 w $resistor_width] sheet]
     set end [sizing::value $table [list corner tt temp 27 w $resistor_width] end]
     return [expr {($resistance - 2 * $end) * $resistor_width / $sheet}]
