@@ -7,11 +7,12 @@ MAGIC_BATCH := $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)
 SOURCES := $(wildcard lib/arrolay/*.tcl) layout/sweep.tcl scripts/build.tcl
 FACTS_SOURCES := scripts/facts.tcl $(wildcard scripts/facts/*.tcl)
 CHARACTERISE := devices mismatch passives reference feedback extraction
+SIZING_SOURCES := $(wildcard sizing/*.tcl) sizing/targets.txt $(wildcard sizing/data/*.txt)
 
 export PDK_ROOT
 export OMP_NUM_THREADS := 1
 
-.PHONY: all test unit characterise match check-resistors facts test-facts check-layout signoff signoff-primitives signoff-channel pending clean
+.PHONY: all test unit characterise sizing match check-resistors facts test-facts check-layout signoff signoff-primitives signoff-channel pending clean
 
 all: build/sweep.stamp
 
@@ -32,6 +33,17 @@ characterise-%:
 
 # The extracted MiM table reads the swept arrays
 characterise-extraction: build/sweep.stamp
+
+# Channel parameters from the hand sizing, into the committed file
+sizing:
+	@mkdir -p build/sizing
+	tclsh sizing/size.tcl design/channel_params.spice > build/sizing/sizing.log || { cat build/sizing/sizing.log; exit 1; }
+	@cat build/sizing/sizing.log
+
+# The same parameters under build/, which sign-off compares with the committed file
+build/sizing/channel_params.spice: $(SIZING_SOURCES)
+	@mkdir -p build/sizing
+	tclsh sizing/size.tcl $@ > build/sizing/channel_params.log || { cat build/sizing/channel_params.log; exit 1; }
 
 # Copy the match files that the primitives write to layout/
 match: build/sweep.stamp
@@ -90,7 +102,7 @@ signoff-primitives: build/sweep.stamp
 	cat build/signoff-primitives.txt; \
 	[ $$status -eq 0 ] && tail -n 1 build/signoff-primitives.txt | grep -q '^SIGNOFF PASS'
 
-signoff-channel:
+signoff-channel: build/sizing/channel_params.spice
 	signoff run signoff/channel.toml
 
 pending:

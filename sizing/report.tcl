@@ -38,13 +38,19 @@ proc sizing::print_report {design} {
         puts [sizing::row $cells]
     }
 
-    # Currents per branch
+    # Currents per branch at every point
+    set every {}
+    set columns {}
+    foreach point [sizing::points] {
+        lappend every [sizing::point_key {*}$point]
+        lappend columns "[lindex $point 0] [lindex $point 1] C"
+    }
     puts "\nAVDD current per branch, uA"
-    puts [sizing::row [list branch {*}$heads]]
-    puts [sizing::row [lrepeat [expr {[llength $keys] + 1}] ---]]
+    puts [sizing::row [list branch {*}$columns]]
+    puts [sizing::row [lrepeat [expr {[llength $every] + 1}] ---]]
     foreach name [dict keys [dict get $design current_points "tt 27"]] {
         set cells [list $name]
-        foreach key $keys {
+        foreach key $every {
             lappend cells [format %.1f [expr {1e6 * [dict get $design current_points $key $name]}]]
         }
         puts [sizing::row $cells]
