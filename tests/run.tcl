@@ -185,4 +185,7 @@ source [file join $root tests sizing_devices.tcl]
 puts "MiM extraction"
 source [file join $root tests sizing_extraction.tcl]
 
+puts "hand sizing"
+source [file join $root tests sizing_size.tcl]
+
 exit [summary ""]
