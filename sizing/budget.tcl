@@ -217,6 +217,7 @@ proc sizing::choose_copies {designVar} {
     variable copies_to
     variable gain_step
     set target [sizing::target [dict get $design targets] enc_design]
+    set tried {}
     for {set copies $copies_from} {$copies <= $copies_to} {incr copies 2} {
         set shaper [sizing::shaper_for $design $copies]
 
@@ -227,6 +228,7 @@ proc sizing::choose_copies {designVar} {
         }
         dict set design shaper $shaper
         set enc [dict get [sizing::enc_terms $design tt 27] terms total]
+        lappend tried $copies $enc
         if {$enc <= $target} {
             set shaper [dict get $design shaper]
             sizing::reason design [format "pole-zero: %d copies of the feedback PMOS beside Cd of %d units (%.2f pF extracted), the fewest for %.1f e- at tt 27 C against %s e- whose Cd over Cfb (of %d units) lies within %.0f %% of the wanted integrator gain %.2f" \
@@ -235,7 +237,11 @@ proc sizing::choose_copies {designVar} {
             return
         }
     }
-    sizing::unmet enc_design [format "%.1f e- at tt 27 C with %d pole-zero copies" $enc $copies_to]
+    if {[llength $tried] == 0} {
+        sizing::unmet enc_design [format "no count of %d to %d pole-zero copies gives the integrator gain within %.0f %%" \
+            $copies_from $copies_to [expr {100 * $gain_step}]]
+    }
+    sizing::unmet enc_design [format "%.1f e- at tt 27 C with %d pole-zero copies, the most tried" {*}[lreverse [lrange $tried end-1 end]]]
 }
 
 # Figures at every point: ENC, gain, peaking of every code, currents
@@ -441,6 +447,9 @@ proc sizing::choose_offset {designVar} {
         set stage [expr {sqrt($pfet ** 2 + $nfet ** 2) / sqrt($area)}]
         set sigma [expr {sqrt(2) * $stage}]
         if {$sigma <= [sizing::target $targets baseline_sigma_design]} {
+            if {$sigma > [sizing::target $targets baseline_sigma_max]} {
+                sizing::unmet baseline_sigma_max [format "%.2f mV with %s um2 a device" $sigma $area]
+            }
             dict set design offset [dict create area $area stage $stage sigma $sigma]
             sizing::reason design [format "baseline sigma: %.2f mV from the holder's and the buffer's pairs of %s um2 a device with loads of the same area (%.2f mV each, pair constants %.2f and %.2f mV um), against %s mV" \
                 $sigma $area $stage $pfet $nfet [sizing::target $targets baseline_sigma_design]]

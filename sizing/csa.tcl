@@ -153,8 +153,12 @@ proc sizing::choose_pair {designVar} {
         foreach finger $pair_fingers {
             foreach units $pair_units {
                 set w [expr {$finger * 2 * $units}]
-                if {[catch {sizing::pair_terms $design tt 27 $l $w $id $tau} terms]} {
-                    continue
+                # Skip densities outside the table; any other failure stops the sizing
+                if {[catch {sizing::pair_terms $design tt 27 $l $w $id $tau} terms options]} {
+                    if {[dict get $options -errorcode] eq {SIZING range}} {
+                        continue
+                    }
+                    return -options $options $terms
                 }
                 if {[dict get $terms device vgs] > $room} {
                     continue

@@ -64,7 +64,7 @@ proc sizing::device_at {kind corner temp l w id} {
     set low [expr {[dict get [lindex $points 0] id] / $lookup_width}]
     set high [expr {[dict get [lindex $points end] id] / $lookup_width}]
     if {$density < $low * (1 - 1e-9) || $density > $high * (1 + 1e-9)} {
-        return -code error [format "sizing: %s density %.4g A/um at L %s lies outside the table's %.4g to %.4g A/um" \
+        return -code error -errorcode {SIZING range} [format "sizing: %s density %.4g A/um at L %s lies outside the table's %.4g to %.4g A/um" \
             $kind $density $l $low $high]
     }
     set index 0

@@ -176,7 +176,7 @@ proc sizing::shaper_for {design copies} {
     set low [expr {[sizing::target $targets peaking_min] / [lindex $ratios [sizing::extreme $ratios least]]}]
     set high [expr {[sizing::target $targets peaking_max] / [lindex $ratios [sizing::extreme $ratios greatest]]}]
     if {$low >= $high} {
-        sizing::unmet peaking_min [format "the RC corners leave no window: %.4f to %.4f us" $low $high]
+        sizing::unmet {peaking_min peaking_max} [format "the RC corners leave no window for the nominal: %.4f to %.4f us" $low $high]
     }
     set centre [expr {sqrt($low * $high)}]
     set segment [expr {0.5e-6 * $centre / [sizing::target $targets peaking]}]

@@ -52,6 +52,6 @@ proc sizing::target {targets name} {
 }
 
 # Stop the sizing with one line that names the target
-proc sizing::unmet {name message} {
-    return -code error -errorcode [list SIZING $name] "sizing: target $name not met: $message"
+proc sizing::unmet {names message} {
+    return -code error -errorcode [list SIZING {*}$names] "sizing: target [join $names { and }] not met: $message"
 }

@@ -9,11 +9,6 @@ set known_miss {
     "nfet delvto 10 mV reads 10.0 mV within 1 % at W 1 L 0.5"
     "pfet excess noise factor at L 4 um, 0.75 uA lies within 0.7 to 1.4"
     "pfet 400/1 um at 100 uA: 1/f corner 27 kHz within 20 %"
-    "peaking_max just past the RC window stops the sizing"
-    "baseline_sigma_max just below the baseline sigma stops the sizing"
-    "sizing without pfet_g5v0d10v5.txt fails naming it and writes nothing"
-    "sizing with a row cut off in pfet_g5v0d10v5.txt fails naming it and writes nothing"
-    "sizing with a garbled number in pfet_g5v0d10v5.txt fails naming it and writes nothing"
 }
 
 proc report {name ok detail} {

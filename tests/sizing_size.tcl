@@ -67,7 +67,8 @@ proc sized_stops {name target targets} {
     global sized_out
     set result [sized_run $targets $sized_out]
     set message [dict get $result message]
-    set ok [expr {[dict get $result code] == 1 && [dict get $result errorcode] eq [list SIZING $target] &&
+    set ok [expr {[dict get $result code] == 1 && [lindex [dict get $result errorcode] 0] eq "SIZING" &&
+        $target in [lrange [dict get $result errorcode] 1 end] &&
         [string first \n $message] < 0 && [string first $target $message] >= 0 && ![dict get $result written]}]
     if {[dict get $result code] == 0} {
         set message "sizing passed and wrote [file tail $sized_out]"
