@@ -13,8 +13,9 @@ You need Magic 8.3, netgen, ngspice 45, KLayout, tclsh 8.6 and the sky130A kit u
 | `make check-layout` | writes the layout facts of every swept cell and runs the layout checker on them |
 | `make match` | copies the match files that the primitives wrote to `layout/` |
 | `make test-facts` | checks the facts script on cells of known geometry |
-| `make test` | runs the unit tests, the facts tests, the resistor body check, the layout checker, both sign-off runs (`signoff/primitives.toml` and `signoff/channel.toml`) and prints `signoff/pending` |
-| `make -j2 characterise` | writes the device, passive, mismatch, reference and feedback tables under `sizing/data/` (outside CI, see `doc/characterisation.md`) |
+| `make test` | runs the unit tests, the facts tests, the resistor body check, the layout checker, writes the sized parameter file under `build/sizing/`, then both sign-off runs (`signoff/primitives.toml` and `signoff/channel.toml`) and prints `signoff/pending` |
+| `make -j2 characterise` | writes the device, passive, mismatch, reference, feedback and extracted MiM tables under `sizing/data/` (outside CI, see `doc/characterisation.md`) |
+| `make sizing` | sizes the channel from those tables and writes `design/channel_params.spice` (see `doc/sizing.md`) |
 | `make clean` | removes `build/` |
 
 `make test` fails unless the primitives end in `SIGNOFF PASS`. The channel is not built yet, so its run ends in `SIGNOFF OPEN`, with every failure on the pending list. `.ci/run` installs the system packages it needs and calls `make test` with an empty home folder.
@@ -298,9 +299,24 @@ All 41 swept cells pass every rule of the layout checker now in force (centroid,
 
 The hand sizing of the channel reads its figures from the tables under `sizing/data/`, which `make -j2 characterise` writes with the ngspice scripts under `sizing/` at the nine corner points of the specification. `doc/characterisation.md` gives the figures that the sizing needs: gm/Id, white and 1/f noise of both 5 V devices, the MiM and res_xhigh_po corner ratios, the fitted Pelgrom constants, the spread of two self-biased references and the feedback resistance with a fixed and a replica-biased gate. The unit tests rerun one point of each script and compare it with the committed table.
 
+## Channel sizing
+
+`sizing/size.tcl` sizes the whole channel from the characterisation tables and the targets in `sizing/targets.txt`, and `make sizing` writes the result to `design/channel_params.spice`, the parameter file of the channel netlist. Commit that file with any change to the sizing, because `make test` writes the same file under `build/sizing/` and the rebuilt check of `signoff run signoff/channel.toml` fails when the two differ. `doc/sizing.md` gives the chosen values, the ENC budget per term, the current per branch, the gain, peaking and PSRR budgets and the baseline sigma.
+
+| Figure at tt 27 C | Hand sizing | Worst point | Limit |
+|---|---|---|---|
+| ENC at 2 pF, 1 us | 85.3 e- | 97.3 e- (ss 85 C) | 160 e- |
+| Gain | 12.79 uV/e- | 11.16 uV/e- (ss -20 C) | 10 uV/e- |
+| Peaking, PEAK 01, extracted | 0.969 us | 0.713 us (ff 85 C) | 0.7 to 1.3 us |
+| AVDD current | 226.9 uA | 268.9 uA (ff 27 C) | 300 uA |
+| PSRR at 100 kHz | 40.4 dB | 40.3 dB (ss -20 C) | 35 dB |
+| Baseline sigma | 6.42 mV | | 10 mV |
+
+These figures come from `make sizing` at commit RUNCOMMIT. The unit tests check them against ngspice at one point each (see `doc/sizing.md`).
+
 ## Not built yet
 
-The channel is not written yet. `signoff/pending` lists every open sign-off item with its reason, and `doc/design_review.rst` maps each design-review finding to its test or pending row. `doc/runs.md` records the timed runs.
+The channel netlist is not written yet. `signoff/pending` lists every open sign-off item with its reason, and `doc/design_review.rst` maps each design-review finding to its test or pending row. `doc/runs.md` records the timed runs.
 
 | Folder | Contents |
 |---|---|
@@ -308,8 +324,9 @@ The channel is not written yet. `signoff/pending` lists every open sign-off item
 | `layout/` | the sweep and the match files |
 | `scripts/` | Magic build and facts scripts, the netlist reader and the resistor body check |
 | `checker/` | the layout checker |
-| `sizing/` | characterisation scripts, their library and the tables under `data/` |
+| `sizing/` | characterisation scripts, the sizing script, their library, the targets and the tables under `data/` |
+| `design/` | the channel's parameter file, written by `make sizing` |
 | `benches/` | sign-off decks |
 | `signoff/` | configurations, locked limits, pending list |
 | `tests/` | unit tests, `cases/` with the project's own inputs, `faults/` with the planted bugs |
-| `doc/` | the design review table, the characterisation figures and the timed runs |
+| `doc/` | the design review table, the characterisation and sizing figures and the timed runs |
