@@ -185,4 +185,7 @@ source [file join $root tests sizing_devices.tcl]
 puts "MiM extraction"
 source [file join $root tests sizing_extraction.tcl]
 
+puts "sizing against simulation"
+source [file join $root tests sizing_checks.tcl]
+
 exit [summary ""]
