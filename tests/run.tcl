@@ -188,4 +188,7 @@ source [file join $root tests sizing_extraction.tcl]
 puts "hand sizing"
 source [file join $root tests sizing_size.tcl]
 
+puts "sizing against simulation"
+source [file join $root tests sizing_checks.tcl]
+
 exit [summary ""]
