@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC_BATCH := $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)
 SOURCES := $(wildcard lib/arrolay/*.tcl) layout/sweep.tcl scripts/build.tcl
 FACTS_SOURCES := scripts/facts.tcl $(wildcard scripts/facts/*.tcl)
-CHARACTERISE := devices mismatch passives reference feedback extraction
+CHARACTERISE := devices mismatch passives reference feedback filter extraction
 SIZING_SOURCES := $(wildcard sizing/*.tcl) sizing/targets.txt $(wildcard sizing/data/*.txt)
 
 export PDK_ROOT
@@ -25,8 +25,11 @@ build/sweep.stamp: $(SOURCES)
 unit: build/facts.stamp
 	tclsh tests/run.tcl
 
-# Device, mismatch, passive, reference, feedback and extracted MiM tables under sizing/data/, outside CI
+# Device, mismatch, passive, reference, feedback, filter and extracted MiM tables under sizing/data/, outside CI
 characterise: $(CHARACTERISE:%=characterise-%)
+
+# The filter sections run at the feedback replica's current
+characterise-filter: characterise-feedback
 
 characterise-%:
 	tclsh sizing/$*.tcl

@@ -12,28 +12,62 @@ namespace eval sizing {
 
     # Largest step of the integrator gain from its wanted value
     variable gain_step 0.05
+
+    # Filter sections by their replica current, as the filter table's section column
+    variable filter_currents {1 0.1}
 }
 
-# Resistance of a replica-biased subthreshold PMOS section at one point
-proc sizing::section_resistance {design corner temp} {
+# Resistance of the replica-biased feedback PMOS at one point
+proc sizing::feedback_at {design corner temp} {
     return [expr {[dict get $design feedback resistance] * [dict get $design feedback ratios [sizing::point_key $corner $temp]]}]
 }
 
+# Filter section at a level and one point: noise resistance, AC resistance and bypass capacitance
+# Section 1 runs at the feedback replica's current per device, section 2 at a tenth of it
+proc sizing::filter_section {level section corner temp} {
+    variable data
+    variable filter_table
+    if {![info exists filter_table]} {
+        set filter_table [sizing::read_table [file join $data filter.txt]]
+    }
+    set conditions [list corner $corner temp $temp level $level section $section]
+    return [dict create noise [sizing::value $filter_table $conditions r_section] \
+        r [sizing::value $filter_table $conditions r_ac] bypass [sizing::value $filter_table $conditions c_bypass]]
+}
+
+# Both sections of a filter at one point
+proc sizing::filter_sections {design name corner temp} {
+    variable filter_currents
+    set level [sizing::filter_level $design $name]
+    return [lmap section $filter_currents {sizing::filter_section $level $section $corner $temp}]
+}
+
+# Level of a filter's sections
+proc sizing::filter_level {design name} {
+    set targets [dict get $design targets]
+    switch $name {
+        well {return [sizing::target $targets supply]}
+        vref {return [sizing::target $targets input_level]}
+    }
+    return -code error "sizing: filter '$name' is not well or vref"
+}
+
 # Attenuation of a filter of two equal sections at one point, schematic capacitance
-proc sizing::filter_db {design units corner temp} {
+proc sizing::filter_db {design name units corner temp} {
     set frequency [expr {1e3 * [sizing::target [dict get $design targets] psrr_frequency]}]
-    set r [sizing::section_resistance $design $corner $temp]
+    lassign [sizing::filter_sections $design $name $corner $temp] first second
     set c [sizing::group $design $units schematic $corner $temp]
-    return [sizing::ladder_db $frequency $r $c $r $c]
+    return [sizing::ladder_db $frequency [dict get $first r] $c [dict get $second r] $c \
+        [dict get $first bypass] [dict get $second bypass]]
 }
 
 # Least units per section for which every point reaches the attenuation
-proc sizing::filter_units {design required} {
+proc sizing::filter_units {design name required} {
     variable filter_units_to
     for {set units 1} {$units <= $filter_units_to} {incr units} {
         set values {}
         foreach point [sizing::points] {
-            lappend values [sizing::filter_db $design $units {*}$point]
+            lappend values [sizing::filter_db $design $name $units {*}$point]
         }
         set worst [sizing::extreme $values least]
         if {[lindex $values $worst] >= $required} {
@@ -55,12 +89,12 @@ proc sizing::choose_filters {designVar} {
 
     # Well: its share of the CSA output, through the well coupling
     set well_needed [expr {20 * log10([sizing::target $targets well_coupling] / (1e-3 * [sizing::target $targets share_well]))}]
-    lassign [sizing::filter_units $design [expr {max($floor, $well_needed + [sizing::target $targets filter_margin])}]] \
+    lassign [sizing::filter_units $design well [expr {max($floor, $well_needed + [sizing::target $targets filter_margin])}]] \
         well_units well_db well_point
 
     # VREF: its share of the CSA output, through the divider and the noise gain 1 + Ct/Cf
     set vref_needed [expr {20 * log10($divider * (1 + $ct / $cf) / (1e-3 * [sizing::target $targets share_vref]))}]
-    lassign [sizing::filter_units $design [expr {max($floor, $vref_needed + [sizing::target $targets filter_margin])}]] \
+    lassign [sizing::filter_units $design vref [expr {max($floor, $vref_needed + [sizing::target $targets filter_margin])}]] \
         vref_units vref_db vref_point
 
     # Widen the VREF sections until the noise of the last resistor meets its ENC share
@@ -73,15 +107,15 @@ proc sizing::choose_filters {designVar} {
         }
         dict set design filters vref_units $vref_units
     }
-    set vref_db [sizing::filter_db $design $vref_units {*}$vref_point]
+    set vref_db [sizing::filter_db $design vref $vref_units {*}$vref_point]
 
     dict set design filters [dict create well_units $well_units vref_units $vref_units divider $divider]
     sizing::reason design [format "VREF filter noise: %.1f e- at tt 27 C against a share of %s e-" $vref_enc $share]
     foreach name {well vref} {
         set units [set ${name}_units]
-        sizing::reason design [format "%s filter: two sections of the feedback PMOS with its replica and %d units (%.2f pF), %.1f dB at %s (the worst point), against %.1f dB needed and %.0f dB with margin; %.1f dB at tt 27 C" \
+        sizing::reason design [format "%s filter: two sections of the feedback PMOS, each gate from one replica on its input, the second at a tenth of the current, and %d units (%.2f pF), %.1f dB at %s (the worst point), against %.1f dB needed and %.0f dB with margin; %.1f dB at tt 27 C" \
             [string toupper [string map {well vwell} $name]] $units [expr {1e12 * [sizing::group $design $units schematic tt 27]}] \
-            [set ${name}_db] [join [set ${name}_point] " "] [set ${name}_needed] $floor [sizing::filter_db $design $units tt 27]]
+            [set ${name}_db] [join [set ${name}_point] " "] [set ${name}_needed] $floor [sizing::filter_db $design $name $units tt 27]]
     }
 }
 
@@ -89,13 +123,23 @@ proc sizing::choose_filters {designVar} {
 proc sizing::vref_density {design corner temp frequency} {
     set targets [dict get $design targets]
     set kt [sizing::kt $temp]
-    set r [sizing::section_resistance $design $corner $temp]
+    set sections [sizing::filter_sections $design vref $corner $temp]
     set c [sizing::group $design [dict get $design filters vref_units] schematic $corner $temp]
     set total [expr {1e6 * [sizing::target $targets divider_resistance] * [sizing::resistor_ratio $corner $temp]}]
     set divider [dict get $design filters divider]
     set thevenin [expr {$total * $divider * (1 - $divider)}]
-    lassign [sizing::ladder $frequency $r $c $r $c] first second
-    return [expr {4 * $kt * ($thevenin + $r) * [sizing::cabs $first] ** 2 + 4 * $kt * $r * [sizing::cabs $second] ** 2}]
+    lassign $sections one two
+    lassign [sizing::ladder $frequency [dict get $one r] $c [dict get $two r] $c [dict get $one bypass] [dict get $two bypass]] \
+        first second
+
+    # Each section's channel noise 4kT/R across its element, as a series source of 4kT/R |Z|^2
+    set elements {}
+    foreach section $sections {
+        lappend elements [expr {4 * $kt / [dict get $section noise] *
+            [sizing::cabs [sizing::shunted $frequency [dict get $section r] [dict get $section bypass]]] ** 2}]
+    }
+    lassign $elements element_one element_two
+    return [expr {(4 * $kt * $thevenin + $element_one) * [sizing::cabs $first] ** 2 + $element_two * [sizing::cabs $second] ** 2}]
 }
 
 # ENC of the VREF filter at one point, for a peaking time
@@ -174,7 +218,7 @@ proc sizing::enc_terms {design corner temp {leakage 0}} {
     dict set terms load_flicker [sizing::enc_flicker $ct {*}[lindex [dict get $noise load_flicker] 0] $tau]
 
     # Feedback, pole-zero copies and leakage
-    set rf [sizing::section_resistance $design $corner $temp]
+    set rf [sizing::feedback_at $design $corner $temp]
     set cf [sizing::group $design [dict get $design cf_units] extracted $corner $temp]
     set cd [dict get $elements cd]
     set copies [dict get $shaper copies]
@@ -370,7 +414,6 @@ proc sizing::psrr_at {design corner temp} {
     set elements [sizing::shaper_at $design 1 extracted $corner $temp]
     set cf [sizing::group $design [dict get $design cf_units] extracted $corner $temp]
     set ct [dict get $design enc_points [sizing::point_key $corner $temp] ct]
-    set r [sizing::section_resistance $design $corner $temp]
 
     # Shaper transfer from the CSA output and its noise gain
     set input [list [dict get $elements ri] [expr {-1 / ($w * [dict get $elements cd])}]]
@@ -379,10 +422,8 @@ proc sizing::psrr_at {design corner temp} {
     set noise_gain [sizing::cabs [sizing::cadd {1 0} [sizing::cdiv $feedback $input]]]
 
     # CSA output: well, VREF, AVDD to IN and the tail
-    set well_c [sizing::group $design [dict get $design filters well_units] schematic $corner $temp]
-    set vref_c [sizing::group $design [dict get $design filters vref_units] schematic $corner $temp]
-    set well [expr {[sizing::target $targets well_coupling] * [sizing::cabs [lindex [sizing::ladder $frequency $r $well_c $r $well_c] 0]]}]
-    set vref [expr {[dict get $design filters divider] * (1 + $ct / $cf) * [sizing::cabs [lindex [sizing::ladder $frequency $r $vref_c $r $vref_c] 0]]}]
+    set well [expr {[sizing::target $targets well_coupling] * pow(10, -[sizing::filter_db $design well [dict get $design filters well_units] $corner $temp] / 20)}]
+    set vref [expr {[dict get $design filters divider] * (1 + $ct / $cf) * pow(10, -[sizing::filter_db $design vref [dict get $design filters vref_units] $corner $temp] / 20)}]
     set allowed [dict get $design avdd_in]
     set input_c [expr {$allowed / $cf}]
     set tail [expr {1e-3 * [sizing::target $targets share_tail]}]

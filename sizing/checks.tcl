@@ -44,7 +44,9 @@ namespace eval checks {
     variable probe_frequency 1e5
     variable filter_frequency 1e5
     variable supply 3.3
-    variable level_match 0.01
+
+    # The second section's replica draws its current through the first, so VWELL sits below AVDD
+    variable level_drop 0.3
 
     # Keep gmin far below the feedback picoamperes, and resolve them; the transients keep the
     # default abstol and vntol, because tighter ones stall the first time step of the pair decks
@@ -139,7 +141,7 @@ proc checks::detector {design} {
 
 # Pole-zero resistor: the feedback resistance at tt 27 C over the copies
 proc checks::pole_zero {design} {
-    return [expr {[sizing::section_resistance $design tt 27] / [dict get $design shaper copies]}]
+    return [expr {[sizing::feedback_at $design tt 27] / [dict get $design shaper copies]}]
 }
 
 # One device of the pair: its fingers in parallel, because the kit bins on the instance width
@@ -334,7 +336,7 @@ proc checks::shaper_lines {suffix input elements pz} {
 
 proc checks::gain_deck {design} {
     variable transient_options
-    set feedback [sizing::section_resistance $design tt 27]
+    set feedback [sizing::feedback_at $design tt 27]
     set elements [sizing::shaper_at $design 1 extracted tt 27]
     set lines [list "* Conversion gain through the designed shaper, PEAK 01, tt 27 C" {*}[sizing::header tt 27]]
     lappend lines {*}[checks::csa_lines $design $feedback] {*}[checks::shaper_lines "" csa $elements [checks::pole_zero $design]] \
@@ -355,7 +357,7 @@ proc checks::gain_figures {output} {
 
 proc checks::peaking_deck {design codes} {
     variable transient_options
-    set feedback [sizing::section_resistance $design tt 27]
+    set feedback [sizing::feedback_at $design tt 27]
     set cf [sizing::group $design [dict get $design cf_units] schematic tt 27]
     set lines [list "* Peaking of every PEAK code with ideal amplifiers, schematic values, tt 27 C" {*}[sizing::header tt 27]]
 
@@ -388,7 +390,8 @@ proc checks::peaking_figures {output codes} {
 
 # Check 5: VWELL filter
 
-# Two sections of the feedback PMOS with MiM groups; gates from replicas whose sources and wells sit at 3.3 V
+# Two sections of the feedback PMOS with MiM groups, each gate from one replica copy on its input,
+# the second at a tenth of the current per device
 proc checks::filter_deck {design corner temp} {
     variable pfet
     variable mim
@@ -399,14 +402,13 @@ proc checks::filter_deck {design corner temp} {
     set size "l=[dict get $feedback l] w=[dict get $feedback w]"
     set side [dict get $design unit side]
     set units [dict get $design filters well_units]
+    set current [expr {[dict get $feedback current] / [dict get $feedback copies]}]
     set lines [list "* VWELL filter from AVDD, $corner $temp C" {*}[sizing::header $corner $temp]]
-    lappend lines "Vavdd avdd 0 dc $supply ac 1" "Vlevel level 0 $supply"
-    foreach {section from to} {1 avdd middle 2 middle vwell} {
-        lappend lines "Xsection$section $to gate$section $from level $pfet $size" \
-            "Ireplica$section gate$section 0 [dict get $feedback current]"
-        for {set copy 1} {$copy <= [dict get $feedback copies]} {incr copy} {
-            lappend lines "Xreplica${section}_$copy gate$section gate$section level level $pfet $size"
-        }
+    lappend lines "Vavdd avdd 0 dc $supply ac 1"
+    foreach {section from to share} {1 avdd middle 1 2 middle vwell 0.1} {
+        lappend lines "Xsection$section $to gate$section $from $from $pfet $size" \
+            "Xreplica$section gate$section gate$section $from $from $pfet $size" \
+            "Ireplica$section gate$section 0 [expr {$current * $share}]"
         for {set unit 1} {$unit <= $units} {incr unit} {
             lappend lines "Xc${section}_$unit $to 0 $mim w=$side l=$side"
         }
@@ -423,15 +425,15 @@ proc checks::filter_deck {design corner temp} {
 proc checks::filter_figures {output} {
     variable filter_frequency
     variable supply
-    variable level_match
+    variable level_drop
     set figures [sizing::figures $output]
     set frequency [checks::number filter_frequency [sizing::figure $figures filter_frequency]]
     if {abs($frequency - $filter_frequency) > 1e-6 * $filter_frequency} {
         return -code error "checks: the filter was read at $frequency Hz, not $filter_frequency Hz"
     }
     set level [checks::number vwell_dc [sizing::figure $figures vwell_dc]]
-    if {abs($level - $supply) > $level_match} {
-        return -code error "checks: VWELL sits at $level V, not $supply V"
+    if {$level > $supply || $supply - $level > $level_drop} {
+        return -code error "checks: VWELL sits at $level V, not within $level_drop V below $supply V"
     }
     return [dict create attenuation [checks::number attenuation [sizing::figure $figures attenuation]] \
         r_first [checks::number r_first [sizing::figure $figures r_first]] \

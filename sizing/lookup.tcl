@@ -25,8 +25,9 @@ proc sizing::device_table {kind} {
 proc sizing::forget_tables {} {
     variable device_tables
     variable resistor_table
+    variable filter_table
     array unset device_tables
-    unset -nocomplain resistor_table
+    unset -nocomplain resistor_table filter_table
 }
 
 # Figures of a device of width W at drain current id, interpolated in log current density

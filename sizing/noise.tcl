@@ -123,18 +123,27 @@ proc sizing::quadrature {values} {
     return [expr {sqrt($total)}]
 }
 
-# Two RC sections: transfer from the source, and from a noise source in series with the second resistor
-proc sizing::ladder {frequency r1 c1 r2 c2} {
+# Impedance of a resistor with a capacitance across it
+proc sizing::shunted {frequency r bypass} {
+    variable pi
+    return [sizing::cdiv [list $r 0] [list 1 [expr {2 * $pi * $frequency * $r * $bypass}]]]
+}
+
+# Two RC sections: transfer from the source, and from a noise source in series with the second element
+# Each series element is a resistor with an optional capacitance across it
+proc sizing::ladder {frequency r1 c1 r2 c2 {b1 0} {b2 0}} {
     variable pi
     set w [expr {2 * $pi * $frequency}]
-    set first [list 1 [expr {$w * $r1 * $c1}]]
-    set second [list 1 [expr {$w * $r2 * $c2}]]
-    set denominator [sizing::cadd [sizing::cmul $first $second] [list 0 [expr {$w * $r1 * $c2}]]]
+    set z1 [sizing::shunted $frequency $r1 $b1]
+    set z2 [sizing::shunted $frequency $r2 $b2]
+    set first [sizing::cadd {1 0} [sizing::cmul $z1 [list 0 [expr {$w * $c1}]]]]
+    set second [sizing::cadd {1 0} [sizing::cmul $z2 [list 0 [expr {$w * $c2}]]]]
+    set denominator [sizing::cadd [sizing::cmul $first $second] [sizing::cmul $z1 [list 0 [expr {$w * $c2}]]]]
     return [list [sizing::cdiv {1 0} $denominator] [sizing::cdiv $first $denominator]]
 }
 
 # Attenuation in dB of two RC sections at one frequency
-proc sizing::ladder_db {frequency r1 c1 r2 c2} {
-    set transfer [lindex [sizing::ladder $frequency $r1 $c1 $r2 $c2] 0]
+proc sizing::ladder_db {frequency r1 c1 r2 c2 {b1 0} {b2 0}} {
+    set transfer [lindex [sizing::ladder $frequency $r1 $c1 $r2 $c2 $b1 $b2] 0]
     return [expr {-20 * log10([sizing::cabs $transfer])}]
 }

@@ -29,6 +29,8 @@ proc sizing::parameters {design} {
             holder_units $holder_units vwell_units [dict get $filters well_units] vref_units [dict get $filters vref_units]] \
         "Feedback and pole-zero copies" [list fb_w [dict get $feedback w] fb_l [dict get $feedback l] \
             replica_copies [dict get $feedback copies] replica_current [dict get $feedback current] \
+            filter_first_current [expr {[dict get $feedback current] / [dict get $feedback copies]}] \
+            filter_second_current [expr {0.1 * [dict get $feedback current] / [dict get $feedback copies]}] \
             pz_copies [dict get $shaper copies]] \
         "Shaper resistors, one segment of 0.5 us" [list res_w $resistor_width ri_segment [dict get $shaper ri] \
             ri_segment_l [sizing::resistor_length [dict get $shaper ri]] rfb_segment [dict get $shaper rfb] \

@@ -9,8 +9,6 @@ set known_miss {
     "nfet delvto 10 mV reads 10.0 mV within 1 % at W 1 L 0.5"
     "pfet excess noise factor at L 4 um, 0.75 uA lies within 0.7 to 1.4"
     "pfet 400/1 um at 100 uA: 1/f corner 27 kHz within 20 %"
-    "VWELL filter at tt 27 C within 3 dB of the sizing"
-    "VWELL filter at ff 85 C within 3 dB of the sizing"
 }
 
 proc report {name ok detail} {

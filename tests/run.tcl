@@ -185,6 +185,9 @@ source [file join $root tests sizing_devices.tcl]
 puts "MiM extraction"
 source [file join $root tests sizing_extraction.tcl]
 
+puts "filter sections"
+source [file join $root tests sizing_filter.tcl]
+
 puts "hand sizing"
 source [file join $root tests sizing_size.tcl]
 

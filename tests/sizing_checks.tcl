@@ -107,10 +107,10 @@ proc checktest::filter {design} {
             set start [clock milliseconds]
             set folder [string map {- m} "checks_filter_${corner}_$temp"]
             set measured [checks::filter_figures [sizing::run $folder [checks::filter_deck $design $corner $temp]]]
-            set expected [sizing::filter_db $design [dict get $design filters well_units] $corner $temp]
-            puts [format "    %s %s C: %.1f dB from the deck, %.1f dB from the sizing; sections %.3f and %.3f Gohm against %.3f Gohm; %s s" \
+            set expected [sizing::filter_db $design well [dict get $design filters well_units] $corner $temp]
+            puts [format "    %s %s C: %.1f dB from the deck, %.1f dB from the sizing; sections %.3f and %.3f Gohm against %s Gohm; %s s" \
                 $corner $temp [dict get $measured attenuation] $expected [expr {1e-9 * [dict get $measured r_first]}] \
-                [expr {1e-9 * [dict get $measured r_second]}] [expr {1e-9 * [sizing::section_resistance $design $corner $temp]}] \
+                [expr {1e-9 * [dict get $measured r_second]}] [join [lmap section [sizing::filter_sections $design well $corner $temp] {format %.3f [expr {1e-9 * [dict get $section noise]}]}] " and "] \
                 [checktest::seconds $start]]
             checks::filter_compare [dict get $measured attenuation] $expected
         }
@@ -222,8 +222,12 @@ proc checktest::readers {design} {
         {checks::filter_figures [checktest::edited checks_filter.out attenuation ""]}
     checktest::refused "filter output with a garbled attenuation refused" "*attenuation*" \
         {checks::filter_figures [checktest::edited checks_filter.out attenuation 75.4dB]}
-    checktest::refused "filter output with VWELL at 3.2 V refused" "*VWELL sits at 3.2 V*" \
-        {checks::filter_figures [checktest::edited checks_filter.out vwell_dc 3.2]}
+    checktest::refused "filter output with VWELL at 2.99 V refused" "*VWELL sits at 2.99 V*" \
+        {checks::filter_figures [checktest::edited checks_filter.out vwell_dc 2.99]}
+    checktest::refused "filter output with VWELL above AVDD refused" "*VWELL sits at 3.31 V*" \
+        {checks::filter_figures [checktest::edited checks_filter.out vwell_dc 3.31]}
+    checktest::runs "filter output with VWELL at 3.01 V read" \
+        {checks::filter_figures [checktest::edited checks_filter.out vwell_dc 3.01]}
     checktest::refused "filter output read at 10 kHz refused" "*read at 10000.0 Hz*" \
         {checks::filter_figures [checktest::edited checks_filter.out filter_frequency 10000.0]}
 
