@@ -46,8 +46,12 @@ Channel and flow
        (``sizing/data/reference.txt``): the beta multiplier spans 0.586 to
        1.861 of its tt 27 C current, which gives a nominal of 145.1 uA, and
        a threshold-referenced source spans 0.860 to 1.186, which gives
-       227.6 uA. The supply row is not built yet
-       (``channel:spec:avdd_current*``).
+       227.6 uA. The sizing takes the threshold-referenced source and gives
+       every branch at all nine points from its ratios, 268.9 uA at most
+       (``make sizing``, ``doc/sizing.md``). The unit test
+       "avdd_current_max just below the branches and the least tail stops
+       the command line" holds the budget to the limit. The supply row is
+       not built yet (``channel:spec:avdd_current*``).
    * - R3
      - The self-biased reference does not start at ss, cold
      - serious
@@ -60,8 +64,13 @@ Channel and flow
      - serious
      - The CSA is a telescopic cascode with an open-loop gain of 3000 or
        more, and the remaining loss is carried in the gain budget.
-     - Not built yet (``channel:spec:gain*``, with the predicted gain in
-       ``sizing:csa``).
+     - The sizing's A0 of 4819 to 6940 from the device tables and its gain
+       budget with the loop loss (``doc/sizing.md``). The unit test "gain
+       through the designed shaper at tt 27 C within 5 % of the sizing"
+       compares the predicted gain with a charge step through the sized
+       shaper, and "open-loop gain of the CSA at tt 27 C within 30 % of
+       the sizing" checks A0 on the kit devices. The gain row is not built
+       yet (``channel:spec:gain*``).
    * - R5
      - Unbalanced ratios and odd finger counts can never pass the checker
      - serious
@@ -179,29 +188,42 @@ Channel and flow
      - A baseline holder senses OUT and sinks the DC current of the pole-zero
        copies at the CR node, with a loop at least 100 times slower than the
        longest peaking time.
-     - Not built yet (``channel:spec:leak*``).
+     - The sizing's holder gives 400 us at PEAK 11, ff -20 C, its fastest
+       loop, and takes the 22 nA of the 22 pole-zero copies
+       (``doc/sizing.md``). The leak_baseline row is not built yet
+       (``channel:spec:leak*``).
    * - R18
      - The PSRR budget gives the whole row to the CSA
      - serious
      - The design target is 38 dB, split into shares for the CSA output, the
        shaper amplifier, the CR node and the buffer. The shaper's input stage
        sits on a filtered node.
-     - Not built yet (``channel:spec:psrr*``, with a sizing test for each
-       share in ``sizing:csa``).
+     - The sizing's shares at OUT sum to 40.2 dB at tt 27 C and 40.1 dB at
+       the least point, with 0.05 fF allowed from AVDD to IN
+       (``doc/sizing.md``). The unit test "psrr_min just above the least
+       PSRR stops the sizing" holds the sum to the limit. The comparison of
+       each stage's share with an AC run belongs to the psrr bench
+       (``channel:spec:psrr*``).
    * - R19
      - The shaper's DC gain multiplies its own offset
      - serious
      - The baseline holder sets OUT at unity gain, and the holder, the buffer
        and the reference are designed for a baseline sigma of 7 mV.
-     - Not built yet (``channel:spec:baseline_sigma*`` and ``study:mc500``,
-       with the hand estimate in ``sizing:mismatch``).
+     - The hand figure of 6.42 mV from the fitted pair constants
+       (``doc/sizing.md``), held by the unit tests "baseline_sigma_design
+       below the smallest reachable sigma stops the sizing" and
+       "baseline_sigma_max just below the baseline sigma stops the sizing".
+       The row is not built yet (``channel:spec:baseline_sigma*`` and
+       ``study:mc500``).
    * - R20
      - ENC with leakage is understated, and ``.noise`` would hide it
      - serious
      - ENC against leakage counts the shot noise of both the strip and the
        feedback PMOS, and is taken from the spread study with explicit 2qI
        trnoise sources.
-     - Not built yet (``study:spread``, at 0 and 1 nA).
+     - The hand figure with both shot terms, 174.1 e- at tt 27 C with
+       1 nA (``doc/sizing.md``). The spread study is not built yet
+       (``study:spread``, at 0 and 1 nA).
    * - R27
      - Sign-off bookkeeping turns CI red or hides a comparison
      - serious
@@ -209,8 +231,12 @@ Channel and flow
        layout, its drc, lvs, pex and lef rows leave the pending list, and
        the rows ``layout:channel`` and ``views:lef`` name what is missing.
        The layout's item puts the four rows back.
-     - Not built yet (``layout:channel``, ``views:lef`` and
-       ``channel:rebuilt``).
+     - The rebuilt item of ``signoff run signoff/channel.toml`` compares
+       ``design/channel_params.spice`` with the copy that ``make test``
+       builds, and failed on a copy of the project whose committed file had
+       one line changed (``pz_copies`` 22 to 24, ``signoff run --only
+       rebuilt`` at 02813a3). The LEF's entry waits for the views
+       (``views:lef``), and the layout's rows wait for ``layout:channel``.
    * - R28
      - The peaking window cannot hold on both the schematic and the
        extracted netlist
@@ -219,15 +245,23 @@ Channel and flow
        schematic peaking item that misses only by the extraction ratio stays
        pending with that reason, and a sizing test holds the schematic
        peaking to the sizing's schematic figure.
-     - Not built yet (``channel:spec:peaking*`` and ``sizing:csa``).
+     - The sizing puts the capacitors on the extracted MiM unit and gives
+       each code's peaking on both views, 0.969 us extracted and 0.910 us
+       on the schematic for PEAK 01 at tt 27 C (``doc/sizing.md``). The unit
+       tests "PEAK code 0 peaking at tt 27 C within 3 % of the sizing's
+       schematic figure" and its three siblings hold the schematic figure
+       against a transient. The rows are not built yet
+       (``channel:spec:peaking*``).
    * - R29
      - The PSRR shares could not close
      - serious
      - The VWELL filter has two sections and gives 80 dB at 100 kHz at
        every corner, ff with low R and C at 85 C included. AVDD to IN is
        held to 0.05 fF.
-     - Not built yet (``sizing:csa``, with the filter test at tt 27 C and
-       ff 85 C, and ``channel:spec:psrr*``).
+     - The unit tests "VWELL filter at tt 27 C within 3 dB of the sizing"
+       and "VWELL filter at ff 85 C within 3 dB of the sizing", on kit
+       devices, read 90.7 and 86.5 dB against the sizing's 90.7 and
+       86.4 dB. The psrr row is not built yet (``channel:spec:psrr*``).
    * - R30
      - A per-stage PSRR check from magnitudes cannot find a share on the
        wrong stage
@@ -235,8 +269,8 @@ Channel and flow
      - Each stage's own share is its complex AVDD gain less its complex
        transfer times the upstream node's AVDD gain, from an AC run in the
        same deck.
-     - Not built yet (``sizing:csa``, with a doubled share on each stage in
-       turn).
+     - Not built yet (``channel:spec:psrr*``, with a doubled share on each
+       stage in turn).
    * - R31
      - MASK opens the baseline holder's loop
      - serious
@@ -303,8 +337,11 @@ Primitives and layout checker
        the common bottom plate, with about 70 fF to the substrate in that
        cell, must sit on the node that can carry it.
      - The unit test "cap Cf of caparray_w10_l10_r3_c3_Cf4_Cinj1_d1 within
-       15 % of the hand figure", which prints both figures. The channel's
-       use of it is not built yet (``channel:spec:gain*``).
+       15 % of the hand figure", which prints both figures. The sizing
+       reads the extracted unit from ``sizing/data/mim_extracted.txt``
+       (``make characterise-extraction``), whose rerun of that array the
+       MiM extraction tests compare with the committed rows. The channel's
+       gain row is not built yet (``channel:spec:gain*``).
    * - R25
      - LVS does not compare resistor bodies or their substrate terminal
      - serious
@@ -507,7 +544,9 @@ Device characterisation
      - The gate sits at -44 mV for the fixed gate and the replica alike. At
        1.5 V it would sit at +0.32 V with the same corner ratios, so the
        sizing chooses the CSA input level with this in view.
-     - Not built yet (``sizing:csa``).
+     - The sizing holds IN and VREF at 1.5 V (``input_level`` in
+       ``sizing/targets.txt``). The feedback gate at 1.5 V is not simulated
+       yet (``channel:spec:leak*``).
    * - R48
      - An ngspice error line never failed a characterisation run
      - minor
@@ -526,6 +565,73 @@ Device characterisation
      - The listed misses "pfet delvto 10 mV reads -10.0 mV within 1 % at
        W 1 L 0.5" and "nfet delvto 10 mV reads 10.0 mV within 1 % at W 1
        L 0.5".
+
+Channel sizing
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 8 36 30
+
+   * - Label
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - R50
+     - A filter sized as a pure RC ladder reads 15 to 19 dB better than the
+       kit devices
+     - serious
+     - The subthreshold PMOS carries about 5 to 7 fF from input to output,
+       and at the filter's own level with its body on its source its
+       resistance differs from the feedback table's. ``sizing/filter.tcl``
+       measures both per section, and the sizing adds the bypass to each
+       section. A second replica fed through the first section would
+       saturate it, so each section has its own replica on its input and
+       the second runs at a tenth of the current.
+     - The unit tests "VWELL filter at tt 27 C within 3 dB of the sizing"
+       and "VWELL filter at ff 85 C within 3 dB of the sizing", listed as
+       misses at e9d3944 (79.3 and 75.4 dB against 94.9 and 94.2 dB), and
+       the filter section tests against ``sizing/data/filter.txt``.
+   * - R51
+     - A damaged device table stopped the sizing as an unmet ENC
+     - minor
+     - The pair search skipped every candidate whose lookup failed, so a
+       missing table read as no pair fitting the current. It now skips only
+       densities outside the table.
+     - The unit tests "sizing without pfet_g5v0d10v5.txt fails naming it
+       and writes nothing" and its cut-off and garbled siblings.
+   * - R52
+     - The sizing never checked the baseline sigma against its limit
+     - minor
+     - The offset choice stops when the designed sigma exceeds
+       ``baseline_sigma_max``.
+     - The unit test "baseline_sigma_max just below the baseline sigma
+       stops the sizing".
+   * - R53
+     - The CR network loads the CSA output
+     - serious
+     - Without a buffer, the CSA's output resistance of 3.7 Mohm meets Ri of
+       445 kohm and the gain reads 2 % low in a check deck. The channel
+       netlist must buffer the CSA output or carry the loss in the gain
+       budget.
+     - Not built yet (``channel:spec:gain*``).
+   * - R54
+     - The shaper turns the CSA's rising step into a falling pulse
+     - serious
+     - The integrator inverts, and OUT must be positive-going from the
+       baseline. The channel netlist needs a second inversion, whose noise
+       and PSRR share the sizing does not carry yet.
+     - Not built yet (``channel:spec:gain*``).
+   * - R55
+     - The n-well leakage on VWELL must pass through picoampere filter
+       sections
+     - serious
+     - The second section saturates near 3 pA, so a well that leaks more
+       pulls VWELL down at 85 C. The schematic holds no well diode, so the
+       layout's extraction must show the leakage, or the filter must carry
+       it in a bypass that keeps its attenuation.
+     - Not built yet (``layout:channel`` and ``channel:spec:psrr*``).
 
 When a pending row is met and leaves ``signoff/pending``, you should replace
 its name in this table with the test or run that now covers the finding.

@@ -14,7 +14,7 @@ You need Magic 8.3, netgen, ngspice 45, KLayout, tclsh 8.6 and the sky130A kit u
 | `make match` | copies the match files that the primitives wrote to `layout/` |
 | `make test-facts` | checks the facts script on cells of known geometry |
 | `make test` | runs the unit tests, the facts tests, the resistor body check, the layout checker, writes the sized parameter file under `build/sizing/`, then both sign-off runs (`signoff/primitives.toml` and `signoff/channel.toml`) and prints `signoff/pending` |
-| `make -j2 characterise` | writes the device, passive, mismatch, reference, feedback and extracted MiM tables under `sizing/data/` (outside CI, see `doc/characterisation.md`) |
+| `make -j2 characterise` | writes the device, passive, mismatch, reference, feedback, filter and extracted MiM tables under `sizing/data/` (outside CI, see `doc/characterisation.md`) |
 | `make sizing` | sizes the channel from those tables and writes `design/channel_params.spice` (see `doc/sizing.md`) |
 | `make clean` | removes `build/` |
 
@@ -305,11 +305,11 @@ The hand sizing of the channel reads its figures from the tables under `sizing/d
 
 | Figure at tt 27 C | Hand sizing | Worst point | Limit |
 |---|---|---|---|
-| ENC at 2 pF, 1 us | 85.3 e- | 97.3 e- (ss 85 C) | 160 e- |
+| ENC at 2 pF, 1 us | 84.8 e- | 96.9 e- (ss 85 C) | 160 e- |
 | Gain | 12.79 uV/e- | 11.16 uV/e- (ss -20 C) | 10 uV/e- |
 | Peaking, PEAK 01, extracted | 0.969 us | 0.713 us (ff 85 C) | 0.7 to 1.3 us |
 | AVDD current | 226.9 uA | 268.9 uA (ff 27 C) | 300 uA |
-| PSRR at 100 kHz | 40.4 dB | 40.3 dB (ss -20 C) | 35 dB |
+| PSRR at 100 kHz | 40.2 dB | 40.1 dB (tt 85 C) | 35 dB |
 | Baseline sigma | 6.42 mV | | 10 mV |
 
 These figures come from `make sizing` at commit RUNCOMMIT. The unit tests check them against ngspice at one point each (see `doc/sizing.md`).

@@ -2,7 +2,7 @@
 
 The hand sizing of the channel reads its device, passive, mismatch, reference and feedback figures from tables under `sizing/data/`. Each table is written by an ngspice script under `sizing/`, and its header names that script. The scripts use the kit's continuous models at the nine corner points of the specification: tt with nominal R and C, ss with high R and C, and ff with low R and C, each at -20, 27 and 85 C.
 
-Run `make -j2 characterise` to write every table again. It runs the five scripts as separate targets, each with one ngspice thread and one run folder per deck under `build/sizing/`, and took 170 s on two cores (`doc/runs.md`). CI doesn't run it. Instead, the unit tests run one point of each script and compare the result with the committed table: the tt 27 C decks of the pfet, the passives, both references and the feedback device, and the pfet mismatch deck of 8 um2 with its seed.
+Run `make -j2 characterise` to write every table again. It runs the scripts as separate targets, each with one ngspice thread and one run folder per deck under `build/sizing/`. The first five took 170 s on two cores (`doc/runs.md`), and the filter and extraction scripts add a few seconds. CI doesn't run it. Instead, the unit tests run one point of each script and compare the result with the committed table: the tt 27 C decks of the pfet, the passives, both references, the feedback device and the filter sections, the pfet mismatch deck of 8 um2 with its seed, and the extraction of one MiM array.
 
 | Script | Tables | What it sweeps |
 |---|---|---|
@@ -11,6 +11,8 @@ Run `make -j2 characterise` to write every table again. It runs the five scripts
 | `sizing/mismatch.tcl` | `mismatch.txt`, `pelgrom.txt` | 200 fixed-seed pairs at each of six gate areas per device, tt 27 C |
 | `sizing/reference.tcl` | `reference.txt` | two self-biased references with start-up, nine corner points |
 | `sizing/feedback.tcl` | `feedback.txt` | the subthreshold feedback PMOS with a fixed gate and with a replica-biased gate, nine corner points |
+| `sizing/filter.tcl` | `filter.txt` | the filter section at 3.3 and 1.5 V and two replica currents, nine corner points |
+| `sizing/extraction.tcl` | `mim_groups.txt`, `mim_extracted.txt` | every MiM group of the swept arrays, written and extracted, tt 27 C |
 
 Every figure below comes from the tables that `make -j2 characterise` wrote at commit 0760c73, the run listed in `doc/runs.md`, which gave every committed table again byte for byte. Where a figure comes from a unit test, the test is named.
 
@@ -57,6 +59,19 @@ The budgets need the ratios of the corners to tt 27 C. The table gives them for 
 | ff, low R and C | 0.873 | 0.850 | 0.742 | 0.728 to 0.750 |
 
 Temperature moves each ratio by less than 0.05 %. The gain budget takes the MiM ratios (Cf sets the gain), and the peaking-time budget takes the RC ratios. For a peaking time of 0.7 to 1.3 us at every corner, the nominal must lie between 0.943 and 0.995 us for the 10 x 10 um MiM with the 1.41 um resistor, or between 0.962 and 0.978 us for every pair measured.
+
+## Filter sections
+
+The VWELL and VREF filters are built from the feedback PMOS (W 1 um, L 10 um) with its body on its input, and each section's gate comes from one diode-connected copy whose source is on the same input. `sizing/filter.tcl` holds a section's output 1 mV below its input, puts 1 V of AC on the input, and reads the admittance into the output at 100 kHz. The first section runs at the feedback replica's current per device (32.2 pA) and the second at a tenth of it. At VDS exactly zero the charge model's derivatives flipped between runs, so the output is held 1 mV below the input.
+
+| Section at tt 27 C | Current | 1/gds | AC resistance | Bypass capacitance |
+|---|---|---|---|---|
+| first | 32.2 pA | 0.864 Gohm | 0.833 Gohm | 6.20 fF |
+| second | 3.22 pA | 8.52 Gohm | 8.31 Gohm | 4.87 fF |
+
+Both levels give the same figures, because the body follows the section's input. The first section reads 0.86 of the feedback device's 1 Gohm, which sits 2.1 V below its well. Over the nine points the first section spans 0.78 to 0.97 Gohm, and its resistance rises with temperature, as the replica holds its current. The bypass capacitance limits a section with 1 pF to about 43 dB at 100 kHz, whatever its resistance.
+
+The figures come from `sizing/filter.tcl` at commit 7cfa3d1, which took 1.2 s on one core and gave the table again byte for byte on a second run. The unit tests rerun the tt 27 C deck against the table.
 
 ## Extracted MiM unit
 

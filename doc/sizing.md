@@ -9,7 +9,7 @@ make sizing
 This prints one `size:` line per choice and the tables below, and writes `design/channel_params.spice`. `make test` writes the same file under `build/sizing/`, and the rebuilt check of `signoff run signoff/channel.toml` fails when the two differ, so commit the parameter file whenever the sizing changes. A target that cannot be met stops the script with one line that names it, for example:
 
 ```
-sizing: target enc_max not met: 97.3 e- at ss 85
+sizing: target enc_max not met: 96.9 e- at ss 85
 ```
 
 A missing, cut-off or garbled table stops it the same way, and no parameter file is written.
@@ -18,7 +18,7 @@ Every figure in this guide comes from `make sizing` at commit RUNCOMMIT, which w
 
 ## Targets
 
-The limits of the specification in `sizing/targets.txt` (ENC 160 e-, gain 10 uV/e-, peaking 0.7 to 1.3 us, AVDD current 300 uA, PSRR 35 dB, baseline sigma 10 mV) are held equal to the locked `signoff/channel.limits.toml` by the unit test "sizing/targets.txt enc_max equals enc in signoff/channel.limits.toml" and its six siblings. The design targets sit beside them.
+The limits of the specification in `sizing/targets.txt` (ENC 160 e-, gain 10 uV/e-, peaking 0.7 to 1.3 us, AVDD current 300 uA, PSRR 35 dB, baseline sigma 10 mV) are held equal to the locked `signoff/channel.limits.toml` by the unit test "limit enc_max equals the specification" and its six siblings. The design targets sit beside them.
 
 | Target | Value | Use |
 |---|---|---|
@@ -53,9 +53,15 @@ The pair's series noise is twice one device's density, because both gates carry 
 | Shaper resistors | res_xhigh_po W 0.35 um, one 0.5 us segment of 222.4 kohm (Ri, 30.2 um long) and 4.85 Mohm (Rfb, 657 um long) | PEAK code k puts k + 1 segments of each in series, so both time constants scale together |
 | Baseline holder | 10 pF, OTA of 0.35 nA tail, sink on 2 Mohm | time constant of 400 us at PEAK 11, ff -20 C, the fastest loop, twice the 200 us minimum (R17) |
 | Buffer | 12 uA | 5 uA of slewing at 1 V/us into 5 pF and 1.36 uA into 1 Mohm, over the least reference ratio 0.860, plus 50 % |
-| VWELL filter | two sections of the feedback PMOS with 4 units each | 90.6 dB at 100 kHz at ff -20 C, the worst point (R29) |
-| VREF filter | two sections of the feedback PMOS with 72 units each | 140.9 dB at ff -20 C, sized by its own ENC share of 10 e- |
+| VWELL filter | two sections of the feedback PMOS with 11 units each | 86.4 dB at 100 kHz at ff 85 C, the worst point, against 80 dB and 6 dB of margin (R29) |
+| VREF filter | two sections of the feedback PMOS with 56 units each | 114.5 dB at ff 85 C, for its share of 0.05 mV/V at the CSA output through the noise gain of 28.6 |
 | Holder and buffer pairs | 20 um2 a device | baseline sigma of 6.42 mV |
+
+## Filters
+
+VWELL and VREF each pass through two sections of the feedback PMOS (W 1 um, L 10 um) with a MiM group from each section's output to AVSS. Each section's body sits on its input, and its gate comes from one diode-connected copy whose source is on the same input, so the gate follows the ripple of that input. The second section's replica draws its current through the first section, whose subthreshold current saturates near a quarter of the feedback replica's 128.9 pA. The second replica therefore runs at a tenth of the first one's current, and the second section has about ten times its resistance (8.5 Gohm against 0.86 Gohm at tt 27 C).
+
+The sections' figures come from `sizing/data/filter.txt`, which `sizing/filter.tcl` writes at the 3.3 V and 1.5 V levels. Besides its resistance, each section carries about 5 to 7 fF of capacitance from input to output, which limits a section of 1 pF to about 43 dB, so the sizing adds it to each section of the ladder. At commit e9d3944, four units a section sized on the resistance alone gave 94.2 dB at ff 85 C in the sizing and 75.4 dB in an AC run of the kit devices.
 
 ## ENC budget
 
@@ -74,12 +80,12 @@ ENC in e- rms at 2 pF, PEAK 01, with the currents of each point. The last column
 | CR resistor Ri | 52.3 | 51.5 | 53.1 | 52.3 |
 | Integrator resistor Rfb | 15.8 | 15.5 | 16.0 | 15.8 |
 | Shaper amplifier | 9.7 | 9.2 | 10.4 | 9.7 |
-| VREF filter | 9.8 | 9.4 | 10.2 | 9.8 |
-| Total | 85.3 | 77.7 | 96.6 | 174.3 |
+| VREF filter | 4.3 | 4.1 | 4.5 | 4.3 |
+| Total | 84.8 | 77.3 | 96.2 | 174.1 |
 
-The greatest ENC over the nine points is 97.3 e- at ss 85 C, under the limit of 160 e-. The CR resistor is the largest term after the pair: its noise is kT/Cd referred through Cf/Cd, so only a larger Cd, and with it more pole-zero copies, lowers it.
+The greatest ENC over the nine points is 96.9 e- at ss 85 C, under the limit of 160 e-. The CR resistor is the largest term after the pair: its noise is kT/Cd referred through Cf/Cd, so only a larger Cd, and with it more pole-zero copies, lowers it.
 
-With 1 nA of leakage the feedback PMOS and the strip each add a shot term of 2qI, which gives 174.3 e- at tt 27 C (R20). This is a hand figure. `.noise` gives the feedback device only part of 2qI, so the datasheet's ENC against leakage will come from the spread study.
+With 1 nA of leakage the feedback PMOS and the strip each add a shot term of 2qI, which gives 174.1 e- at tt 27 C (R20). This is a hand figure. `.noise` gives the feedback device only part of 2qI, so the datasheet's ENC against leakage will come from the spread study.
 
 ## Currents
 
@@ -128,17 +134,33 @@ AVDD ripple at OUT at 100 kHz, summed in magnitude so that no share can cancel a
 
 | Share at OUT, mV/V | tt 27 C | ss -20 C | ff 85 C |
 |---|---|---|---|
-| CSA output | 6.50 | 6.44 | 6.12 |
+| CSA output | 6.74 | 6.53 | 6.55 |
 | Shaper amplifier, 0.15 mV/V at its input | 1.60 | 1.75 | 1.35 |
 | AVDD to the CR node, 0.1 fF | 0.44 | 0.42 | 0.43 |
 | Buffer | 1.00 | 1.00 | 1.00 |
-| PSRR | 40.4 dB | 40.3 dB | 41.0 dB |
+| PSRR | 40.2 dB | 40.3 dB | 40.6 dB |
 
-The CSA's share of 0.8 mV/V at its output holds 0.15 mV/V for the tail and loads, 0.05 mV/V for VREF and 0.1 mV/V for the well, which leaves 0.05 fF from AVDD to IN. The filters give far less than their shares: 0.016 mV/V through the well and 0.0007 mV/V through VREF at tt 27 C. The least PSRR is 40.3 dB at ss -20 C.
+The CSA's share of 0.8 mV/V at its output holds 0.15 mV/V for the tail and loads, 0.05 mV/V for VREF and 0.1 mV/V for the well, which leaves 0.05 fF from AVDD to IN. The filters give less than their shares: 0.027 mV/V through the well and 0.015 mV/V through VREF at tt 27 C. The least PSRR is 40.1 dB at tt 85 C.
 
 ## Baseline sigma
 
 The baseline holder sets OUT at unity gain, so the baseline sigma is that of the holder's input pair and the buffer's, each with its mirror load (R19). With 20 um2 a device and the fitted pair constants of 17.09 mV um (pfet) and 10.97 mV um (nfet), each stage gives 4.54 mV and the two give 6.42 mV, under the 7 mV design and the 10 mV limit.
+
+## Checks against simulation
+
+The unit tests check one point of each kind of figure against ngspice on the kit, at tt 27 C unless stated. The check decks may use ideal elements, because they check the sizing and not the channel. The figures below come from the unit run of RUNCHECKS.
+
+| Check | Simulation | Sizing | Tolerance |
+|---|---|---|---|
+| Input device (W 1280 um, L 0.5 um, 88 uA): gm | 1.624 mS | 1.638 mS | 10 % |
+| Input device: white density | 1.895 nV/rtHz | 1.885 nV/rtHz | 10 % |
+| Series ENC of the pair with Cf and 2 pF through an ideal 1 us CR-RC | 54.9 e- | 51.4 e- | 20 % |
+| Gain of a charge step through the designed shaper with ideal amplifiers | 12.786 uV/e- | 12.789 uV/e- | 5 % |
+| Peaking on the schematic, PEAK 00, 01, 10, 11 | 0.4555, 0.9095, 1.3615, 1.8105 us | 0.4559, 0.9096, 1.3611, 1.8105 us | 3 % |
+| VWELL filter at 100 kHz, tt 27 C | 90.7 dB | 90.7 dB | 3 dB |
+| VWELL filter at 100 kHz, ff 85 C | 86.5 dB | 86.4 dB | 3 dB |
+
+The series ENC deck reads 0.758 pF of the pair's capacitance at IN, against 0.610 pF (half of Cgg) in the sizing, which accounts for most of its 6.8 %. A comparison with twice, half, root 2 times and over root 2 the sizing's figure is refused. Because the pair runs near weak inversion, the device check would move by only 4 % (gm) and 7 % (white density) if the table were read at half the width, so it checks the table's interpolation, not the choice of width.
 
 ## What the hand figures leave out
 
@@ -148,3 +170,6 @@ The baseline holder sets OUT at unity gain, so the baseline sigma is that of the
 - Mismatch of the baseline reference, because the tables hold no resistor mismatch.
 - The feedback table was measured at a 1.2 V level, and the channel runs its IN at 1.5 V. The replica sets the resistance from its current, so the netlist must confirm the figure at 1.5 V.
 - The 0.35 nA OTA current of the holder needs a current source of its own, like the replica's 128.9 pA.
+- The leakage of the n-well on VWELL, which must pass through both filter sections. The second section carries at most a few picoamperes, so a well that leaks more pulls VWELL down.
+- The loading of the CSA output by the CR network. Without a buffer between them, the CSA's output resistance (A0 over gm, 3.7 Mohm) meets 445 kohm of Ri, and a check deck read the gain 2 % low.
+- The sign of the pulse. The integrator inverts, so the CSA's rising step gives a falling pulse, and the channel needs a second inversion to make OUT positive-going.
