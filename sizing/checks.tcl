@@ -1,9 +1,11 @@
 # Sizing checks against simulation
 
 source [file join [file dirname [file normalize [info script]]] size.tcl]
+source [file join [file dirname [file normalize [info script]]] feedback.tcl]
 
 namespace eval checks {
     variable pfet sky130_fd_pr__pfet_g5v0d10v5
+    variable nfet sky130_fd_pr__nfet_g5v0d10v5
     variable mim sky130_fd_pr__cap_mim_m3_1
 
     # Tolerances: relative, and in dB for the filter
@@ -12,6 +14,8 @@ namespace eval checks {
     variable gain_tolerance 0.05
     variable peaking_tolerance 0.03
     variable filter_tolerance 3.0
+    variable open_loop_tolerance 0.30
+    variable feedback_noise_tolerance 0.25
 
     # Input device bias and the frequency of its white density
     variable drain 1.0
@@ -48,6 +52,24 @@ namespace eval checks {
     # The second section's replica draws its current through the first, so VWELL sits below AVDD
     variable level_drop 0.3
 
+    # The pair's source leaves about 2.2 V above the load resistors for four devices, so none can
+    # sit at the tables' 1 V; the PMOS cascode takes what the pair, NMOS cascode and load leave
+    variable pair_vds 0.5
+    variable nmos_cascode_vds 0.3
+    variable load_vds 0.5
+
+    # Passes that move the bias gates onto those levels, and the saturation margin over vdsat in V
+    variable bias_passes 12
+    variable saturation_margin 0.1
+
+    # Open-loop gain frequency, and the inductor that holds OUT at the mirror's level only at DC
+    variable gain_frequency 10
+    variable hold_inductance 1e12
+
+    # Band of the feedback noise
+    variable noise_low 10e3
+    variable noise_high 100e3
+
     # Keep gmin far below the feedback picoamperes, and resolve them; the transients keep the
     # default abstol and vntol, because tighter ones stall the first time step of the pair decks
     variable options ".option reltol=1e-6 abstol=1e-18 vntol=1e-10 gmin=1e-15"
@@ -65,16 +87,16 @@ proc checks::number {name value} {
     return $value
 }
 
-# Relative distance of a figure from the sizing's, refused past the tolerance
-proc checks::relative {name measured expected tolerance} {
+# Relative distance of a figure from the sizing's or another expected one, refused past the tolerance
+proc checks::relative {name measured expected tolerance {reference "the sizing's"}} {
     checks::number "$name from simulation" $measured
     checks::number "$name from the sizing" $expected
     if {$expected == 0} {
         return -code error "checks: $name from the sizing is 0"
     }
     set distance [expr {abs($measured - $expected) / abs($expected)}]
-    set detail [format "%s %.5g against the sizing's %.5g, %.2f %% off, tolerance %.3g %%" \
-        $name $measured $expected [expr {100 * $distance}] [expr {100 * $tolerance}]]
+    set detail [format "%s %.5g against %s %.5g, %.2f %% off, tolerance %.3g %%" \
+        $name $measured $reference $expected [expr {100 * $distance}] [expr {100 * $tolerance}]]
     if {$distance > $tolerance} {
         return -code error "checks: $detail"
     }
@@ -108,6 +130,26 @@ proc checks::gain_compare {measured expected} {
 proc checks::peaking_compare {measured expected} {
     variable peaking_tolerance
     return [checks::relative "peaking, s" $measured $expected $peaking_tolerance]
+}
+
+proc checks::open_loop_compare {measured expected} {
+    variable open_loop_tolerance
+    return [checks::relative "open-loop gain" $measured $expected $open_loop_tolerance]
+}
+
+proc checks::feedback_noise_compare {measured expected {reference "the sizing's"}} {
+    variable feedback_noise_tolerance
+    variable noise_low
+    variable noise_high
+    set details {}
+    foreach {end frequency} [list low $noise_low high $noise_high] {
+        if {![dict exists $measured $end]} {
+            return -code error "checks: feedback noise at the $end end of the band is missing"
+        }
+        lappend details [checks::relative [format "noise at %g kHz, A^2/Hz" [expr {$frequency / 1e3}]] \
+            [dict get $measured $end] $expected $feedback_noise_tolerance $reference]
+    }
+    return [join $details "; "]
 }
 
 proc checks::filter_compare {measured expected} {
@@ -145,10 +187,13 @@ proc checks::pole_zero {design} {
 }
 
 # One device of the pair: its fingers in parallel, because the kit bins on the instance width
-proc checks::pair_device {name drain gate source design} {
+proc checks::pair_device {name drain gate source design {body ""}} {
     variable pfet
     set pair [dict get $design pair]
-    return "X$name $drain $gate $source $source $pfet l=[dict get $pair l] w=[dict get $pair finger] nf=1 m=[expr {2 * [dict get $pair units]}]"
+    if {$body eq ""} {
+        set body $source
+    }
+    return "X$name $drain $gate $source $body $pfet l=[dict get $pair l] w=[dict get $pair finger] nf=1 m=[expr {2 * [dict get $pair units]}]"
 }
 
 # Falling charge step on the bench capacitor into IN
@@ -438,4 +483,184 @@ proc checks::filter_figures {output} {
     return [dict create attenuation [checks::number attenuation [sizing::figure $figures attenuation]] \
         r_first [checks::number r_first [sizing::figure $figures r_first]] \
         r_second [checks::number r_second [sizing::figure $figures r_second]]]
+}
+
+# Check 6: open-loop gain of the CSA
+
+# Stack devices and their kinds; the IN device drives OUT, the VREF device the mirror's diode side
+proc checks::stack_devices {} {
+    variable pfet
+    variable nfet
+    return [dict create in $pfet ref $pfet pcas_out $pfet pcas_diode $pfet \
+        ncas_out $nfet ncas_diode $nfet load_out $nfet load_diode $nfet]
+}
+
+# Telescopic cascode of the sized pair with kit devices, ideal tail and ideal bias. PMOS bodies sit on
+# the 3.3 V well, as the pair does on VWELL; NMOS bodies sit on the substrate at ground
+proc checks::open_loop_deck {design} {
+    variable pfet
+    variable nfet
+    variable supply
+    variable pair_vds
+    variable nmos_cascode_vds
+    variable load_vds
+    variable bias_passes
+    variable gain_frequency
+    variable hold_inductance
+    variable options
+    set id [dict get $design pair_current]
+    set pair [dict get $design pair]
+    set loads [dict get $design loads]
+    set level [sizing::target [dict get $design targets] input_level]
+    set width [expr {ceil($id / $sizing::cascode_density)}]
+    set cascode "l=$sizing::cascode_length w=$width nf=1"
+    set load "l=[dict get $loads l] w=[dict get $loads w] nf=1"
+    set lines [list "* Open-loop gain of the sized CSA, kit devices with ideal tail and bias, tt 27 C" {*}[sizing::header tt 27]]
+
+    # Starting gate levels from the tables at VSB = 0; the passes below correct them for body effect
+    set input [sizing::device_at pfet tt 27 [dict get $pair l] [dict get $pair w] $id]
+    set upper [sizing::device_at pfet tt 27 $sizing::cascode_length $width $id]
+    set lower [sizing::device_at nfet tt 27 $sizing::cascode_length $width $id]
+    set mirror [sizing::device_at nfet tt 27 [dict get $loads l] [dict get $loads w] $id]
+    set drop [expr {$id * [dict get $loads resistance]}]
+    set vcp [expr {$level + [dict get $input vgs] - $pair_vds - [dict get $upper vgs]}]
+    set vcn [expr {$drop + $load_vds + [dict get $lower vgs]}]
+    set shift [expr {[dict get $mirror vgs] - $load_vds - $nmos_cascode_vds}]
+
+    # Pair, both inputs at the CSA input level
+    lappend lines "Vwell well 0 $supply" "Itail well source [expr {2 * $id}]" \
+        "Vin in 0 dc $level ac 1" "Vref vref 0 $level" \
+        [checks::pair_device in pair_out in source $design well] \
+        [checks::pair_device ref pair_diode vref source $design well]
+
+    # Cascodes and degenerated loads of each side
+    foreach side {out diode} {
+        lappend lines "Xpcas_$side $side vcp pair_$side well $pfet $cascode" \
+            "Xncas_$side $side vcn load_$side 0 $nfet $cascode" \
+            "Xload_$side load_$side mirror degenerated_$side 0 $nfet $load" \
+            "Rload_$side degenerated_$side 0 [dict get $loads resistance] noisy=0"
+    }
+
+    # Bias gates; the load gates sit an ideal shift above the diode side's cascode node
+    lappend lines "Vcp vcp 0 $vcp" "Vcn vcn 0 $vcn" "Vmirror mirror diode $shift"
+
+    # Hold OUT at the diode side's level through an inductor, which is open at the gain frequency
+    lappend lines "Ecopy copy 0 diode 0 1" "Lhold out copy $hold_inductance"
+
+    # Move the gates until the diode side sits at the planned drops
+    lappend lines $options .control "set numdgt=10" op "repeat $bias_passes" \
+        "let vcp_level = v(source) - $pair_vds - (v(pair_diode) - v(vcp))" \
+        "let vcn_level = v(degenerated_diode) + $load_vds + (v(vcn) - v(load_diode))" \
+        "let shift_level = v(mirror) - v(degenerated_diode) - $load_vds - $nmos_cascode_vds" \
+        "alter vcp dc = vcp_level" "alter vcn dc = vcn_level" "alter vmirror dc = shift_level" op end
+
+    # Drain-source voltage and vdsat of every device, as magnitudes
+    dict for {name model} [checks::stack_devices] {
+        lappend lines "let ${name}_vds = abs(@m.x$name.m$model\[vds\])" \
+            "let ${name}_vdsat = abs(@m.x$name.m$model\[vdsat\])" "print ${name}_vds ${name}_vdsat"
+    }
+    lappend lines "ac lin 1 $gain_frequency $gain_frequency" "let gain_real = real(v(out))" \
+        "let gain_imag = imag(v(out))" "let gain_frequency = real(frequency)" \
+        "print gain_real gain_imag gain_frequency" .endc .end
+    return $lines
+}
+
+# Open-loop gain and every device's |VDS|; a device out of saturation or a gain that does not invert fails
+proc checks::open_loop_figures {output} {
+    variable gain_frequency
+    variable saturation_margin
+    set figures [sizing::figures $output]
+    set frequency [checks::number gain_frequency [sizing::figure $figures gain_frequency]]
+    if {abs($frequency - $gain_frequency) > 1e-6 * $gain_frequency} {
+        return -code error [format "checks: the open-loop gain was read at %g Hz, not %g Hz" $frequency $gain_frequency]
+    }
+    set levels [dict create]
+    foreach name [dict keys [checks::stack_devices]] {
+        set vds [checks::number ${name}_vds [sizing::figure $figures ${name}_vds]]
+        set vdsat [checks::number ${name}_vdsat [sizing::figure $figures ${name}_vdsat]]
+        if {!($vds > $vdsat + $saturation_margin)} {
+            return -code error [format "checks: %s is not saturated: |VDS| %.4f V against vdsat %.4f V and %.2f V of margin" \
+                $name $vds $vdsat $saturation_margin]
+        }
+        dict set levels $name $vds
+    }
+    set real [checks::number gain_real [sizing::figure $figures gain_real]]
+    set imaginary [checks::number gain_imag [sizing::figure $figures gain_imag]]
+    if {!($real < 0)} {
+        return -code error [format "checks: OUT does not invert IN: gain %.5g%+.5gj" $real $imaginary]
+    }
+    return [dict create gain [expr {hypot($real, $imaginary)}] vds $levels]
+}
+
+# Check 7: feedback noise
+
+# Feedback PMOS at VDS = 0 with its gate from the replica, as the feedback table biased it; its drain
+# current is read as a voltage across an ideal transresistance of 1 ohm. The deck holds no NMOS,
+# because a fully-on nfet_g5v0d10v5 gives negative thermal noise in .noise
+proc checks::feedback_noise_deck {design} {
+    variable pfet
+    variable noise_low
+    variable noise_high
+    variable options
+    set feedback [dict get $design feedback]
+    set size "l=[dict get $feedback l] w=[dict get $feedback w]"
+    set lines [list "* Noise of the replica-biased feedback PMOS at VDS = 0, tt 27 C" {*}[sizing::header tt 27]]
+    lappend lines "Vwell well 0 $feedback::well"
+
+    # Replica copies, diode-connected, on their own source
+    lappend lines "Vreplica_source replica_source 0 $feedback::level" "Ireplica replica 0 [dict get $feedback current]"
+    for {set copy 1} {$copy <= [dict get $feedback copies]} {incr copy} {
+        lappend lines "Xreplica$copy replica replica replica_source well $pfet $size"
+    }
+
+    # Feedback device with source and drain at the level
+    lappend lines "Vsource source 0 $feedback::level" "Vdrain drain 0 dc $feedback::level ac 1" \
+        "Xfeedback drain replica source well $pfet $size" "Hread out 0 Vdrain 1"
+
+    # Noise at both ends of the band, then the forward current with the drain a swing below
+    lappend lines $options .control "set numdgt=10" op \
+        "let r_feedback = 1 / @m.xfeedback.m$pfet\[gds\]" "let zero_current = i(vsource)" "print r_feedback zero_current" \
+        "noise v(out) vdrain lin 2 $noise_low $noise_high" "setplot previous" \
+        "let low_density = onoise_spectrum\[0\]" "let low_frequency = frequency\[0\]" \
+        "let high_density = onoise_spectrum\[1\]" "let high_frequency = frequency\[1\]" \
+        "print low_density low_frequency high_density high_frequency" \
+        "alter vdrain dc = [expr {$feedback::level - $feedback::swing}]" op \
+        "let swing_current = i(vsource)" "print swing_current" .endc .end
+    return $lines
+}
+
+# Noise power densities at both ends of the band, the forward current and 1/gds
+proc checks::feedback_noise_figures {output} {
+    variable noise_low
+    variable noise_high
+    set figures [sizing::figures $output]
+    set result [dict create]
+    foreach {end wanted} [list low $noise_low high $noise_high] {
+        set frequency [checks::number ${end}_frequency [sizing::figure $figures ${end}_frequency]]
+        if {abs($frequency - $wanted) > 1e-6 * $wanted} {
+            return -code error [format "checks: the feedback noise was read at %g Hz, not %g Hz" $frequency $wanted]
+        }
+        set density [checks::number ${end}_density [sizing::figure $figures ${end}_density]]
+        if {!($density > 0)} {
+            return -code error [format "checks: the feedback noise at %g Hz is %g A/rtHz" $wanted $density]
+        }
+        dict set result $end [expr {$density ** 2}]
+    }
+
+    # Forward current: the source current at VDS = 0 less the one with the drain a swing below
+    set zero [checks::number zero_current [sizing::figure $figures zero_current]]
+    set swing [checks::number swing_current [sizing::figure $figures swing_current]]
+    set forward [expr {$zero - $swing}]
+    if {!($forward > 0)} {
+        return -code error "checks: the feedback PMOS carries no forward current: $zero A at VDS = 0 and $swing A a swing below"
+    }
+    dict set result forward $forward
+    dict set result resistance [checks::number r_feedback [sizing::figure $figures r_feedback]]
+    return $result
+}
+
+# Sizing figures: 4kT/Rf, and 2q(If + Ir) with If = Ir = the forward current at VDS = 0
+proc checks::feedback_noise_sizing {design forward} {
+    return [dict create thermal [expr {4 * [sizing::kt 27] / [sizing::feedback_at $design tt 27]}] \
+        shot [expr {4 * $sizing::charge * $forward}]]
 }

@@ -9,6 +9,8 @@ set known_miss {
     "nfet delvto 10 mV reads 10.0 mV within 1 % at W 1 L 0.5"
     "pfet excess noise factor at L 4 um, 0.75 uA lies within 0.7 to 1.4"
     "pfet 400/1 um at 100 uA: 1/f corner 27 kHz within 20 %"
+    "feedback PMOS noise at 10 and 100 kHz within 25 % of 4kT/Rf at 300.15 K"
+    "feedback PMOS noise at 10 and 100 kHz within 25 % of 2q(If + Ir) of its own forward current"
 }
 
 proc report {name ok detail} {

@@ -117,6 +117,51 @@ proc checktest::filter {design} {
     }
 }
 
+# Check 6: open-loop gain of the CSA, and the refusal of twice and half the sizing figure
+proc checktest::open_loop {design} {
+    set expected [dict get $design a0 "tt 27"]
+    checktest::check "open-loop gain of the CSA at tt 27 C within 30 % of the sizing's A0" {
+        set start [clock milliseconds]
+        set measured [checks::open_loop_figures [sizing::run checks_open_loop [checks::open_loop_deck $design]]]
+        puts [format "    A0 %.0f from the deck at 10 Hz, %.0f from the sizing; |VDS| %s V; %s s" \
+            [dict get $measured gain] $expected \
+            [join [lmap {name vds} [dict get $measured vds] {format "%s %.3f" $name $vds}] ", "] \
+            [checktest::seconds $start]]
+        checks::open_loop_compare [dict get $measured gain] $expected
+    }
+    foreach {label factor} {twice 2.0 half 0.5} {
+        checktest::refused "open-loop gain comparison refuses $label the sizing's A0" "checks: open-loop gain * off, tolerance 30 %" {
+            checks::open_loop_compare [dict get $measured gain] [expr {$factor * $expected}]
+        }
+    }
+}
+
+# Check 7: feedback noise against 4kT/Rf and against the shot noise of its own forward current
+proc checktest::feedback_noise {design} {
+    set names [list "feedback PMOS noise at 10 and 100 kHz within 25 % of 4kT/Rf at 300.15 K" \
+        "feedback PMOS noise at 10 and 100 kHz within 25 % of 2q(If + Ir) of its own forward current"]
+    set start [clock milliseconds]
+    if {[catch {checks::feedback_noise_figures [sizing::run checks_feedback_noise [checks::feedback_noise_deck $design]]} measured]} {
+        foreach name $names {
+            report $name 0 $measured
+        }
+        return
+    }
+    set expected [checks::feedback_noise_sizing $design [dict get $measured forward]]
+    puts [format "    %.3g and %.3g A^2/Hz (%.3f and %.3f fA/rtHz) at 10 and 100 kHz from the deck, 1/gds %.4f Gohm" \
+        [dict get $measured low] [dict get $measured high] [expr {1e15 * sqrt([dict get $measured low])}] \
+        [expr {1e15 * sqrt([dict get $measured high])}] [expr {1e-9 * [dict get $measured resistance]}]]
+    puts [format "    4kT/Rf %.3g A^2/Hz (%.3f fA/rtHz) for %.3f Gohm; 2q(If + Ir) %.3g A^2/Hz (%.3f fA/rtHz) for If = Ir = %.2f pA; %s s" \
+        [dict get $expected thermal] [expr {1e15 * sqrt([dict get $expected thermal])}] \
+        [expr {1e-9 * [sizing::feedback_at $design tt 27]}] [dict get $expected shot] \
+        [expr {1e15 * sqrt([dict get $expected shot])}] [expr {1e12 * [dict get $measured forward]}] [checktest::seconds $start]]
+    foreach name $names figure {thermal shot} reference {"4kT/Rf" "2q(If + Ir)"} {
+        checktest::check $name {
+            checks::feedback_noise_compare $measured [dict get $expected $figure] $reference
+        }
+    }
+}
+
 # Each comparison just inside and just past its tolerance, both ways, and with a garbled figure
 proc checktest::limits {} {
     puts "  comparison limits"
@@ -135,7 +180,8 @@ proc checktest::limits {} {
     checktest::refused "device figures without white refused" "*white is missing*" {checks::device_compare {gm 1e-3} $table}
     checktest::refused "device gm garbled refused" "*gm from simulation is '1.2.3'*" {checks::device_compare {gm 1.2.3 white 2e-9} $table}
 
-    foreach {kind command tolerance} {"series ENC" enc_compare 0.20 gain gain_compare 0.05 peaking peaking_compare 0.03} {
+    foreach {kind command tolerance} {"series ENC" enc_compare 0.20 gain gain_compare 0.05 peaking peaking_compare 0.03
+            "open-loop gain" open_loop_compare 0.30} {
         foreach {label factor ok} [list "just inside above" [expr {1 + 0.999 * $tolerance}] 1 \
                 "just past above" [expr {1 + 1.001 * $tolerance}] 0 \
                 "just inside below" [expr {1 - 0.999 * $tolerance}] 1 \
@@ -163,6 +209,26 @@ proc checktest::limits {} {
     }
     checktest::refused "filter figure garbled refused" "*from simulation is '9O'*" {checks::filter_compare 9O 95}
     checktest::refused "filter sizing figure missing refused" "*from the sizing is ''*" {checks::filter_compare 95 ""}
+
+    set noise {low 1e-29 high 1e-29}
+    foreach end {low high} {
+        foreach {label factor ok} {"1.2499 times" 1.2499 1 "1.2501 times" 1.2501 0 "0.7501 times" 0.7501 1 "0.7499 times" 0.7499 0} {
+            set measured [dict replace $noise $end [expr {$factor * [dict get $noise $end]}]]
+            if {$ok} {
+                checktest::runs "feedback noise at the $end end $label the expected accepted" \
+                    {checks::feedback_noise_compare $measured 1e-29}
+            } else {
+                checktest::refused "feedback noise at the $end end $label the expected refused" "checks: noise at * off, tolerance 25 %" \
+                    {checks::feedback_noise_compare $measured 1e-29}
+            }
+        }
+    }
+    checktest::refused "feedback noise without its high end refused" "*high end of the band is missing*" \
+        {checks::feedback_noise_compare {low 1e-29} 1e-29}
+    checktest::refused "feedback noise at the low end garbled refused" "*from simulation is '1e-29x'*" \
+        {checks::feedback_noise_compare {low 1e-29x high 1e-29} 1e-29}
+    checktest::refused "feedback noise expected figure empty refused" "*from the sizing is ''*" \
+        {checks::feedback_noise_compare $noise ""}
 }
 
 # Replace or drop one printed figure of a saved output
@@ -231,11 +297,51 @@ proc checktest::readers {design} {
     checktest::refused "filter output read at 10 kHz refused" "*read at 10000.0 Hz*" \
         {checks::filter_figures [checktest::edited checks_filter.out filter_frequency 10000.0]}
 
+    checktest::runs "open-loop output read" {checks::open_loop_figures [case_text checks_open_loop.out]}
+    checktest::refused "open-loop output without its real part refused" "*no figure gain_real*" \
+        {checks::open_loop_figures [checktest::edited checks_open_loop.out gain_real ""]}
+    checktest::refused "open-loop output with a garbled imaginary part refused" "*gain_imag*" \
+        {checks::open_loop_figures [checktest::edited checks_open_loop.out gain_imag 0.24j]}
+    checktest::refused "open-loop output without the PMOS cascode's vdsat refused" "*no figure pcas_out_vdsat*" \
+        {checks::open_loop_figures [checktest::edited checks_open_loop.out pcas_out_vdsat ""]}
+    checktest::refused "open-loop output with a gain that does not invert refused" "*does not invert IN*" \
+        {checks::open_loop_figures [checktest::edited checks_open_loop.out gain_real 4.546705928e+03]}
+    checktest::refused "open-loop output read at 100 Hz refused" "*read at 100 Hz*" \
+        {checks::open_loop_figures [checktest::edited checks_open_loop.out gain_frequency 100.0]}
+
+    # Saturation: each side's load and the IN device 0.101 V and 0.099 V above vdsat
+    set saved [sizing::figures [case_text checks_open_loop.out]]
+    foreach name {load_out load_diode in} {
+        set vdsat [sizing::figure $saved ${name}_vdsat]
+        checktest::runs "open-loop output with $name 0.101 V above vdsat read" \
+            {checks::open_loop_figures [checktest::edited checks_open_loop.out ${name}_vds [expr {$vdsat + 0.101}]]}
+        checktest::refused "open-loop output with $name 0.099 V above vdsat refused" "*$name is not saturated*" \
+            {checks::open_loop_figures [checktest::edited checks_open_loop.out ${name}_vds [expr {$vdsat + 0.099}]]}
+    }
+
+    checktest::runs "feedback noise output read" {checks::feedback_noise_figures [case_text checks_feedback_noise.out]}
+    checktest::refused "feedback noise output without its high density refused" "*no figure high_density*" \
+        {checks::feedback_noise_figures [checktest::edited checks_feedback_noise.out high_density ""]}
+    checktest::refused "feedback noise output with a garbled low density refused" "*low_density*" \
+        {checks::feedback_noise_figures [checktest::edited checks_feedback_noise.out low_density 3.42e-15A]}
+    checktest::refused "feedback noise output with a zero density refused" "*at 10000 Hz is 0 A/rtHz*" \
+        {checks::feedback_noise_figures [checktest::edited checks_feedback_noise.out low_density 0.0]}
+    checktest::refused "feedback noise output read at 1 kHz refused" "*read at 1000 Hz*" \
+        {checks::feedback_noise_figures [checktest::edited checks_feedback_noise.out low_frequency 1000.0]}
+    checktest::refused "feedback noise output without the current at VDS = 0 refused" "*no figure zero_current*" \
+        {checks::feedback_noise_figures [checktest::edited checks_feedback_noise.out zero_current ""]}
+    checktest::refused "feedback noise output with the forward current reversed refused" "*no forward current*" \
+        {checks::feedback_noise_figures [checktest::edited checks_feedback_noise.out swing_current 2.807782305e-11]}
+    checktest::refused "feedback noise output without 1/gds refused" "*no figure r_feedback*" \
+        {checks::feedback_noise_figures [checktest::edited checks_feedback_noise.out r_feedback ""]}
+
     # A deck on a missing kit fails before ngspice runs
     global env root
     set saved $env(PDK_ROOT)
     set env(PDK_ROOT) [file join $root build nokit]
     checktest::refused "device deck with the kit at nokit refused" "*no sky130A models*" {checks::device_deck $design}
+    checktest::refused "open-loop deck with the kit at nokit refused" "*no sky130A models*" {checks::open_loop_deck $design}
+    checktest::refused "feedback noise deck with the kit at nokit refused" "*no sky130A models*" {checks::feedback_noise_deck $design}
     set env(PDK_ROOT) $saved
 }
 
@@ -258,6 +364,10 @@ proc checktest::main {} {
     checktest::peaking $design
     puts "  VWELL filter"
     checktest::filter $design
+    puts "  open-loop gain of the CSA"
+    checktest::open_loop $design
+    puts "  feedback noise"
+    checktest::feedback_noise $design
     checktest::limits
     checktest::readers $design
 }
