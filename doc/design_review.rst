@@ -69,7 +69,7 @@ Channel and flow
        through the designed shaper at tt 27 C within 5 % of the sizing"
        compares the predicted gain with a charge step through the sized
        shaper, and "open-loop gain of the CSA at tt 27 C within 30 % of
-       the sizing" checks A0 on the kit devices. The gain row is not built
+       the sizing's A0" reads 4547 on the kit devices against 6000 (R56). The gain row is not built
        yet (``channel:spec:gain*``).
    * - R5
      - Unbalanced ratios and odd finger counts can never pass the checker
@@ -632,6 +632,28 @@ Channel sizing
        layout's extraction must show the leakage, or the filter must carry
        it in a bypass that keeps its attenuation.
      - Not built yet (``layout:channel`` and ``channel:spec:psrr*``).
+   * - R56
+     - The sizing's A0 assumes 1 V across every device of the stack
+     - minor
+     - With IN at 1.5 V and 0.4 V on each load resistor, the four devices
+       of each side share about 2.2 V, so their gds is higher than the
+       tables' at 1 V. A check deck at the levels the stack allows reads
+       4547 against the sizing's 6000, still above 3000, and the loss in
+       the gain budget grows from 0.46 % to 0.61 %.
+     - The unit test "open-loop gain of the CSA at tt 27 C within 30 % of
+       the sizing's A0".
+   * - R57
+     - The kit gives the subthreshold feedback PMOS 0.71 of 4kT gds at
+       VDS = 0
+     - minor
+     - The kit's pfet uses its holistic channel-noise setting, which gives
+       1.17e-29 A^2/Hz at 1 Gohm against 1.66e-29 for 4kT/Rf and 1.80e-29
+       for 2q(If + Ir). The sizing keeps 4kT/Rf, so its feedback term is
+       about 20 % above what ``.noise`` will show, and the gap is not
+       taken as margin.
+     - The listed misses "feedback PMOS noise at 10 and 100 kHz within 25 %
+       of 4kT/Rf at 300.15 K" and "feedback PMOS noise at 10 and 100 kHz
+       within 25 % of 2q(If + Ir) of its own forward current".
 
 When a pending row is met and leaves ``signoff/pending``, you should replace
 its name in this table with the test or run that now covers the finding.

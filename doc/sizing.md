@@ -159,8 +159,10 @@ The unit tests check one point of each kind of figure against ngspice on the kit
 | Peaking on the schematic, PEAK 00, 01, 10, 11 | 0.4555, 0.9095, 1.3615, 1.8105 us | 0.4559, 0.9096, 1.3611, 1.8105 us | 3 % |
 | VWELL filter at 100 kHz, tt 27 C | 90.7 dB | 90.7 dB | 3 dB |
 | VWELL filter at 100 kHz, ff 85 C | 86.5 dB | 86.4 dB | 3 dB |
+| Open-loop gain of the CSA at 10 Hz, kit devices at the levels the stack allows | 4547 | 6000 | 30 % |
+| Noise of the feedback PMOS at VDS = 0, 10 and 100 kHz | 1.17e-29 A^2/Hz | 1.66e-29 A^2/Hz (4kT/Rf) | 25 %, a listed miss |
 
-The series ENC deck reads 0.758 pF of the pair's capacitance at IN, against 0.610 pF (half of Cgg) in the sizing, which accounts for most of its 6.8 %. A comparison with twice, half, root 2 times and over root 2 the sizing's figure is refused. Because the pair runs near weak inversion, the device check would move by only 4 % (gm) and 7 % (white density) if the table were read at half the width, so it checks the table's interpolation, not the choice of width.
+The series ENC deck reads 0.758 pF of the pair's capacitance at IN, against 0.610 pF (half of Cgg) in the sizing, which accounts for most of its 6.8 %. A comparison with twice, half, root 2 times and over root 2 the sizing's figure is refused. The open-loop gain reads 24 % low, because the stack leaves about 2.2 V for four devices on each side and the tables hold each at 1 V (R56). The kit gives the feedback PMOS 0.71 of 4kT gds, so the sizing's feedback term is conservative, and that check stays a listed miss (R57). Because the pair runs near weak inversion, the device check would move by only 4 % (gm) and 7 % (white density) if the table were read at half the width, so it checks the table's interpolation, not the choice of width.
 
 ## What the hand figures leave out
 
