@@ -29,6 +29,11 @@ proc sizing::write_table {path title generator columns units rows {notes {}}} {
         }
         lappend lines [join $fields \t]
     }
+    sizing::write_lines $path $lines
+}
+
+# Write lines under a temporary name and rename the file when it is complete
+proc sizing::write_lines {path lines} {
     file mkdir [file dirname $path]
     set temporary $path.part
     set channel [open $temporary w]
