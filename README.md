@@ -312,7 +312,7 @@ The hand sizing of the channel reads its figures from the tables under `sizing/d
 | PSRR at 100 kHz | 40.2 dB | 40.1 dB (tt 85 C) | 35 dB |
 | Baseline sigma | 6.42 mV | | 10 mV |
 
-These figures come from `make sizing` at commit RUNCOMMIT. The unit tests check them against ngspice at one point each (see `doc/sizing.md`).
+These figures come from `make sizing` at commit ef52f4e. The unit tests check them against ngspice at one point each (see `doc/sizing.md`).
 
 ## Not built yet
 

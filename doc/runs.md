@@ -4,6 +4,10 @@ Each run below was timed with `time` on a fresh clone of the named commit beside
 
 | Run | Commit | Wall time | Note |
 |---|---|---|---|
+| `.ci/run` with an empty `HOME` and `CI=true` | ef52f4e | 526.1 s | on a fresh clone, pinned to two cores with `taskset -c 0,1`. 1106 unit tests passed with six listed misses (the four of b757b1c and the feedback PMOS noise against 4kT/Rf and 2q(If + Ir)), 286 facts tests passed, 41 cells passed the layout checker, primitives SIGNOFF PASS, channel SIGNOFF OPEN with its rebuilt item passing on `design/channel_params.spice`. The hand sizing tests took 26.2 s of it, and the sizing's seven checks against ngspice about 7 s |
+| `make sizing` | ef52f4e | 3.1 s | on a fresh clone, pinned to one core with `taskset -c 7`. The parameter file came out byte for byte as committed |
+| `sizing/filter.tcl` (filter sections at two levels and two currents, nine corner points) | 7cfa3d1 | 1.2 s | in the work tree; a second run gave `sizing/data/filter.txt` byte for byte |
+| `signoff run signoff/channel.toml --only rebuilt` on a copy of the project whose `design/channel_params.spice` had `pz_copies` changed from 22 to 24 | 02813a3 | 0.6 s | FAIL rebuilt, `design/channel_params.spice: differs from build/sizing/channel_params.spice`. The same run on the project itself passed |
 | `.ci/run` with an empty `HOME` and `CI=true` | b757b1c | 595.9 s | 844 unit tests passed with four listed misses (two threshold readings at L 0.5 um, the kit's pfet excess noise factor, the 1/f corner of the 400/1 um pfet), 286 facts tests passed, 41 cells passed the layout checker, primitives SIGNOFF PASS over 41 cells with the three faults caught, channel SIGNOFF OPEN. The sizing tests, with their ngspice reruns of one point of each characterisation script, are part of the unit tests |
 | `make -j2 characterise` (five characterisation scripts, 18 device decks of two passes, 16 mismatch decks of 200 pairs, passives, references and feedback at nine corner points) | 0760c73 | 169.8 s | on a fresh clone, pinned to two cores with `taskset -c 0,1`. Every table under `sizing/data/` came out byte for byte as committed. The two mismatch decks of four-finger devices took about 30 s each |
 | `.ci/run` with an empty `HOME` and `CI=true` | 5e3c2a6 | 568.7 s | 545 unit tests and 286 facts tests passed with no listed miss, 41 cells passed the layout checker, primitives SIGNOFF PASS over 41 cells with the three faults caught (their runs took 278 s of it, drc 125 s), channel SIGNOFF OPEN. One single-core facts run went on beside it on another core |

@@ -14,7 +14,7 @@ sizing: target enc_max not met: 96.9 e- at ss 85
 
 A missing, cut-off or garbled table stops it the same way, and no parameter file is written.
 
-Every figure in this guide comes from `make sizing` at commit RUNCOMMIT, which wrote the committed parameter file byte for byte in 4.4 s on one core (`doc/runs.md`).
+Every figure in this guide comes from `make sizing` at commit ef52f4e, which wrote the committed parameter file byte for byte in 3.1 s on one core (`doc/runs.md`).
 
 ## Targets
 
@@ -148,7 +148,7 @@ The baseline holder sets OUT at unity gain, so the baseline sigma is that of the
 
 ## Checks against simulation
 
-The unit tests check one point of each kind of figure against ngspice on the kit, at tt 27 C unless stated. The check decks may use ideal elements, because they check the sizing and not the channel. The figures below come from the unit run of RUNCHECKS.
+The unit tests check one point of each kind of figure against ngspice on the kit, at tt 27 C unless stated. The check decks may use ideal elements, because they check the sizing and not the channel. The figures below come from the unit tests of `.ci/run` at commit ef52f4e (`doc/runs.md`).
 
 | Check | Simulation | Sizing | Tolerance |
 |---|---|---|---|
