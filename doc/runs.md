@@ -4,7 +4,7 @@ Each run below was timed with `time` on a fresh clone of the named commit beside
 
 | Run | Commit | Wall time | Note |
 |---|---|---|---|
-| `.ci/run` with an empty `HOME` and `CI=true` | ef52f4e | 526.1 s | on a fresh clone, pinned to two cores with `taskset -c 0,1`. 1106 unit tests passed with six listed misses (the four of b757b1c and the feedback PMOS noise against 4kT/Rf and 2q(If + Ir)), 286 facts tests passed, 41 cells passed the layout checker, primitives SIGNOFF PASS, channel SIGNOFF OPEN with its rebuilt item passing on `design/channel_params.spice`. The hand sizing tests took 26.2 s of it, and the sizing's seven checks against ngspice about 7 s |
+| `.ci/run` with an empty `HOME` and `CI=true` | ef52f4e | 526.1 s | on a fresh clone, pinned to two cores with `taskset -c 0,1`. 1106 unit tests passed with six listed misses (the four of b757b1c and the feedback PMOS noise against 4kT/Rf and 2q(If + Ir)), 286 facts tests passed, 41 cells passed the layout checker, primitives SIGNOFF PASS, channel SIGNOFF OPEN with its rebuilt item passing on `design/channel_params.spice`. The hand sizing tests took 26.2 s of it |
 | `make sizing` | ef52f4e | 3.1 s | on a fresh clone, pinned to one core with `taskset -c 7`. The parameter file came out byte for byte as committed |
 | `sizing/filter.tcl` (filter sections at two levels and two currents, nine corner points) | 7cfa3d1 | 1.2 s | in the work tree; a second run gave `sizing/data/filter.txt` byte for byte |
 | `signoff run signoff/channel.toml --only rebuilt` on a copy of the project whose `design/channel_params.spice` had `pz_copies` changed from 22 to 24 | 02813a3 | 0.6 s | FAIL rebuilt, `design/channel_params.spice: differs from build/sizing/channel_params.spice`. The same run on the project itself passed |
