@@ -61,17 +61,23 @@ proc sizing::filter_db {design name units corner temp} {
         [dict get $first bypass] [dict get $second bypass]]
 }
 
+# Least attenuation of a filter over the points, and its point
+proc sizing::filter_worst {design name units} {
+    set values {}
+    foreach point [sizing::points] {
+        lappend values [sizing::filter_db $design $name $units {*}$point]
+    }
+    set worst [sizing::extreme $values least]
+    return [list [lindex $values $worst] [lindex [sizing::points] $worst]]
+}
+
 # Least units per section for which every point reaches the attenuation
 proc sizing::filter_units {design name required} {
     variable filter_units_to
     for {set units 1} {$units <= $filter_units_to} {incr units} {
-        set values {}
-        foreach point [sizing::points] {
-            lappend values [sizing::filter_db $design $name $units {*}$point]
-        }
-        set worst [sizing::extreme $values least]
-        if {[lindex $values $worst] >= $required} {
-            return [list $units [lindex $values $worst] [lindex [sizing::points] $worst]]
+        lassign [sizing::filter_worst $design $name $units] db point
+        if {$db >= $required} {
+            return [list $units $db $point]
         }
     }
     sizing::unmet filter_min [format "no filter of up to %d units a section reaches %.1f dB" $filter_units_to $required]
@@ -107,7 +113,7 @@ proc sizing::choose_filters {designVar} {
         }
         dict set design filters vref_units $vref_units
     }
-    set vref_db [sizing::filter_db $design vref $vref_units {*}$vref_point]
+    lassign [sizing::filter_worst $design vref $vref_units] vref_db vref_point
 
     dict set design filters [dict create well_units $well_units vref_units $vref_units divider $divider]
     sizing::reason design [format "VREF filter noise: %.1f e- at tt 27 C against a share of %s e-" $vref_enc $share]
@@ -180,7 +186,8 @@ proc sizing::amplifier_density {noise frequency} {
 
 # Charge density of the integrator's resistor and amplifier, referred to the CSA input through Cf
 proc sizing::shaper_density {element cf ri cd rfb cfb kt amplifier frequency} {
-    set w [expr {2 * acos(-1.0) * $frequency}]
+    variable pi
+    set w [expr {2 * $pi * $frequency}]
     set input [list $ri [expr {-1 / ($w * $cd)}]]
     set feedback [sizing::cdiv [list $rfb 0] [list 1 [expr {$w * $rfb * $cfb}]]]
     if {$element eq "resistor"} {
@@ -194,7 +201,7 @@ proc sizing::shaper_density {element cf ri cd rfb cfb kt amplifier frequency} {
 # Every ENC term at one point, in electrons, with a leakage current out of IN
 proc sizing::enc_terms {design corner temp {leakage 0}} {
     variable steps_per_decade
-    set charge 1.602176634e-19
+    variable charge
     set key [sizing::point_key $corner $temp]
     set targets [dict get $design targets]
     set kt [sizing::kt $temp]
@@ -229,8 +236,7 @@ proc sizing::enc_terms {design corner temp {leakage 0}} {
         dict set terms strip [sizing::enc_parallel $shot $tau]
         set holder [dict get $design holder]
         set sink [expr {$copies * $leakage}]
-        set thermal [expr {$kt / $charge}]
-        set gm [expr {$sink / ([dict get $holder slope] * $thermal)}]
+        set gm [expr {$sink / ([dict get $holder slope] * [sizing::thermal_voltage $temp])}]
         set rh [expr {[dict get $holder degeneration] * $res}]
         set density [expr {(2 * $charge * $sink + 4 * $kt / $rh * ($gm * $rh) ** 2) / (1 + $gm * $rh) ** 2}]
         dict set terms holder [sizing::enc_parallel [expr {$density * ($cf / $cd) ** 2}] $tau]
@@ -408,9 +414,10 @@ proc sizing::check_points {designVar} {
 
 # PSRR shares at OUT at one point, magnitudes in V/V, and their sum
 proc sizing::psrr_at {design corner temp} {
+    variable pi
     set targets [dict get $design targets]
     set frequency [expr {1e3 * [sizing::target $targets psrr_frequency]}]
-    set w [expr {2 * acos(-1.0) * $frequency}]
+    set w [expr {2 * $pi * $frequency}]
     set elements [sizing::shaper_at $design 1 extracted $corner $temp]
     set cf [sizing::group $design [dict get $design cf_units] extracted $corner $temp]
     set ct [dict get $design enc_points [sizing::point_key $corner $temp] ct]

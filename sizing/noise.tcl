@@ -1,8 +1,7 @@
 # Noise and ENC of a CR-RC channel
 
+# Boltzmann constant and electron charge come with the fits
 namespace eval sizing {
-    variable boltzmann 1.380649e-23
-    variable charge 1.602176634e-19
     variable euler [expr {exp(1.0)}]
     variable pi [expr {acos(-1.0)}]
 }
@@ -14,6 +13,12 @@ proc sizing::kt {temp} {
         return -code error "sizing: temperature '$temp' is not a temperature in C"
     }
     return [expr {$boltzmann * ($temp + 273.15)}]
+}
+
+# Thermal voltage kT/q at a temperature in C
+proc sizing::thermal_voltage {temp} {
+    variable charge
+    return [expr {[sizing::kt $temp] / $charge}]
 }
 
 # Complex numbers as {re im}

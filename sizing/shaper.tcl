@@ -151,6 +151,7 @@ proc sizing::crrc_peak {a b} {
 
 # Shaper elements for N pole-zero copies: CR, integrator and the segment values at tt 27 C
 proc sizing::shaper_for {design copies} {
+    variable charge
     set targets [dict get $design targets]
     set cf_units [dict get $design cf_units]
     set cd_units [expr {$copies * $cf_units}]
@@ -158,7 +159,6 @@ proc sizing::shaper_for {design copies} {
 
     # Gain of the integrator from the gain target, with the loop loss and the peak factor 1/e
     set cf [sizing::group $design $cf_units extracted tt 27]
-    set charge 1.602176634e-19
     set ct [dict get $design pair terms ct]
     set loss [expr {1 / (1 + $ct / ([dict get $design a0 "tt 27"] * $cf))}]
     set wanted [expr {1e-6 * [sizing::target $targets gain_design] * exp(1.0) * $cf / ($charge * $loss)}]
@@ -215,7 +215,7 @@ proc sizing::shaper_at {design code view corner temp} {
 
 # Conversion gain at OUT at one point: q / Cf, the loop loss and the shaper's peak
 proc sizing::gain_at {design corner temp {cf_factor 1}} {
-    set charge 1.602176634e-19
+    variable charge
     set cf [expr {$cf_factor * [sizing::group $design [dict get $design cf_units] extracted $corner $temp]}]
     set ct [dict get $design enc_points [sizing::point_key $corner $temp] ct]
     set loss [expr {1 / (1 + $ct / ([dict get $design a0 [sizing::point_key $corner $temp]] * $cf))}]
@@ -241,14 +241,14 @@ proc sizing::choose_holder {designVar} {
     foreach row [sizing::select $table {corner tt temp 27}] {
         lappend ratios [lindex $row [sizing::column $table gm_id]]
     }
-    set slope [expr {1 / ([lindex $ratios [sizing::extreme $ratios greatest]] * [sizing::kt 27] / 1.602176634e-19)}]
+    set slope [expr {1 / ([lindex $ratios [sizing::extreme $ratios greatest]] * [sizing::thermal_voltage 27])}]
 
     # Loop gain per unit of OTA current, the fastest over codes and points
     set speeds {}
     set keys {}
     foreach point [sizing::points] {
         lassign $point corner temp
-        set thermal [expr {[sizing::kt $temp] / 1.602176634e-19}]
+        set thermal [sizing::thermal_voltage $temp]
         set ratio [dict get $design reference ratios [sizing::point_key $corner $temp]]
         set g2 [expr {1 / ($degeneration * [sizing::resistor_ratio $corner $temp] + $slope * $thermal / $sink)}]
         foreach code $codes {
