@@ -50,19 +50,21 @@ proc sizing::choose_reference {designVar} {
     }
     foreach candidate $names {
         set ratios [dict create]
+        set iref [dict create]
         set iavdd [dict create]
         foreach point [sizing::points] {
             lassign $point corner temp
-            dict set ratios [sizing::point_key $corner $temp] \
-                [sizing::value $table [list candidate $candidate corner $corner temp $temp] ratio]
-            dict set iavdd [sizing::point_key $corner $temp] \
-                [expr {1e-6 * [sizing::value $table [list candidate $candidate corner $corner temp $temp] iavdd]}]
+            set key [sizing::point_key $corner $temp]
+            set conditions [list candidate $candidate corner $corner temp $temp]
+            dict set ratios $key [sizing::value $table $conditions ratio]
+            dict set iref $key [expr {1e-6 * [sizing::value $table $conditions iref]}]
+            dict set iavdd $key [expr {1e-6 * [sizing::value $table $conditions iavdd]}]
         }
         set values [dict values $ratios]
         set worst [lindex [dict keys $ratios] [sizing::extreme $values greatest]]
         set least [lindex [dict keys $ratios] [sizing::extreme $values least]]
         set nominal [expr {1e-6 * $limit / [dict get $ratios $worst] * (1 - $margin)}]
-        dict set found $candidate [dict create candidate $candidate ratios $ratios iavdd $iavdd \
+        dict set found $candidate [dict create candidate $candidate ratios $ratios iref $iref iavdd $iavdd \
             worst $worst least $least nominal $nominal]
         lappend nominals $nominal
     }
@@ -94,6 +96,7 @@ proc sizing::choose_budget {designVar} {
     set branches [dict create \
         reference [dict get $reference iavdd "tt 27"] \
         bias [expr {1e-6 * [sizing::target $targets bias_current]}] \
+        follower [expr {1e-6 * [sizing::target $targets follower_current]}] \
         shaper [expr {1e-6 * [sizing::target $targets shaper_current]}] \
         buffer $buffer \
         load [expr {[sizing::target $targets baseline_level] / (1e6 * [sizing::target $targets load_resistance])}] \
@@ -115,7 +118,7 @@ proc sizing::choose_budget {designVar} {
     sizing::reason design [format "buffer: %.0f uA, for %.1f uA of slewing at %s V/us into %s pF and %.2f uA into %s Mohm at %.2f V, over the least reference ratio %.3f, plus %.0f %%" \
         [expr {1e6 * $buffer}] [expr {1e6 * $slewing}] [sizing::target $targets slew] [sizing::target $targets load_capacitance] \
         [expr {1e6 * $load}] [sizing::target $targets load_resistance] $level $least [expr {100 * [sizing::target $targets buffer_margin]}]]
-    sizing::reason design [format "pair tail: %.0f uA, what the nominal %.1f uA leaves after %.1f uA for the reference, bias, shaper, buffer, load and divider" \
+    sizing::reason design [format "pair tail: %.0f uA, what the nominal %.1f uA leaves after %.1f uA for the reference, bias, follower, shaper, buffer, load and divider" \
         [expr {1e6 * $tail}] [expr {1e6 * [dict get $reference nominal]}] [expr {1e6 * $others}]]
 }
 

@@ -35,9 +35,10 @@ proc sizing::parameters {design} {
         "Shaper resistors, one segment of 0.5 us" [list res_w $resistor_width ri_segment [dict get $shaper ri] \
             ri_segment_l [sizing::resistor_length [dict get $shaper ri]] rfb_segment [dict get $shaper rfb] \
             rfb_segment_l [sizing::resistor_length [dict get $shaper rfb]]] \
-        "Branch currents at tt 27 C" [list shaper_current [dict get $branches shaper] buffer_current [dict get $branches buffer] \
-            bias_current [dict get $branches bias] holder_current [dict get $holder current] \
-            holder_r [dict get $holder degeneration]] \
+        "Branch currents at tt 27 C" [list reference_current [dict get $design reference iref "tt 27"] \
+            follower_current [dict get $branches follower] shaper_current [dict get $branches shaper] \
+            buffer_current [dict get $branches buffer] bias_current [dict get $branches bias] \
+            holder_current [dict get $holder current] holder_r [dict get $holder degeneration]] \
         "Levels and VREF divider" [list vref_level [sizing::target $targets input_level] \
             baseline_level [sizing::target $targets baseline_level] \
             divider_top [expr {$divider * (1 - [dict get $filters divider])}] \

@@ -194,4 +194,7 @@ source [file join $root tests sizing_size.tcl]
 puts "sizing against simulation"
 source [file join $root tests sizing_checks.tcl]
 
+puts "channel netlist"
+source [file join $root tests channel.tcl]
+
 exit [summary ""]

@@ -40,16 +40,20 @@ proc sized_run {targets out} {
     return $result
 }
 
-# Copy of the targets table with some values changed
-proc sized_targets_with {name changes} {
+# Copy of the targets table with some value fields replaced by a text, and the rows given an empty text dropped
+proc sized_targets_edited {name changes} {
     global sized_build sized_targets
     set lines {}
     set found {}
     foreach line [split [string trimright [sized_read $sized_targets] \n] \n] {
         set fields [split $line \t]
-        if {[dict exists $changes [lindex $fields 0]] && ![string match "#*" $line]} {
-            lset fields 1 [format %.10g [dict get $changes [lindex $fields 0]]]
-            lappend found [lindex $fields 0]
+        set target [lindex $fields 0]
+        if {[dict exists $changes $target] && ![string match "#*" $line]} {
+            lappend found $target
+            if {[dict get $changes $target] eq ""} {
+                continue
+            }
+            lset fields 1 [dict get $changes $target]
             set line [join $fields \t]
         }
         lappend lines $line
@@ -60,6 +64,11 @@ proc sized_targets_with {name changes} {
     set path [file join $sized_build targets_$name.txt]
     sized_write $path [join $lines \n]\n
     return $path
+}
+
+# Copy of the targets table with some values changed
+proc sized_targets_with {name changes} {
+    return [sized_targets_edited $name [dict map {target value} $changes {format %.10g $value}]]
 }
 
 # Expect the sizing to stop at one target with one line and no file
@@ -397,6 +406,23 @@ sized_refuses "targets reader refuses an unknown kind" "*kind 'spec'*" \
 sized_refuses "targets reader refuses a name given twice" "*names enc_max twice*" \
     {sizing::read_targets [file join $sized_cases sizing_targets_twice.txt]}
 
+# Read the follower's row, then size without it and with its value garbled
+set sized_table_targets [sizing::read_targets $sized_targets]
+report "follower_current reads 5 uA, kind target, from the targets table" \
+    [expr {[sizing::target $sized_table_targets follower_current] == 5 &&
+        [dict get $sized_table_targets follower_current unit] eq "uA" && [dict get $sized_table_targets follower_current kind] eq "target"}] \
+    [dict get $sized_table_targets follower_current]
+foreach {label case text pattern} {
+    "without a follower_current row" follower_missing "" "*targets table has no follower_current*"
+    "with follower_current garbled to 5uA" follower_garbled 5uA "*gives '5uA' for follower_current*"
+} {
+    set result [sized_run [sized_targets_edited $case [dict create follower_current $text]] $sized_out]
+    report "sizing $label fails naming it and writes nothing" \
+        [expr {[dict get $result code] == 1 && [string match $pattern [dict get $result message]] &&
+            [string first \n [dict get $result message]] < 0 && ![dict get $result written]}] \
+        "written [dict get $result written]: [dict get $result message]"
+}
+
 puts "  noise library against second calculations"
 set sized_q 1.602176634e-19
 set sized_e [expr {exp(1.0)}]
@@ -479,12 +505,34 @@ puts [format "  greatest ENC %.3f e- at %s, least gain %.4f uV/e- at %s, least A
     $sized_enc $sized_enc_key $sized_gain $sized_gain_key $sized_a0 $sized_a0_key $sized_psrr $sized_psrr_key \
     $sized_sigma $sized_sigma_least [lindex $sizing::offset_areas end]]
 
+puts "  follower branch"
+set sized_follower [expr {1e-6 * [sizing::target [dict get $sized_design targets] follower_current]}]
+report "branches hold the follower at follower_current" \
+    [expr {[dict exists $sized_design branches follower] && [dict get $sized_design branches follower] == $sized_follower}] \
+    [dict get $sized_design branches]
+set sized_off {}
+foreach point [sizing::points] {
+    set key [sizing::point_key {*}$point]
+    set expected [expr {$sized_follower * [dict get $sized_design reference ratios $key]}]
+    if {![dict exists $sized_design current_points $key follower]} {
+        lappend sized_off "$key: no follower"
+        continue
+    }
+    set value [dict get $sized_design current_points $key follower]
+    if {abs($value - $expected) > 1e-9 * $expected} {
+        lappend sized_off [format "%s: %.4g A against %.4g A" $key $value $expected]
+    }
+}
+report "follower current at every point is follower_current times the reference ratio" [expr {$sized_off eq ""}] \
+    [join $sized_off "; "]
+
 puts "  targets just past their limits"
 
 # Budget: the tail needs one step of 2 uA beside the other branches
-set sized_others 0.0
+# Take the follower from its target, so that a budget that leaves it out passes this limit and fails the case
+set sized_others $sized_follower
 dict for {name value} [dict get $sized_design branches] {
-    if {$name ne "tail"} {
+    if {$name ni {tail follower}} {
         set sized_others [expr {$sized_others + $value}]
     }
 }
@@ -501,11 +549,18 @@ set sized_code [catch {exec [info nameofexecutable] [file join $root sizing size
 set sized_status [expr {[lindex [dict get $sized_options -errorcode] 0] eq "CHILDSTATUS" ?
     [lindex [dict get $sized_options -errorcode] 2] : $sized_code}]
 set sized_lines [split [string trimright [sized_read $sized_stderr] \n] \n]
+set sized_quoted [expr {[regexp {take ([0-9.]+) uA of} [lindex $sized_lines 0] -> sized_taken] &&
+    abs($sized_taken - 1e6 * $sized_others) <= 0.05}]
 report "avdd_current_max just below the branches and the least tail stops the command line" \
     [expr {$sized_status == 1 && [llength $sized_lines] == 1 && [string match "*avdd_current_max*" [lindex $sized_lines 0]] &&
-        ![file exists $sized_out] && ![file exists $sized_out.part]}] \
+        $sized_quoted && ![file exists $sized_out] && ![file exists $sized_out.part]}] \
     [format "%.4f uA for %.3f uA of other branches at worst ratio %.4f: exit %s, %d lines on stderr: %s" \
         $sized_current [expr {1e6 * $sized_others}] $sized_worst_ratio $sized_status [llength $sized_lines] [join $sized_lines " / "]]
+
+# Check that the same limit leaves a tail step when the follower is left out
+set sized_left [expr {1e-6 * $sized_current / $sized_worst_ratio * (1 - $sized_margin) - ($sized_others - $sized_follower)}]
+report "avdd_current_max of that case leaves a tail step without the follower" [expr {$sized_left >= 2e-6}] \
+    [format "%.3f uA left for the tail without %.1f uA of follower" [expr {1e6 * $sized_left}] [expr {1e6 * $sized_follower}]]
 
 # Least ENC at tt 27 C over every count of pole-zero copies that the gain step lets through
 set sized_encs {}
@@ -583,6 +638,7 @@ report "parameter file begins with its title and generator lines" \
     [join [lrange $sized_lines 0 1] " / "]
 set sized_bad {}
 set sized_count 0
+set sized_params [dict create]
 foreach line [lrange $sized_lines 2 end] {
     if {$line eq "" || [string match "\\**" $line]} {
         continue
@@ -591,10 +647,23 @@ foreach line [lrange $sized_lines 2 end] {
     if {![regexp {^\.param ([a-z][a-z0-9_]*)=(\S+)$} $line -> name value] || ![string is double -strict $value] ||
             [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
         lappend sized_bad $line
+    } else {
+        dict set sized_params $name $value
     }
 }
 report "every other line of the parameter file is a .param of a number" [expr {$sized_count > 0 && $sized_bad eq ""}] \
     "$sized_count .param lines, not of the form: [join $sized_bad { / }]"
+
+# Follower current from its target, reference current from the chosen candidate's iref at tt 27 C
+set sized_iref [expr {1e-6 * [sizing::value $sized_table \
+    [list candidate [dict get $sized_design reference candidate] corner tt temp 27] iref]}]
+foreach {name expected about} [list follower_current $sized_follower "the target in A" \
+        reference_current $sized_iref "the chosen reference's iref at tt 27 C in A"] {
+    set value [expr {[dict exists $sized_params $name] ? [dict get $sized_params $name] : "none"}]
+    report "parameter file carries $name, $about" \
+        [expr {[string is double -strict $value] && abs($value - $expected) <= 1e-6 * $expected}] \
+        [format "%s against %.6g" $value $expected]
+}
 sizing::write_parameters $sized_design $sized_out
 report "parameter file equals what the sizing writes now" \
     [expr {[sized_read $sized_out] eq [sized_read $sized_committed]}] "[file tail $sized_out] against $sized_committed"

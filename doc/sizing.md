@@ -9,12 +9,12 @@ make sizing
 This prints one `size:` line per choice and the tables below, and writes `design/channel_params.spice`. `make test` writes the same file under `build/sizing/`, and the rebuilt check of `signoff run signoff/channel.toml` fails when the two differ, so commit the parameter file whenever the sizing changes. A target that cannot be met stops the script with one line that names it, for example:
 
 ```
-sizing: target enc_max not met: 96.9 e- at ss 85
+sizing: target enc_max not met: 97.4 e- at ss 85
 ```
 
 A missing, cut-off or garbled table stops it the same way, and no parameter file is written.
 
-Every figure in this guide comes from `make sizing` at commit ef52f4e, which wrote the committed parameter file byte for byte in 3.1 s on one core (`doc/runs.md`).
+Every figure in this guide comes from `make sizing` in the working tree of this change, which wrote the committed parameter file byte for byte. At commit ef52f4e the run took 3.1 s on one core (`doc/runs.md`).
 
 ## Targets
 
@@ -41,10 +41,11 @@ The pair's series noise is twice one device's density, because both gates carry 
 | Block | Value | Reason |
 |---|---|---|
 | Reference | threshold-referenced, 227.6 uA nominal for the channel | its worst ratio (1.186 at ff 27 C) leaves more current than the beta multiplier's (1.861) |
-| Input pair | W 1280 um as 64 units of two 10 um fingers, L 0.5 um, 88 uA a device | least series ENC at 2 pF and 1 us over L 0.5 to 4 um and 212 sizes, 51.4 e- (white 44.1, 1/f 26.3) |
-| Tail | 176 uA | what the nominal leaves after the other branches, in steps of 2 uA |
-| Loads | NMOS W 42 um, L 4 um, each on 4.5 kohm (0.4 V) | densest tabled current at the longest L, and degeneration that divides the load noise current by 8.2 |
-| Cascodes | W 176 um, L 2 um, 0.5 uA/um | A0 of 6000 at tt 27 C and 4819 at ff 85 C |
+| Input pair | W 1280 um as 64 units of two 10 um fingers, L 0.5 um, 85 uA a device | least series ENC at 2 pF and 1 us over L 0.5 to 4 um and 215 sizes, 51.9 e- (white 44.7, 1/f 26.2) |
+| Tail | 170 uA | what the nominal leaves after the other branches, in steps of 2 uA |
+| Loads | NMOS W 41 um, L 4 um, each on 4.7 kohm (0.4 V) | densest tabled current at the longest L, and degeneration that divides the load noise current by 8.2 |
+| Cascodes | W 170 um, L 2 um, 0.5 uA/um | A0 of 5998 at tt 27 C and 4818 at ff 85 C |
+| Follower | PMOS source follower of 5 uA (one mirror unit with a cascoded current source) from the CSA output to Cd and the pole-zero copies | keeps Cd's charging current off the CSA, whose closed-loop output resistance of about 15 kohm against 445 kohm of Ri at PEAK 01 drooped its step (R53) |
 | MiM unit | 6.70 x 6.70 um, 99.95 fF extracted, 93.85 fF on the schematic | the square unit nearest 100 fF on the extracted fit (R24) |
 | Cf, Cinj | one unit each | |
 | Feedback | PMOS W 1 um, L 10 um, 1 Gohm with a replica of 4 copies at 128.9 pA | Rf Cf of 100 us, 0.904 to 1.120 of tt 27 C over the points (R12) |
@@ -69,10 +70,10 @@ ENC in e- rms at 2 pF, PEAK 01, with the currents of each point. The last column
 
 | Term | tt 27 C | ss -20 C | ff 85 C | tt 27 C, 1 nA |
 |---|---|---|---|---|
-| Input pair, white | 44.8 | 34.8 | 58.1 | 44.8 |
+| Input pair, white | 45.4 | 35.3 | 58.9 | 45.4 |
 | Input pair, 1/f | 26.3 | 23.7 | 29.6 | 26.3 |
-| Loads, white | 24.1 | 18.1 | 32.0 | 24.1 |
-| Loads, 1/f | 14.3 | 12.0 | 17.1 | 14.3 |
+| Loads, white | 24.4 | 18.4 | 32.5 | 24.4 |
+| Loads, 1/f | 14.5 | 12.1 | 17.2 | 14.5 |
 | Feedback PMOS | 24.0 | 26.5 | 21.4 | 108.4 |
 | Pole-zero copies | 5.1 | 5.6 | 4.6 | 23.1 |
 | Strip leakage | | | | 105.7 |
@@ -81,11 +82,11 @@ ENC in e- rms at 2 pF, PEAK 01, with the currents of each point. The last column
 | Integrator resistor Rfb | 15.8 | 15.5 | 16.0 | 15.8 |
 | Shaper amplifier | 9.7 | 9.2 | 10.4 | 9.7 |
 | VREF filter | 4.3 | 4.1 | 4.5 | 4.3 |
-| Total | 84.8 | 77.3 | 96.2 | 174.1 |
+| Total | 85.2 | 77.6 | 96.8 | 174.3 |
 
-The greatest ENC over the nine points is 96.9 e- at ss 85 C, under the limit of 160 e-. The CR resistor is the largest term after the pair: its noise is kT/Cd referred through Cf/Cd, so only a larger Cd, and with it more pole-zero copies, lowers it.
+The greatest ENC over the nine points is 97.4 e- at ss 85 C, under the limit of 160 e-. The CR resistor is the largest term after the pair: its noise is kT/Cd referred through Cf/Cd, so only a larger Cd, and with it more pole-zero copies, lowers it.
 
-With 1 nA of leakage the feedback PMOS and the strip each add a shot term of 2qI, which gives 174.1 e- at tt 27 C (R20). This is a hand figure. `.noise` gives the feedback device only part of 2qI, so the datasheet's ENC against leakage will come from the spread study.
+With 1 nA of leakage the feedback PMOS and the strip each add a shot term of 2qI, which gives 174.3 e- at tt 27 C (R20). This is a hand figure. `.noise` gives the feedback device only part of 2qI, so the datasheet's ENC against leakage will come from the spread study.
 
 ## Currents
 
@@ -95,14 +96,15 @@ Each branch follows the reference's ratio at its point (R2). The reference's own
 |---|---|---|---|
 | Reference | 10.2 | 9.0 | 12.0 |
 | Cascode and replica bias | 10.0 | 8.7 | 11.8 |
+| CSA output follower | 5.0 | 4.4 | 5.9 |
 | Shaper amplifier | 16.0 | 14.0 | 19.0 |
 | Buffer | 12.0 | 10.5 | 14.2 |
 | Load at OUT | 1.0 | 1.0 | 1.0 |
 | VREF divider | 1.6 | 1.4 | 1.9 |
-| Input pair tail | 176.0 | 153.8 | 208.5 |
-| Total | 226.9 | 198.5 | 268.5 |
+| Input pair tail | 170.0 | 148.6 | 201.4 |
+| Total | 225.9 | 197.6 | 267.3 |
 
-The greatest total is 268.9 uA at ff 27 C, under the limit of 300 uA. `make sizing` prints every branch at all nine points.
+The greatest total is 267.7 uA at ff 27 C, under the limit of 300 uA. `make sizing` prints every branch at all nine points. The parameter file carries the branch currents at tt 27 C and the reference's own current (`reference_current`, 4.96 uA), from which the netlist sets its mirror unit counts.
 
 ## Gain
 
@@ -113,7 +115,7 @@ The gain at OUT is q/Cf, less the loop loss 1/(1 + Ct/(A0 Cf)), times the shaper
 | Gain | 12.79 | 11.16 | 14.76 |
 | Gain with Cf doubled | 6.41 | 5.59 | 7.41 |
 
-The least gain is 11.16 uV/e- at ss -20 C. With Cf doubled the greatest is 7.41 uV/e-, so the double_cf fault must fail the gain row at every point. The loop loss is 0.46 % at tt 27 C (A0 6000, R4).
+The least gain is 11.16 uV/e- at ss -20 C. With Cf doubled the greatest is 7.41 uV/e-, so the double_cf fault must fail the gain row at every point. The loop loss is 0.46 % at tt 27 C (A0 5998, R4).
 
 ## Peaking
 
@@ -148,21 +150,21 @@ The baseline holder sets OUT at unity gain, so the baseline sigma is that of the
 
 ## Checks against simulation
 
-The unit tests check one point of each kind of figure against ngspice on the kit, at tt 27 C unless stated. The check decks may use ideal elements, because they check the sizing and not the channel. The figures below come from the unit tests of `.ci/run` at commit ef52f4e (`doc/runs.md`).
+The unit tests check one point of each kind of figure against ngspice on the kit, at tt 27 C unless stated. The check decks may use ideal elements, because they check the sizing and not the channel. The figures below come from the unit tests (`tests/run.tcl`) in the working tree of this change.
 
 | Check | Simulation | Sizing | Tolerance |
 |---|---|---|---|
-| Input device (W 1280 um, L 0.5 um, 88 uA): gm | 1.624 mS | 1.638 mS | 10 % |
-| Input device: white density | 1.895 nV/rtHz | 1.885 nV/rtHz | 10 % |
-| Series ENC of the pair with Cf and 2 pF through an ideal 1 us CR-RC | 54.9 e- | 51.4 e- | 20 % |
+| Input device (W 1280 um, L 0.5 um, 85 uA): gm | 1.571 mS | 1.586 mS | 10 % |
+| Input device: white density | 1.922 nV/rtHz | 1.911 nV/rtHz | 10 % |
+| Series ENC of the pair with Cf and 2 pF through an ideal 1 us CR-RC | 55.4 e- | 51.9 e- | 20 % |
 | Gain of a charge step through the designed shaper with ideal amplifiers | 12.786 uV/e- | 12.789 uV/e- | 5 % |
 | Peaking on the schematic, PEAK 00, 01, 10, 11 | 0.4555, 0.9095, 1.3615, 1.8105 us | 0.4559, 0.9096, 1.3611, 1.8105 us | 3 % |
 | VWELL filter at 100 kHz, tt 27 C | 90.7 dB | 90.7 dB | 3 dB |
 | VWELL filter at 100 kHz, ff 85 C | 86.5 dB | 86.4 dB | 3 dB |
-| Open-loop gain of the CSA at 10 Hz, kit devices at the levels the stack allows | 4547 | 6000 | 30 % |
+| Open-loop gain of the CSA at 10 Hz, kit devices at the levels the stack allows | 4553 | 5998 | 30 % |
 | Noise of the feedback PMOS at VDS = 0, 10 and 100 kHz | 1.17e-29 A^2/Hz | 1.66e-29 A^2/Hz (4kT/Rf) | 25 %, a listed miss |
 
-The series ENC deck reads 0.758 pF of the pair's capacitance at IN, against 0.610 pF (half of Cgg) in the sizing, which accounts for most of its 6.8 %. A comparison with twice, half, root 2 times and over root 2 the sizing's figure is refused. The open-loop gain reads 24 % low, because the stack leaves about 2.2 V for four devices on each side and the tables hold each at 1 V (R56). The kit gives the feedback PMOS 0.71 of 4kT gds, so the sizing's feedback term is conservative, and that check stays a listed miss (R57). Because the pair runs near weak inversion, the device check would move by only 4 % (gm) and 7 % (white density) if the table were read at half the width, so it checks the table's interpolation, not the choice of width.
+The series ENC deck reads 0.758 pF of the pair's capacitance at IN, against 0.609 pF (half of Cgg) in the sizing, which accounts for most of its 6.7 %. A comparison with twice, half, root 2 times and over root 2 the sizing's figure is refused. The open-loop gain reads 24 % low, because the stack leaves about 2.2 V for four devices on each side and the tables hold each at 1 V (R56). The kit gives the feedback PMOS 0.71 of 4kT gds, so the sizing's feedback term is conservative, and that check stays a listed miss (R57). Because the pair runs near weak inversion, the device check would move by only 4 % (gm) and 7 % (white density) if the table were read at half the width, so it checks the table's interpolation, not the choice of width.
 
 ## What the hand figures leave out
 
@@ -173,5 +175,5 @@ The series ENC deck reads 0.758 pF of the pair's capacitance at IN, against 0.61
 - The feedback table was measured at a 1.2 V level, and the channel runs its IN at 1.5 V. The replica sets the resistance from its current, so the netlist must confirm the figure at 1.5 V.
 - The 0.35 nA OTA current of the holder needs a current source of its own, like the replica's 128.9 pA.
 - The leakage of the n-well on VWELL, which must pass through both filter sections. The second section carries at most a few picoamperes, so a well that leaks more pulls VWELL down.
-- The loading of the CSA output by the CR network. Without a buffer between them, the CSA's output resistance (A0 over gm, 3.7 Mohm) meets 445 kohm of Ri, and a check deck read the gain 2 % low.
+- The follower between the CSA output and the CR network, which the hand figures take as an ideal unity-gain stage. Its noise is not carried, because it is about 8 nV/rtHz at its output against roughly 67 nV/rtHz of CSA output noise.
 - The sign of the pulse. The integrator inverts, so the CSA's rising step gives a falling pulse, and the channel needs a second inversion to make OUT positive-going.
