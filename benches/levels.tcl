@@ -38,13 +38,19 @@ proc levels::deck {} {
 proc levels::nets {output} {
     set nets {}
     foreach line [split $output \n] {
-        if {![regexp {^(xdut\.[a-z0-9_.]+) = (\S+)$} [string trim $line] -> net level]} {
+        if {![regexp {^(xdut\.\S+) = (\S+)$} [string trim $line] -> net level]} {
             continue
         }
-        if {[regexp {\.t[12]$|#} $net] || ![string is double -strict $level]} {
+        if {[regexp {\.t[12]$|#} $net]} {
             continue
         }
-        lappend nets $net $level
+        if {![string is double -strict $level] || [string match -nocase *nan* $level]} {
+            return -code error "levels: net $net has no level: '$level'"
+        }
+        if {[dict exists $nets $net]} {
+            return -code error "levels: net $net is printed twice"
+        }
+        dict set nets $net $level
     }
     if {[llength $nets] == 0} {
         return -code error "levels: the operating point printed no channel net"

@@ -34,7 +34,9 @@ Channel and flow
        onto MiM by at least 80 dB at 100 kHz at every corner (R29). The
        tail is cascoded, IN is shielded by AVSS, and the injection plate is
        tied to AVSS while TPEN is 0.
-     - Not built yet (``channel:spec:psrr*``).
+     - The channel netlist puts the pair, the feedback PMOS, its replica
+       and the pole-zero copies on VWELL. The psrr row is not built yet
+       (``channel:spec:psrr*``).
    * - R2
      - AVDD current exceeds 300 uA at ff, low R, 85 C
      - serious
@@ -58,7 +60,10 @@ Channel and flow
      - A start-up circuit turns off once the reference runs, and its current
        is counted. The startup bench ramps AVDD from zero and is an own
        sign-off row.
-     - Not built yet (``channel:spec:startup*``).
+     - The unit test "channel reference at ss, -20 C, carries at least 0.8
+       of its operating point 50 us after a 10 us supply ramp" ramps AVDD
+       and DVDD from 0 with ``uic`` and reads 1.000. The startup
+       bench is not built yet (``channel:spec:startup*``).
    * - R4
      - The gain window ignores the loss from the CSA's finite loop gain
      - serious
@@ -69,8 +74,11 @@ Channel and flow
        through the designed shaper at tt 27 C within 5 % of the sizing"
        compares the predicted gain with a charge step through the sized
        shaper, and "open-loop gain of the CSA at tt 27 C within 30 % of
-       the sizing's A0" reads 4547 on the kit devices against 6000 (R56). The gain row is not built
-       yet (``channel:spec:gain*``).
+       the sizing's A0" reads 4547 on the kit devices against 6000 (R56). The
+       unit test "channel gain at PEAK 01, tt 27 C, within 10 % of the
+       sizing" holds the netlist's gain to the sizing's 12.79 uV/e- at
+       tt 27 C, and the gain row is met on the schematic at all nine points
+       (``channel:spec:gain`` waits for the layout).
    * - R5
      - Unbalanced ratios and odd finger counts can never pass the checker
      - serious
@@ -158,14 +166,16 @@ Channel and flow
        is the source of the feedback PMOS. The channel is specified for 0 to
        1 nA, and the rows leak_gain, leak_peaking and leak_baseline apply
        1 nA at every corner.
-     - Not built yet (``channel:spec:leak*``).
+     - The leak_gain and leak_baseline rows are met on the schematic at
+       all nine points. leak_peaking misses only at ff, by less than the
+       extraction ratio (``channel:spec:leak_peaking*``).
    * - R14
      - OUT has no rated load and every bench leaves it open
      - serious
      - OUT is rated for 5 pF in parallel with 1 Mohm to AVSS, every bench
        connects that load, and about 10 uA is budgeted for the buffer.
-     - Not built yet (``channel:spec:gain*`` and ``channel:spec:peaking*``,
-       with the rated load in every bench).
+     - The charge and supply benches load OUT with 5 pF and 1 Mohm, and
+       the gain, peaking and MASK rows run with it.
    * - R15
      - Three PEAK codes and MASK are never simulated, and the codes have no
        times
@@ -173,7 +183,10 @@ Channel and flow
      - Codes 00 to 11 give 0.5, 1.0, 1.5 and 2.0 us with the CR and RC time
        constants scaled together, each within 0.7 to 1.3 times nominal. Own
        rows cover the other codes and the MASK baseline and feedthrough.
-     - Not built yet (``channel:spec:peaking*`` and ``channel:spec:mask*``).
+     - The rows peaking_00, peaking_10, peaking_11, mask_baseline and
+       mask_feedthrough run at all nine points on the schematic. The MASK
+       rows are met, the peaking rows miss only at ff, by less than the
+       extraction ratio (``channel:spec:peaking*``).
    * - R16
      - The wells rule passes only a deep n-well shorted to its own p-well
      - serious
@@ -190,8 +203,9 @@ Channel and flow
        longest peaking time.
      - The sizing's holder gives 400 us at PEAK 11, ff -20 C, its fastest
        loop, and takes the 22 nA of the 22 pole-zero copies
-       (``doc/sizing.md``). The leak_baseline row is not built yet
-       (``channel:spec:leak*``).
+       (``doc/sizing.md``). The leak_baseline row is met on the schematic
+       at all nine points (``channel:spec:leak_baseline`` waits for the
+       layout).
    * - R18
      - The PSRR budget gives the whole row to the CSA
      - serious
@@ -250,7 +264,9 @@ Channel and flow
        on the schematic for PEAK 01 at tt 27 C (``doc/sizing.md``). The unit
        tests "PEAK code 0 peaking at tt 27 C within 3 % of the sizing's
        schematic figure" and its three siblings hold the schematic figure
-       against a transient. The rows are not built yet
+       against a transient, and the channel tests hold the netlist's
+       charge bench to the same figures within 3 %. On the schematic the
+       peaking rows miss only at ff, by less than the extraction ratio
        (``channel:spec:peaking*``).
    * - R29
      - The PSRR shares could not close
@@ -277,7 +293,8 @@ Channel and flow
      - The holder senses the shaper output ahead of the MASK switch. The own
        row mask_recovery requires OUT within 10 mV of the unmasked baseline
        10 us after a 50 us mask.
-     - Not built yet (``channel:spec:mask*``).
+     - The mask_recovery row is met on the schematic at all nine points
+       (``channel:spec:mask_recovery`` waits for the layout).
 
 Primitives and layout checker
 -----------------------------
@@ -615,14 +632,20 @@ Channel sizing
        445 kohm and the gain reads 2 % low in a check deck. The channel
        netlist must buffer the CSA output or carry the loss in the gain
        budget.
-     - Not built yet (``channel:spec:gain*``).
+     - The netlist drives Cd from a PMOS source follower of 5 uA, which
+       the sizing carries as a branch of its own. The gain row is met on
+       the schematic, and the channel test holds the gain within 10 % of
+       the sizing.
    * - R54
      - The shaper turns the CSA's rising step into a falling pulse
      - serious
      - The integrator inverts, and OUT must be positive-going from the
        baseline. The channel netlist needs a second inversion, whose noise
        and PSRR share the sizing does not carry yet.
-     - Not built yet (``channel:spec:gain*``).
+     - The buffer inverts with a gain of -1 set by MiM units, and the
+       charge bench measures a positive pulse at every point. Its noise
+       and PSRR shares wait for the noise and psrr benches
+       (``channel:spec:enc*``, ``channel:spec:psrr*``).
    * - R55
      - The n-well leakage on VWELL must pass through picoampere filter
        sections
@@ -631,7 +654,9 @@ Channel sizing
        pulls VWELL down at 85 C. The schematic holds no well diode, so the
        layout's extraction must show the leakage, or the filter must carry
        it in a bypass that keeps its attenuation.
-     - Not built yet (``layout:channel`` and ``channel:spec:psrr*``).
+     - The netlist biases both VWELL sections at nanoamperes (R70). The
+       leakage table and the MiM for 80 dB are not built yet
+       (``layout:channel`` and ``channel:spec:psrr*``).
    * - R56
      - The sizing's A0 assumes 1 V across every device of the stack
      - minor
@@ -654,6 +679,89 @@ Channel sizing
      - The listed misses "feedback PMOS noise at 10 and 100 kHz within 25 %
        of 4kT/Rf at 300.15 K" and "feedback PMOS noise at 10 and 100 kHz
        within 25 % of 2q(If + Ir) of its own forward current".
+
+Channel netlist
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 8 36 30
+
+   * - Label
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - R67
+     - The kit picks its model bin from the instance width, not the finger
+       width
+     - serious
+     - A pair device of W 1280 um with 128 fingers has no model at all,
+       and 22 pole-zero copies as one device of 22 fingers fall in another
+       bin than the single feedback PMOS, so the pole-zero would not track.
+       Every pair finger and every copy is its own instance, and the mirror
+       unit is 24 um wide so that every mirror shares its bin.
+     - The unit tests "channel PEAK code 0 peaking at tt 27 C within 3 % of
+       the sizing's schematic figure" and its three siblings, and the
+       sign-off rows at all nine points.
+   * - R68
+     - Newton lands on false operating points of the channel
+     - serious
+     - From bare starting values the operating point found a second state
+       of the CSA loop with IN near 2.3 V, and states in which the
+       res_xhigh_po voltage coefficient turns a resistance negative at
+       hundreds of volts. The pair cascode gate no longer comes from the
+       common source, the Miller zero resistors are gone, both benches
+       start from every channel net's level in ``benches/levels.spice``,
+       and the channel's runs use a gmin of 1e-15 S.
+     - Every run of the sign-off rows converges at all nine points. Before
+       the change, sign-off runs at tt 27 C gave OUT at 2.6 V (PEAK 00)
+       and a load resistor's node at 286 kV (PEAK 10).
+   * - R69
+     - The amplifiers and the CSA add about 0.1 us to every PEAK code
+     - serious
+     - With equal segments PEAK 00 read 0.61 us at tt 27 C, and a delay
+       that does not scale with the code cannot fit all four windows over
+       the RC corners. The CSA drives Cd through a follower, the shaper
+       amplifier's first stage runs at 10 uA, and the first segment of Ri
+       and Rfb is 0.72 of the others.
+     - The unit tests "channel PEAK code 0 peaking at tt 27 C within 3 % of
+       the sizing's schematic figure" and its three siblings.
+   * - R70
+     - VWELL collapses on picoampere filter sections even on the schematic
+     - serious
+     - The roughly 300 junctions on VWELL draw 6.4 pA at tt 27 C, which
+       pulled VWELL to 2.3 V. Both VWELL sections are biased at 8 and 2 nA.
+       Their MiM is still the sizing's, so the attenuation waits for the
+       VWELL item.
+     - The operating point of the supply bench, VWELL 3.28 V at tt 27 C;
+       the psrr row is not built yet (``channel:spec:psrr*``).
+   * - R71
+     - The buffer's input plate drifts to AVDD while masked
+     - serious
+     - With the input switch open, junction leakage took the plate to
+       3.3 V, and OUT stepped by 1.7 V when MASK fell. A switch holds the
+       plate at the holder's 1.55 V while MASK is 1.
+     - The mask_recovery row, 1.6 mV at worst on the schematic.
+   * - R72
+     - A pseudo-resistor tap moves tens of millivolts on femtoamperes
+     - minor
+     - The holder's level sat 27 mV above its tap, fed by one switch's
+       junction. Only gate-only nodes (the shaper's reference and the
+       baseline level) are filtered by pseudo-resistors, and the holder's
+       level is the bare divider tap.
+     - The operating point of the supply bench at all nine points (the
+       mask_baseline row is met).
+   * - R73
+     - A fully-on nfet_g5v0d10v5 gives NaN noise at L 0.5 um
+     - serious
+     - At VDS = 0 a W 1 um, L 0.5 um device reads NaN in ``.noise`` from a
+       VGS of 2.5 V, and even an L of 1 um does at some corners, while a
+       VGS of 1.55 V reads positive at all nine points. The injection tie
+       has its gate at 1.55 V. The control buffers' NMOS are fully on, but
+       they reach OUT only through switch gates.
+     - Not built yet: the noise bench (``channel:spec:enc*``) must show a
+       finite ENC with these buffers in place.
 
 When a pending row is met and leaves ``signoff/pending``, you should replace
 its name in this table with the test or run that now covers the finding.

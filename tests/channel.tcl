@@ -3,6 +3,7 @@
 # The helpers checktest::runs, check, seconds and edited come from tests/sizing_checks.tcl, which
 # tests/run.tcl sources first
 source [file join $root sizing channel.tcl]
+source [file join $root benches levels.tcl]
 
 namespace eval channeltest {
     variable codes {0 1 2 3}
@@ -320,6 +321,49 @@ proc channeltest::decks {design} {
     }
 }
 
+# Starting levels: the reader of the operating point, and the committed file against a fresh one
+proc channeltest::levels {} {
+    set good "xdut.cs = 2.567\nxdut.xcsa.xdegin.t1 = 0.39\nxdut.xcsa.xin1.msky#dbody = 2.5\ni(vavdd) = -2e-4\nin = 1.497\nxdut.csa = 1.495"
+    set nets [levels::nets $good]
+    report "levels keep channel nets and drop kit-internal nodes" [expr {$nets eq {xdut.cs 2.567 xdut.csa 1.495}}] $nets
+    channeltest::refused "levels of an output without channel nets refused" "levels: the operating point printed no channel net" \
+        {levels::nets "in = 1.5\nout = 1.0"}
+    channeltest::refused "garbled level refused" "levels: net xdut.cs has no level: '2.5x'" \
+        {levels::nets "xdut.cs = 2.5x\nxdut.csa = 1.495"}
+    channeltest::refused "NaN level refused" "levels: net xdut.cs has no level: 'nan'" \
+        {levels::nets "xdut.cs = nan\nxdut.csa = 1.495"}
+    channeltest::refused "level printed twice refused" "levels: net xdut.cs is printed twice" \
+        {levels::nets "xdut.cs = 2.5\nxdut.cs = 2.5"}
+
+    # The committed file must hold the nets of the netlist as it is, within 5 mV
+    set start [clock milliseconds]
+    set code [catch {levels::nets [sizing::run channel_levels [levels::deck]]} fresh]
+    if {$code} {
+        report "levels of benches/levels.spice within 5 mV of a fresh operating point" 0 $fresh
+        return
+    }
+    set channel [open $levels::output]
+    set committed [dict create]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\.nodeset v\((\S+)\)=(\S+)$} $line -> net level]} {
+            dict set committed $net $level
+        }
+    }
+    close $channel
+    set worst 0.0
+    set differ {}
+    foreach net [lsort -unique [concat [dict keys $fresh] [dict keys $committed]]] {
+        if {![dict exists $fresh $net] || ![dict exists $committed $net]} {
+            lappend differ $net
+            continue
+        }
+        set worst [expr {max($worst, abs([dict get $fresh $net] - [dict get $committed $net]))}]
+    }
+    puts [format "    %d nets, worst distance %.4f V; %s s" [dict size $fresh] $worst [checktest::seconds $start]]
+    report "levels of benches/levels.spice within 5 mV of a fresh operating point" \
+        [expr {[llength $differ] == 0 && $worst <= 0.005}] "nets in one only: $differ, worst [format %.4f $worst] V"
+}
+
 proc channeltest::main {} {
     global root
     puts "  sizing of the targets table"
@@ -337,6 +381,8 @@ proc channeltest::main {} {
         puts "  start-up"
         channeltest::startup $design
         channeltest::decks $design
+        puts "  starting levels"
+        channeltest::levels
     }
     channeltest::limits
     channeltest::readers

@@ -18,7 +18,7 @@ You need Magic 8.3, netgen, ngspice 45, KLayout, tclsh 8.6 and the sky130A kit u
 | `make sizing` | sizes the channel from those tables and writes `design/channel_params.spice` (see `doc/sizing.md`) |
 | `make clean` | removes `build/` |
 
-`make test` fails unless the primitives end in `SIGNOFF PASS`. The channel is not built yet, so its run ends in `SIGNOFF OPEN`, with every failure on the pending list. `.ci/run` installs the system packages it needs and calls `make test` with an empty home folder.
+`make test` fails unless the primitives end in `SIGNOFF PASS`. The channel has no layout yet, so its run ends in `SIGNOFF OPEN`, with every failure on the pending list. `.ci/run` installs the system packages it needs and calls `make test` with an empty home folder.
 
 ## Using the primitives
 
@@ -305,18 +305,97 @@ The hand sizing of the channel reads its figures from the tables under `sizing/d
 
 | Figure at tt 27 C | Hand sizing | Worst point | Limit |
 |---|---|---|---|
-| ENC at 2 pF, 1 us | 84.8 e- | 96.9 e- (ss 85 C) | 160 e- |
+| ENC at 2 pF, 1 us | 85.2 e- | 97.4 e- (ss 85 C) | 160 e- |
 | Gain | 12.79 uV/e- | 11.16 uV/e- (ss -20 C) | 10 uV/e- |
 | Peaking, PEAK 01, extracted | 0.969 us | 0.713 us (ff 85 C) | 0.7 to 1.3 us |
-| AVDD current | 226.9 uA | 268.9 uA (ff 27 C) | 300 uA |
+| AVDD current | 225.9 uA | 267.7 uA (ff 27 C) | 300 uA |
 | PSRR at 100 kHz | 40.2 dB | 40.1 dB (tt 85 C) | 35 dB |
 | Baseline sigma | 6.42 mV | | 10 mV |
 
-These figures come from `make sizing` at commit ef52f4e. The unit tests check them against ngspice at one point each (see `doc/sizing.md`).
+These figures come from `make sizing` at commit 3285051. The unit tests check them against ngspice at one point each (see `doc/sizing.md`).
+
+## Channel
+
+The channel is the transistor-level netlist `design/channel.spice`, one subcircuit `channel` that includes the sizing's parameter file. Every element is a kit device at the size that the primitives will draw. The input pair is 128 fingers a device, each its own instance, because the kit draws one mismatch sample per instance. The copies of the feedback PMOS are single instances too, because the kit picks its model bin from the instance width and a multi-finger device would not match a single one.
+
+```
+XCH in out tp avdd avss dvdd dvss peak1 peak0 tpen mask channel
+```
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| IN | input | analog | detector strip, 2 pF to AVSS. It collects electrons, with 0 to 1 nA of leakage out of IN, and sits at 1.5 V |
+| OUT | output | analog | shaped pulse, positive-going from a baseline of 1.0 V. Rated load 5 pF in parallel with 1 Mohm to AVSS |
+| TP | input | analog | test-pulse step, injected through Cinj while TPEN is 1 |
+| AVDD, AVSS | supply | analog | 3.3 V. AVSS also ties the substrate |
+| DVDD, DVSS | supply | digital | 3.3 V, for the control buffers |
+| PEAK1, PEAK0 | input | DVDD logic | peaking code: 00 0.5 us, 01 1.0 us, 10 1.5 us, 11 2.0 us |
+| TPEN | input | DVDD logic | 1 connects TP to the injection capacitor, 0 ties its free plate to AVSS |
+| MASK | input | DVDD logic | 1 disconnects the shaper from the buffer and holds OUT at the baseline |
+
+PEAK1, PEAK0, TPEN and MASK are interim ports. Each drives its switches through its own buffer of two inverters on DVDD and DVSS. The control register will move these four inside the channel and put SCK, SDI, LOAD, RSTN and SDO in their place, so a bench that sets them now will set the register's latches then.
+
+### Blocks
+
+| Subcircuit | Contents |
+|---|---|
+| `channel_reference` | threshold-referenced current source of about 5 uA with its start-up pull-up, and the PMOS mirror gate that every branch copies |
+| `channel_bias` | the tail cascode gate (AVDD-referenced), the NMOS and pair cascode gates (AVSS-referenced, from one resistor string), the divider taps at 1.55, 1.5 and 1.0 V, and the nanoampere and picoampere sinks of the replicas and the holder |
+| `channel_filter` | two subthreshold PMOS sections with MiM, each gate from a replica on its input: VREF from the 1.5 V tap, VWELL from AVDD |
+| `channel_tap` | a pseudo-resistor and MiM that filter a tap for gates only (the shaper's reference and the baseline level) |
+| `channel_csa` | PMOS pair on VWELL with IN and VREF on its gates, telescopic cascode, cascoded tail and degenerated NMOS loads |
+| `channel_feedback` | Cf and the subthreshold feedback PMOS, its gate from four replica copies |
+| `channel_follower` | PMOS source follower that drives Cd, so that Cd's charging current does not load the CSA |
+| `channel_polezero` | Cd (22 units) beside 22 copies of the feedback PMOS |
+| `channel_shaper` | Ri into an active RC integrator. PEAK0 adds one segment to Ri and to Rfb, PEAK1 two, through PMOS switches on VWELL |
+| `channel_holder` | slow OTA that compares the shaper output, ahead of the MASK switch, with 1.55 V and sinks the DC current of the pole-zero copies at the CR node |
+| `channel_buffer` | the MASK switches and an inverting buffer of gain -1 with capacitive feedback, whose pseudo-resistor sets OUT's DC level at the 1.0 V baseline |
+| `channel_injection` | Cinj, the TP switch and the tie of the free plate to AVSS |
+| `channel_control` | buffer of one control input |
+
+The integrator inverts, so the buffer inverts again to make OUT positive-going. Its capacitive coupling also keeps OUT's baseline independent of the shaper's DC level, which the holder keeps near 1.55 V. While MASK is 1, the buffer's input plate is held at the holder's level and its feedback capacitor is shorted, so OUT follows the baseline level.
+
+The amplifiers and the CSA add about 0.1 us to every PEAK code, which a shaper of equal segments cannot absorb. The first segment of Ri and Rfb is therefore 0.72 of the others, and the netlist's peaking at tt 27 C lies within 3 % of the sizing's schematic figure for every code.
+
+The tie of the injection plate has its gate at 1.55 V, not at DVDD, because the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise in `.noise`, and the tie reaches IN through Cinj.
+
+### Benches
+
+| Bench | Parameters | Figures |
+|---|---|---|
+| `benches/charge.sp` | `peak` (code 0 to 3, default 1), `ileak` (A out of IN), `mask` (1 holds MASK at 1), `charge` (times the 1400-electron test charge), `recovery` (1 holds MASK for 50 us and releases it) | `baseline_v`, `baseline_shift_v` (from an operating point without leakage and with MASK at 0), `gain_uv_per_e` and `peaking_us` (unmasked runs), `mask_baseline_shift_v` and `mask_feedthrough_pct` (with MASK), `mask_recovery_v` (OUT's distance from the unmasked baseline 10 us after MASK falls) |
+| `benches/supply.sp` | `peak`, `mask` | `iavdd_ua`, `idvdd_ua` |
+
+The charge bench steps 22.43 mV down on a 10 fF capacitor into IN at 2 us, with 2 pF on IN and the rated load on OUT. It takes the peaking time from the step to the crest of OUT, where the slope crosses zero beside the greatest sample.
+
+Both benches start Newton from the level of every channel net in `benches/levels.spice`, because from bare starting values it can land on a false state (a second state of the CSA loop, or one where the resistors' voltage coefficient turns negative at hundreds of volts). `tclsh benches/levels.tcl` writes that file from the supply bench's operating point at tt 27 C, so run it again after you change a net of the netlist. The channel's runs set `gmin=1e-15` in the `[spice]` options of `signoff/channel.toml`, and the project's own decks of the channel do the same, because the default of 1e-12 S moves the feedback resistance by 13 % at tt 85 C (1.03 Gohm against 0.91 Gohm).
+
+### Results
+
+Every row below is held on the schematic at tt, ss with high R and C and ff with low R and C, each at -20, 27 and 85 C. The figures come from `signoff run signoff/channel.toml` in the `.ci/run` of commit CIREF (`doc/runs.md`).
+
+| Row | Limit | tt 27 C | Worst point | Status |
+|---|---|---|---|---|
+| gain | 10 uV/e- at least | 12.71 uV/e- | 11.13 uV/e- (ss 85 C) | met |
+| peaking, PEAK 01 | 0.7 to 1.3 us | 0.916 us | 0.676 us (ff -20 C), 1.208 us at most | missed at ff, by less than the extraction ratio |
+| peaking_00 | 0.35 to 0.65 us | 0.453 us | 0.330 us (ff -20 C), 0.616 us at most | missed at ff, by less than the extraction ratio |
+| peaking_10 | 1.05 to 1.95 us | 1.361 us | 1.005 us (ff -20 C), 1.791 us at most | missed at ff, by less than the extraction ratio |
+| peaking_11 | 1.4 to 2.6 us | 1.792 us | 1.322 us (ff -20 C), 2.360 us at most | missed at ff, by less than the extraction ratio |
+| avdd_current | 300 uA at most | 224.4 uA | 266.8 uA (ff 85 C) | met |
+| leak_gain, 1 nA | 10 uV/e- at least | 12.67 uV/e- | 11.02 uV/e- (ss 85 C) | met |
+| leak_peaking, 1 nA | 0.7 to 1.3 us | 0.898 us | 0.663 us (ff -20 C), 1.188 us at most | missed at ff, by less than the extraction ratio |
+| leak_baseline, 1 nA | 10 mV at most | 0.012 mV | 0.012 mV (tt 27 C) | met |
+| mask_baseline | 10 mV at most | 0.021 mV | 0.086 mV (ff 27 C) | met |
+| mask_feedthrough | 1 % at most | 0.117 % | 0.183 % (ss -20 C) | met |
+| mask_recovery | 10 mV at most | 1.19 mV | 1.63 mV (ff 85 C) | met |
+
+The peaking rows miss only at ff, by less than the 6.4 % that Magic's extraction adds to every MiM group (R24). The shaper capacitors are sized on the extracted unit, so these rows stay pending until the layout is extracted (R28). Note that PEAK 00 spans 0.330 to 0.616 us over the points, a ratio of 1.87 against the window's 1.86, so the layout item must also narrow its spread, for example with faster amplifiers at ss.
+
+The unit tests (`tests/channel.tcl`) hold the netlist to the sizing at tt 27 C: the gain within 10 %, the peaking of each code within 3 %, and each AVDD branch within 30 %, with the branches adding up to the supply bench's current within 2 %. A start-up transient at ss, -20 C, with AVDD ramped from 0 in 10 us and `uic`, holds the reference current 50 us after the ramp to at least 0.8 of its operating point (R3).
 
 ## Not built yet
 
-The channel netlist is not written yet. `signoff/pending` lists every open sign-off item with its reason, and `doc/design_review.rst` maps each design-review finding to its test or pending row. `doc/runs.md` records the timed runs.
+The channel has no layout, noise, PSRR, Monte Carlo, linearity or start-up bench yet. `signoff/pending` lists every open sign-off item with its reason, and `doc/design_review.rst` maps each design-review finding to its test or pending row. `doc/runs.md` records the timed runs.
 
 | Folder | Contents |
 |---|---|
@@ -325,8 +404,8 @@ The channel netlist is not written yet. `signoff/pending` lists every open sign-
 | `scripts/` | Magic build and facts scripts, the netlist reader and the resistor body check |
 | `checker/` | the layout checker |
 | `sizing/` | characterisation scripts, the sizing script, their library, the targets and the tables under `data/` |
-| `design/` | the channel's parameter file, written by `make sizing` |
-| `benches/` | sign-off decks |
+| `design/` | the channel netlist and its parameter file, written by `make sizing` |
+| `benches/` | sign-off decks and the generator of their starting levels |
 | `signoff/` | configurations, locked limits, pending list |
 | `tests/` | unit tests, `cases/` with the project's own inputs, `faults/` with the planted bugs |
 | `doc/` | the design review table, the characterisation and sizing figures and the timed runs |

@@ -14,7 +14,7 @@ sizing: target enc_max not met: 97.4 e- at ss 85
 
 A missing, cut-off or garbled table stops it the same way, and no parameter file is written.
 
-Every figure in this guide comes from `make sizing` in the working tree of this change, which wrote the committed parameter file byte for byte. At commit ef52f4e the run took 3.1 s on one core (`doc/runs.md`).
+Every figure in this guide comes from `make sizing` at commit 3285051, which wrote the committed parameter file byte for byte. At commit ef52f4e the run took 3.1 s on one core (`doc/runs.md`).
 
 ## Targets
 
@@ -150,7 +150,7 @@ The baseline holder sets OUT at unity gain, so the baseline sigma is that of the
 
 ## Checks against simulation
 
-The unit tests check one point of each kind of figure against ngspice on the kit, at tt 27 C unless stated. The check decks may use ideal elements, because they check the sizing and not the channel. The figures below come from the unit tests (`tests/run.tcl`) in the working tree of this change.
+The unit tests check one point of each kind of figure against ngspice on the kit, at tt 27 C unless stated. The check decks may use ideal elements, because they check the sizing and not the channel. The figures below come from the unit tests (`tests/run.tcl`) at commit 3285051.
 
 | Check | Simulation | Sizing | Tolerance |
 |---|---|---|---|
