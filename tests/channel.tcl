@@ -364,6 +364,25 @@ proc channeltest::levels {} {
         [expr {[llength $differ] == 0 && $worst <= 0.005}] "nets in one only: $differ, worst [format %.4f $worst] V"
 }
 
+# The input pair of the netlist holds the sizing's units of two fingers on each device
+proc channeltest::pair_fingers {} {
+    set text [channel::read_text $channel::netlist]
+    set blocks [dict create]
+    foreach {whole name body} [regexp -all -inline -line -- {^\.subckt (\S+)[^\n]*\n((?:(?!\.ends)[^\n]*\n)*)} $text] {
+        dict set blocks $name $body
+    }
+    set fingers [regexp -all -line {^x\S+ d g s b sky130_fd_pr__pfet_g5v0d10v5 } [dict get $blocks channel_pair_unit]]
+    set units [regexp -all -line {^x\S+ d g s b channel_pair_unit$} [dict get $blocks channel_pair_octet]]
+    set csa [dict get $blocks channel_csa]
+    set input [regexp -all -line {^xin\d+ pin in cs vwell channel_pair_octet$} $csa]
+    set reference [regexp -all -line {^xref\d+ pref vref cs vwell channel_pair_octet$} $csa]
+    set params [channel::read_text [file join $::root design channel_params.spice]]
+    regexp -line {^\.param pair_units=(\d+)$} $params -> wanted
+    set detail "IN $input and VREF $reference octets of $units units of $fingers fingers, the sizing's pair_units [expr {[info exists wanted] ? $wanted : {missing}}]"
+    report "input pair holds twice the sizing's pair_units fingers on each device" \
+        [expr {[info exists wanted] && $fingers == 2 && $input * $units == $wanted && $reference * $units == $wanted}] $detail
+}
+
 proc channeltest::main {} {
     global root
     puts "  sizing of the targets table"
@@ -386,6 +405,7 @@ proc channeltest::main {} {
     }
     channeltest::limits
     channeltest::readers
+    channeltest::pair_fingers
 }
 
 channeltest::main
