@@ -762,6 +762,17 @@ Channel netlist
        they reach OUT only through switch gates.
      - Not built yet: the noise bench (``channel:spec:enc*``) must show a
        finite ENC with these buffers in place.
+   * - R74
+     - PEAK 00 spreads wider than its window over the points
+     - serious
+     - On the schematic PEAK 00 reads 0.330 us at ff -20 C and 0.616 us at
+       ss -20 C, a ratio of 1.87 against the window's 0.65 over 0.35, or
+       1.86, because the amplifiers' delay grows at ss while it does not
+       scale with the RC corner. The other codes keep a ratio of 1.79. The
+       layout item must narrow this spread, for example with faster
+       amplifiers at ss, before it re-centres the codes on the extracted
+       netlist.
+     - Not built yet (``channel:spec:peaking*``).
 
 When a pending row is met and leaves ``signoff/pending``, you should replace
 its name in this table with the test or run that now covers the finding.

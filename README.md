@@ -372,7 +372,7 @@ Both benches start Newton from the level of every channel net in `benches/levels
 
 ### Results
 
-Every row below is held on the schematic at tt, ss with high R and C and ff with low R and C, each at -20, 27 and 85 C. The figures come from `signoff run signoff/channel.toml` in the `.ci/run` of commit CIREF (`doc/runs.md`).
+Every row below is held on the schematic at tt, ss with high R and C and ff with low R and C, each at -20, 27 and 85 C. The figures come from `signoff run signoff/channel.toml` in the `.ci/run` of commit b052110 (`doc/runs.md`).
 
 | Row | Limit | tt 27 C | Worst point | Status |
 |---|---|---|---|---|
