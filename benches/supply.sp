@@ -24,7 +24,9 @@ set numdgt=7
 op
 let iavdd_ua = -1e6 * i(vavdd)
 let idvdd_ua = -1e6 * i(vdvdd)
+let vwell_drop_v = v(avdd) - v(xdut.vwell)
 echo "iavdd_ua = $&iavdd_ua"
 echo "idvdd_ua = $&idvdd_ua"
+echo "vwell_drop_v = $&vwell_drop_v"
 .endc
 .end

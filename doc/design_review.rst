@@ -734,8 +734,9 @@ Channel netlist
        pulled VWELL to 2.3 V. Both VWELL sections are biased at 8 and 2 nA.
        Their MiM is still the sizing's, so the attenuation waits for the
        VWELL item.
-     - The operating point of the supply bench, VWELL 3.28 V at tt 27 C;
-       the psrr row is not built yet (``channel:spec:psrr*``).
+     - The own row vwell_drop, 16.4 mV at worst on the schematic (ff
+       85 C), which carries no junction areas yet. The psrr row is not
+       built yet (``channel:spec:psrr*``).
    * - R71
      - The buffer's input plate drifts to AVDD while masked
      - serious

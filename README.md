@@ -364,7 +364,7 @@ The tie of the injection plate has its gate at 1.55 V, not at DVDD, because the 
 | Bench | Parameters | Figures |
 |---|---|---|
 | `benches/charge.sp` | `peak` (code 0 to 3, default 1), `ileak` (A out of IN), `mask` (1 holds MASK at 1), `charge` (times the 1400-electron test charge), `recovery` (1 holds MASK for 50 us and releases it) | `baseline_v`, `baseline_shift_v` (from an operating point without leakage and with MASK at 0), `gain_uv_per_e` and `peaking_us` (unmasked runs), `mask_baseline_shift_v` and `mask_feedthrough_pct` (with MASK), `mask_recovery_v` (OUT's distance from the unmasked baseline 10 us after MASK falls) |
-| `benches/supply.sp` | `peak`, `mask` | `iavdd_ua`, `idvdd_ua` |
+| `benches/supply.sp` | `peak`, `mask` | `iavdd_ua`, `idvdd_ua`, `vwell_drop_v` (AVDD minus VWELL) |
 
 The charge bench steps 22.43 mV down on a 10 fF capacitor into IN at 2 us, with 2 pF on IN and the rated load on OUT. It takes the peaking time from the step to the crest of OUT, where the slope crosses zero beside the greatest sample.
 
@@ -382,6 +382,7 @@ Every row below is held on the schematic at tt, ss with high R and C and ff with
 | peaking_10 | 1.05 to 1.95 us | 1.361 us | 1.005 us (ff -20 C), 1.791 us at most | missed at ff, by less than the extraction ratio |
 | peaking_11 | 1.4 to 2.6 us | 1.792 us | 1.322 us (ff -20 C), 2.360 us at most | missed at ff, by less than the extraction ratio |
 | avdd_current | 300 uA at most | 224.4 uA | 266.8 uA (ff 85 C) | met |
+| vwell_drop | 20 mV at most | 14.2 mV | 16.4 mV (ff 85 C) | met, without junction areas in the netlist yet |
 | leak_gain, 1 nA | 10 uV/e- at least | 12.67 uV/e- | 11.02 uV/e- (ss 85 C) | met |
 | leak_peaking, 1 nA | 0.7 to 1.3 us | 0.898 us | 0.663 us (ff -20 C), 1.188 us at most | missed at ff, by less than the extraction ratio |
 | leak_baseline, 1 nA | 10 mV at most | 0.012 mV | 0.012 mV (tt 27 C) | met |
