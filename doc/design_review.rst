@@ -683,6 +683,11 @@ Channel sizing
 Channel netlist
 ---------------
 
+The figures of the failing cases below come from ngspice runs of the
+netlist in the work tree while it was written, before commit 3285051, and
+those decks are not kept. The last column names what covers each finding
+now.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 20 8 36 30
