@@ -35,10 +35,9 @@ Vflagmask flagmask 0 {mask}
 Vflagrecovery flagrecovery 0 {recovery}
 Vflagrun flagrun 0 {run_to}
 Vflagcharge flagcharge 0 {charge}
-Rflagmask flagmask 0 1meg
-Rflagrecovery flagrecovery 0 1meg
-Rflagrun flagrun 0 1meg
-Rflagcharge flagcharge 0 1meg
+Vflagstep flagstep 0 {step_at}
+Vflagcrossing flagcrossing 0 {step_at + step_fall / 2}
+Vflagread flagread 0 {release_at + 10u}
 
 * Starting levels of every channel net, because Newton from the bare ones can land on a false state
 .nodeset v(in)=1.5
@@ -57,6 +56,14 @@ let flag = v(flagrun)
 set stop = "$&flag"
 let flag = 1400 * v(flagcharge)
 set electrons = "$&flag"
+let flag = v(flagstep)
+set step = "$&flag"
+let flag = v(flagstep) - 10n
+set quiet = "$&flag"
+let flag = v(flagcrossing)
+set crossing = "$&flag"
+let flag = v(flagread)
+set read = "$&flag"
 set finest = 5n
 if $recovering > 0.5
   set finest = 20n
@@ -64,9 +71,9 @@ end
 
 * Run with the bench's leakage, MASK and charge
 tran 10n $stop 0 $finest
-meas tran baseline_v find v(out) at=1.99u
-meas tran top max v(out) from=2u to=$stop
-meas tran top_at max_at v(out) from=2u to=$stop
+meas tran baseline_v find v(out) at=$quiet
+meas tran top max v(out) from=$step to=$stop
+meas tran top_at max_at v(out) from=$step to=$stop
 
 * Interpolate the crest where the slope crosses zero beside the greatest sample
 let slope = deriv(v(out))
@@ -86,7 +93,7 @@ let baseline_shift_v = abs(baseline_v - $reference)
 echo "baseline_v = $&baseline_v"
 echo "baseline_shift_v = $&baseline_shift_v"
 if $recovering > 0.5
-  meas tran released find v(out) at=60u
+  meas tran released find v(out) at=$read
   let mask_recovery_v = abs(released - $reference)
   echo "mask_recovery_v = $&mask_recovery_v"
 end
@@ -99,14 +106,14 @@ if $masked > 0.5
   alterparam mask=0
   reset
   tran 10n $stop 0 $finest
-  meas tran open_base find v(out) at=1.99u
-  meas tran open_top max v(out) from=2u to=$stop
+  meas tran open_base find v(out) at=$quiet
+  meas tran open_top max v(out) from=$step to=$stop
   let mask_feedthrough_pct = 100 * $closed / (open_top - open_base)
   echo "mask_feedthrough_pct = $&mask_feedthrough_pct"
 end
 if $masked < 0.5
   if $recovering < 0.5
-    let peaking_us = 1e6 * (crest - 2.0005u)
+    let peaking_us = 1e6 * (crest - $crossing)
     let gain_uv_per_e = 1e6 * height / $electrons
     echo "peaking_us = $&peaking_us"
     echo "gain_uv_per_e = $&gain_uv_per_e"

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Starting levels of the channel benches
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] sizing spice.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] sizing channel.tcl]
 
 namespace eval levels {
     variable output [file join $sizing::root benches levels.spice]
@@ -11,25 +11,31 @@ namespace eval levels {
 }
 
 # Supply bench at tt 27 C with its own start levels, printing every node
-proc levels::deck {} {
+proc levels::deck {{path ""}} {
     variable seeds
-    set channel [open [file join $sizing::root benches supply.sp]]
-    set bench [split [read $channel] \n]
-    close $channel
+    if {$path eq ""} {
+        set path [file join $channel::benches supply.sp]
+    }
+    set bench [split [channel::read_text $path] \n]
     set lines [list "* Channel levels at tt 27 C" {*}[sizing::header tt 27] \
-        ".param vdd=3.3" ".option gmin=1e-15" ".include [file join $sizing::root design channel.spice]"]
+        ".param vdd=3.3" $channel::options ".include $channel::netlist"]
     set nodesets {}
     foreach {net level} $seeds {
         lappend nodesets "v($net)=$level"
     }
+    set seeded 0
     foreach line [lrange $bench 1 end] {
         if {[string match ".include*levels.spice" $line]} {
             lappend lines ".nodeset [join $nodesets]"
+            incr seeded
         } elseif {[string match ".endc*" $line]} {
             lappend lines "print all" $line
         } else {
             lappend lines $line
         }
+    }
+    if {$seeded != 1} {
+        return -code error "levels: the supply bench includes levels.spice $seeded times, not once"
     }
     return $lines
 }

@@ -334,6 +334,8 @@ proc channeltest::levels {} {
         {levels::nets "xdut.cs = nan\nxdut.csa = 1.495"}
     channeltest::refused "level printed twice refused" "levels: net xdut.cs is printed twice" \
         {levels::nets "xdut.cs = 2.5\nxdut.cs = 2.5"}
+    channeltest::refused "supply bench without its levels include refused" "levels: the supply bench includes levels.spice 0 times, not once" \
+        {levels::deck [file join $::root tests cases levels_unseeded.sp]}
 
     # The committed file must hold the nets of the netlist as it is, within 5 mV
     set start [clock milliseconds]
@@ -342,14 +344,12 @@ proc channeltest::levels {} {
         report "levels of benches/levels.spice within 5 mV of a fresh operating point" 0 $fresh
         return
     }
-    set channel [open $levels::output]
     set committed [dict create]
-    foreach line [split [read $channel] \n] {
+    foreach line [split [channel::read_text $levels::output] \n] {
         if {[regexp {^\.nodeset v\((\S+)\)=(\S+)$} $line -> net level]} {
             dict set committed $net $level
         }
     }
-    close $channel
     set worst 0.0
     set differ {}
     foreach net [lsort -unique [concat [dict keys $fresh] [dict keys $committed]]] {
