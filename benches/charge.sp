@@ -48,6 +48,11 @@ set numdgt=7
 
 * Flags become variables, because vectors stay in their plot
 op
+let false_state = (abs(v(in) - 1.5) gt 0.1) + (abs(v(avdd) - v(xdut.vwell)) gt 0.1) + (abs(v(out) - 1) gt 0.2)
+if false_state > 0
+  let level = v(in)
+  echo "Error: false operating point, IN at $&level V"
+end
 let flag = v(flagmask)
 set masked = "$&flag"
 let flag = v(flagrecovery)
@@ -71,6 +76,11 @@ end
 
 * Run with the bench's leakage, MASK and charge
 tran 10n $stop 0 $finest
+let false_state = (abs(v(in)[0] - 1.5) gt 0.1) + (abs(v(avdd)[0] - v(xdut.vwell)[0]) gt 0.1) + (abs(v(out)[0] - 1) gt 0.2)
+if false_state > 0
+  let level = v(in)[0]
+  echo "Error: false initial state of the transient, IN at $&level V"
+end
 meas tran baseline_v find v(out) at=$quiet
 meas tran top max v(out) from=$step to=$stop
 meas tran top_at max_at v(out) from=$step to=$stop
@@ -86,6 +96,12 @@ let height = top - baseline_v
 alter ileak dc = 0
 alter vmask dc = 0
 op
+* Refuse a false state of the operating point, which Newton can reach from poor starting levels
+let false_state = (abs(v(in) - 1.5) gt 0.1) + (abs(v(avdd) - v(xdut.vwell)) gt 0.1) + (abs(v(out) - 1) gt 0.2)
+if false_state > 0
+  let level = v(in)
+  echo "Error: false operating point, IN at $&level V"
+end
 let flag = v(out)
 set reference = "$&flag"
 setplot tran1

@@ -47,7 +47,7 @@ proc levels::nets {output} {
         if {![regexp {^(xdut\.\S+) = (\S+)$} [string trim $line] -> net level]} {
             continue
         }
-        if {[regexp {\.t[12]$|#} $net]} {
+        if {[regexp {#} $net]} {
             continue
         }
         if {![string is double -strict $level] || [string match -nocase *nan* $level]} {

@@ -22,6 +22,12 @@ Rload out 0 1meg
 .control
 set numdgt=7
 op
+* Refuse a false state of the operating point, which Newton can reach from poor starting levels
+let false_state = (abs(v(in) - 1.5) gt 0.1) + (abs(v(avdd) - v(xdut.vwell)) gt 0.1) + (abs(v(out) - 1) gt 0.2)
+if false_state > 0
+  let level = v(in)
+  echo "Error: false operating point, IN at $&level V"
+end
 let iavdd_ua = -1e6 * i(vavdd)
 let idvdd_ua = -1e6 * i(vdvdd)
 let vwell_drop_v = v(avdd) - v(xdut.vwell)

@@ -717,11 +717,19 @@ now.
        res_xhigh_po voltage coefficient turns a resistance negative at
        hundreds of volts. The pair cascode gate no longer comes from the
        common source, the Miller zero resistors are gone, both benches
-       start from every channel net's level in ``benches/levels.spice``,
-       and the channel's runs use a gmin of 1e-15 S.
-     - Every run of the sign-off rows converges at all nine points. Before
-       the change, sign-off runs at tt 27 C gave OUT at 2.6 V (PEAK 00)
-       and a load resistor's node at 286 kV (PEAK 10).
+       start from the level of every channel net and every resistor's
+       inner node in ``benches/levels.spice``, and the channel's runs use
+       a gmin of 1e-15 S. Levels of the channel nets alone were not enough:
+       with them, a run at tt -20 C, PEAK 00 still put the baseline tap at
+       -947 V, under the pending peaking row. Each bench now refuses a
+       state with IN, VWELL or OUT far from its level.
+     - Every run of the sign-off rows converges at all nine points, and
+       the unit test "supply bench at 2.5 V fails on its false operating
+       point" shows the refusal. Before the change, sign-off runs at
+       tt 27 C gave OUT at 2.6 V (PEAK 00) and a load resistor's node at
+       286 kV (PEAK 10). Newton still needs gmin stepping in about half of
+       the runs, so a Monte Carlo sample can still land on a false state,
+       which the refusal then reports.
    * - R69
      - The amplifiers and the CSA add about 0.1 us to every PEAK code
      - serious

@@ -383,6 +383,17 @@ proc channeltest::pair_fingers {} {
         [expr {[info exists wanted] && $fingers == 2 && $input * $units == $wanted && $reference * $units == $wanted}] $detail
 }
 
+# The supply bench refuses a false operating point: at 2.5 V IN follows the divider to 1.13 V
+proc channeltest::false_state {} {
+    set start [clock milliseconds]
+    set deck [channel::bench_deck [channel::bench supply] "Supply bench on the channel netlist at 2.5 V" tt 27 \
+        [dict create vdd 2.5 peak 1 mask 0]]
+    set code [catch {sizing::run channel_false_state $deck} message]
+    puts "    [checktest::seconds $start] s"
+    report "supply bench at 2.5 V fails on its false operating point" \
+        [expr {$code == 1 && [string match "*false operating point, IN at 1.1*" $message]}] $message
+}
+
 proc channeltest::main {} {
     global root
     puts "  sizing of the targets table"
@@ -402,6 +413,8 @@ proc channeltest::main {} {
         channeltest::decks $design
         puts "  starting levels"
         channeltest::levels
+        puts "  false operating point"
+        channeltest::false_state
     }
     channeltest::limits
     channeltest::readers

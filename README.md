@@ -368,11 +368,11 @@ The tie of the injection plate has its gate at 1.55 V, not at DVDD, because the 
 
 The charge bench steps 22.43 mV down on a 10 fF capacitor into IN at 2 us, with 2 pF on IN and the rated load on OUT. It takes the peaking time from the step to the crest of OUT, where the slope crosses zero beside the greatest sample.
 
-Both benches start Newton from the level of every channel net in `benches/levels.spice`, because from bare starting values it can land on a false state (a second state of the CSA loop, or one where the resistors' voltage coefficient turns negative at hundreds of volts). `tclsh benches/levels.tcl` writes that file from the supply bench's operating point at tt 27 C, so run it again after you change a net of the netlist. The channel's runs set `gmin=1e-15` in the `[spice]` options of `signoff/channel.toml`, and the project's own decks of the channel do the same, because the default of 1e-12 S moves the feedback resistance by 13 % at tt 85 C (1.03 Gohm against 0.91 Gohm, in an operating point of the supply bench's circuit at commit 3285051 that is not kept as a check).
+Both benches start Newton from the level of every channel net and every resistor's inner node in `benches/levels.spice`, because from bare starting values it can land on a false state (a second state of the CSA loop, or one where the resistors' voltage coefficient turns negative at hundreds of volts). Each bench also refuses such a state with an error line, when IN is more than 0.1 V from 1.5 V, VWELL more than 0.1 V below AVDD or OUT more than 0.2 V from 1.0 V, so that a run under a pending row can't report figures of a false state. `tclsh benches/levels.tcl` writes that file from the supply bench's operating point at tt 27 C, so run it again after you change a net of the netlist. The channel's runs set `gmin=1e-15` in the `[spice]` options of `signoff/channel.toml`, and the project's own decks of the channel do the same, because the default of 1e-12 S moves the feedback resistance by 13 % at tt 85 C (1.03 Gohm against 0.91 Gohm, in an operating point of the supply bench's circuit at commit 3285051 that is not kept as a check).
 
 ### Results
 
-Every row below is held on the schematic at tt, ss with high R and C and ff with low R and C, each at -20, 27 and 85 C. The figures come from `signoff run signoff/channel.toml` in the `.ci/run` of commit 20370fc (`doc/runs.md`).
+Every row below is held on the schematic at tt, ss with high R and C and ff with low R and C, each at -20, 27 and 85 C. The figures come from `signoff run signoff/channel.toml` in the `.ci/run` of commit CIREF.
 
 | Row | Limit | tt 27 C | Worst point | Status |
 |---|---|---|---|---|
