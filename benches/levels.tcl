@@ -40,7 +40,7 @@ proc levels::deck {{path ""}} {
     return $lines
 }
 
-# Channel nets and their levels; kit-internal nodes and branch currents are left out
+# Channel nets and resistors' inner nodes with their levels; device-internal nodes are left out
 proc levels::nets {output} {
     set nets {}
     foreach line [split $output \n] {

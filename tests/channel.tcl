@@ -325,7 +325,8 @@ proc channeltest::decks {design} {
 proc channeltest::levels {} {
     set good "xdut.cs = 2.567\nxdut.xcsa.xdegin.t1 = 0.39\nxdut.xcsa.xin1.msky#dbody = 2.5\ni(vavdd) = -2e-4\nin = 1.497\nxdut.csa = 1.495"
     set nets [levels::nets $good]
-    report "levels keep channel nets and drop kit-internal nodes" [expr {$nets eq {xdut.cs 2.567 xdut.csa 1.495}}] $nets
+    report "levels keep channel nets and resistor inner nodes and drop device-internal nodes" \
+        [expr {$nets eq {xdut.cs 2.567 xdut.xcsa.xdegin.t1 0.39 xdut.csa 1.495}}] $nets
     channeltest::refused "levels of an output without channel nets refused" "levels: the operating point printed no channel net" \
         {levels::nets "in = 1.5\nout = 1.0"}
     channeltest::refused "garbled level refused" "levels: net xdut.cs has no level: '2.5x'" \
