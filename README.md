@@ -372,7 +372,7 @@ Both benches start Newton from the level of every channel net and every resistor
 
 ### Results
 
-Every row below is held on the schematic at tt, ss with high R and C and ff with low R and C, each at -20, 27 and 85 C. The figures come from `signoff run signoff/channel.toml` in the `.ci/run` of commit CIREF.
+Every row below is held on the schematic at tt, ss with high R and C and ff with low R and C, each at -20, 27 and 85 C. The figures come from `signoff run signoff/channel.toml` in the `.ci/run` of commit 301e17c.
 
 | Row | Limit | tt 27 C | Worst point | Status |
 |---|---|---|---|---|
@@ -385,8 +385,8 @@ Every row below is held on the schematic at tt, ss with high R and C and ff with
 | vwell_drop | 20 mV at most | 14.2 mV | 16.4 mV (ff 85 C) | met, without junction areas in the netlist yet |
 | leak_gain, 1 nA | 10 uV/e- at least | 12.67 uV/e- | 11.02 uV/e- (ss 85 C) | met |
 | leak_peaking, 1 nA | 0.7 to 1.3 us | 0.898 us | 0.663 us (ff -20 C), 1.188 us at most | missed at ff, by less than the extraction ratio |
-| leak_baseline, 1 nA | 10 mV at most | 0.012 mV | 0.012 mV (tt 27 C) | met |
-| mask_baseline | 10 mV at most | 0.021 mV | 0.086 mV (ff 27 C) | met |
+| leak_baseline, 1 nA | 10 mV at most | 0.011 mV | 0.013 mV (ff 27 C) | met |
+| mask_baseline | 10 mV at most | 0.021 mV | 0.087 mV (tt 85 C) | met |
 | mask_feedthrough | 1 % at most | 0.117 % | 0.183 % (ss -20 C) | met |
 | mask_recovery | 10 mV at most | 1.19 mV | 1.63 mV (ff 85 C) | met |
 
