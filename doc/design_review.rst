@@ -52,8 +52,9 @@ Channel and flow
        every branch at all nine points from its ratios, 268.9 uA at most
        (``make sizing``, ``doc/sizing.md``). The unit test
        "avdd_current_max just below the branches and the least tail stops
-       the command line" holds the budget to the limit. The supply row is
-       not built yet (``channel:spec:avdd_current*``).
+       the command line" holds the budget to the limit. The supply bench
+       meets the row on the schematic, and the layout's figure is pending
+       (``channel:spec:avdd_current``).
    * - R3
      - The self-biased reference does not start at ss, cold
      - serious
@@ -357,8 +358,9 @@ Primitives and layout checker
        15 % of the hand figure", which prints both figures. The sizing
        reads the extracted unit from ``sizing/data/mim_extracted.txt``
        (``make characterise-extraction``), whose rerun of that array the
-       MiM extraction tests compare with the committed rows. The channel's
-       gain row is not built yet (``channel:spec:gain*``).
+       MiM extraction tests compare with the committed rows. The charge
+       bench meets the gain row on the schematic, and the layout's figure
+       is pending (``channel:spec:gain``).
    * - R25
      - LVS does not compare resistor bodies or their substrate terminal
      - serious
@@ -787,6 +789,13 @@ now.
        amplifiers at ss, before it re-centres the codes on the extracted
        netlist.
      - Not built yet (``channel:spec:peaking*``).
+   * - R75
+     - The netlist fails PSRR, and OUT settles minutes after power-up
+     - serious
+     - Not fixed yet. AVDD ripple reaches VREF, which the CSA amplifies, and
+       the two taps charge their MiM through off-state currents.
+     - Not built yet (``channel:spec:psrr*`` and
+       ``channel:spec:startup*``).
 
 When a pending row is met and leaves ``signoff/pending``, you should replace
 its name in this table with the test or run that now covers the finding.

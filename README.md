@@ -149,7 +149,7 @@ Each unit drops a metal4 stub into the gap below it and meets its group's metal5
 | one per group, in the order of `-groups` | the group's top plate, labelled on metal5 |
 | bottom net | the common bottom plate, labelled on metal3 |
 
-Each unit is one kit instance in the subcircuit, with its top plate first. Note that Magic's extraction adds the metal4 over metal3 capacitance under every unit, although the MiM plate lies between them, so an extracted group reads about 6 % above its plate capacitance (design-review finding R24).
+Each unit is one kit instance in the subcircuit, with its top plate first. Note that Magic's extraction adds the metal4 over metal3 capacitance under every unit, although the MiM plate lies between them, so an extracted group of units of 10 um and more reads 4.4 to 6.6 % above its plate capacitance (design-review finding R24). Smaller units read up to 15.2 % above, as the extracted MiM unit table of `doc/characterisation.md` shows, because their wiring is a larger share.
 
 ### Resistor array
 
@@ -314,6 +314,8 @@ The hand sizing of the channel reads its figures from the tables under `sizing/d
 
 These figures come from `make sizing` at commit 3285051. The unit tests check them against ngspice at one point each (see `doc/sizing.md`).
 
+The ENC and PSRR figures above are the hand sizing's only. The channel netlist fails the PSRR row at every point, because AVDD ripple reaches VREF and the CSA amplifies it. Its ENC lies well above the hand figure and close to the limit at 85 C.
+
 ## Channel
 
 The channel is the transistor-level netlist `design/channel.spice`, one subcircuit `channel` that includes the sizing's parameter file. Every element is a kit device at the size that the primitives will draw. The input pair is 128 fingers a device, each its own instance, because the kit draws one mismatch sample per instance. The copies of the feedback PMOS are single instances too, because the kit picks its model bin from the instance width and a multi-finger device would not match a single one.
@@ -326,7 +328,7 @@ XCH in out tp avdd avss dvdd dvss peak1 peak0 tpen mask channel
 |---|---|---|---|
 | IN | input | analog | detector strip, 2 pF to AVSS. It collects electrons, with 0 to 1 nA of leakage out of IN, and sits at 1.5 V |
 | OUT | output | analog | shaped pulse, positive-going from a baseline of 1.0 V. Rated load 5 pF in parallel with 1 Mohm to AVSS |
-| TP | input | analog | test-pulse step, injected through Cinj while TPEN is 1 |
+| TP | input | analog | test-pulse step, injected through Cinj while TPEN is 1. Cinj is one MiM unit, 93.85 fF on the schematic at tt 27 C (`doc/sizing.md`), and scales with the MiM corner ratio of `doc/characterisation.md`. A falling step injects electrons and gives the positive pulse at OUT, and a rising step gives a negative pulse |
 | AVDD, AVSS | supply | analog | 3.3 V. AVSS also ties the substrate |
 | DVDD, DVSS | supply | digital | 3.3 V, for the control buffers |
 | PEAK1, PEAK0 | input | DVDD logic | peaking code: 00 0.5 us, 01 1.0 us, 10 1.5 us, 11 2.0 us |
@@ -334,6 +336,8 @@ XCH in out tp avdd avss dvdd dvss peak1 peak0 tpen mask channel
 | MASK | input | DVDD logic | 1 disconnects the shaper from the buffer and holds OUT at the baseline |
 
 PEAK1, PEAK0, TPEN and MASK are interim ports. Each drives its switches through its own buffer of two inverters on DVDD and DVSS. The control register will move these four inside the channel and put SCK, SDI, LOAD, RSTN and SDO in their place, so a bench that sets them now will set the register's latches then.
+
+Note that after power-up, or any interruption of AVDD, OUT reaches its baseline only minutes later, because the taps of the shaper's reference and of the baseline level charge their MiM through leakage-level currents.
 
 ### Blocks
 
@@ -390,13 +394,13 @@ Every row below is held on the schematic at tt, ss with high R and C and ff with
 | mask_feedthrough | 1 % at most | 0.117 % | 0.183 % (ss -20 C) | met |
 | mask_recovery | 10 mV at most | 1.19 mV | 1.63 mV (ff 85 C) | met |
 
-The peaking rows miss only at ff, by less than the 6.4 % that Magic's extraction adds to every MiM group (R24). The shaper capacitors are sized on the extracted unit, so these rows stay pending until the layout is extracted (R28). Note that PEAK 00 spans 0.330 to 0.616 us over the points, a ratio of 1.87 against the window's 1.86, so the layout item must also narrow its spread, for example with faster amplifiers at ss.
+The peaking rows miss only at ff, by less than the ratio that Magic's extraction adds to the channel's MiM unit, 99.95 against 93.85 fF (R24). The shaper capacitors are sized on the extracted unit, so these rows stay pending until the layout is extracted (R28). Note that PEAK 00 spans 0.330 to 0.616 us over the points, a ratio of 1.87 against the window's 1.86, so the layout item must also narrow its spread, for example with faster amplifiers at ss.
 
 The unit tests (`tests/channel.tcl`) hold the netlist to the sizing at tt 27 C: the gain within 10 %, the peaking of each code within 3 %, and each AVDD branch within 30 %, with the branches adding up to the supply bench's current within 2 %. A start-up transient at ss, -20 C, with AVDD ramped from 0 in 10 us and `uic`, holds the reference current 50 us after the ramp to at least 0.8 of its operating point (R3).
 
 ## Not built yet
 
-The channel has no layout, noise, PSRR, Monte Carlo, linearity or start-up bench yet. `signoff/pending` lists every open sign-off item with its reason, and `doc/design_review.rst` maps each design-review finding to its test or pending row. `doc/runs.md` records the timed runs.
+The channel has no layout, noise, PSRR, Monte Carlo, linearity or start-up bench yet. The netlist misses both stretch rows. The INL up to 20 times the test charge misses at -20 C, where the MASK input switch of the buffer runs out of overdrive, and the gain sigma over mismatch misses at tt, ss and ff. `signoff/pending` lists every open sign-off item with its reason, and `doc/design_review.rst` maps each design-review finding to its test or pending row. `doc/runs.md` records the timed runs.
 
 | Folder | Contents |
 |---|---|
