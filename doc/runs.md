@@ -4,6 +4,7 @@ Each run below was timed with `time` on a fresh clone of the named commit beside
 
 | Run | Commit | Wall time | Note |
 |---|---|---|---|
+| `.ci/run` with an empty `HOME` and `CI=true` | ee3e578 | 2673.6 s | on a fresh clone, pinned to two cores with `taskset -c 0,1`. 1278 unit tests passed with the six listed misses, 286 facts tests passed, primitives SIGNOFF PASS, channel SIGNOFF OPEN with every failure on the pending list. The channel's spec check took 1086 s and the primitives' faults 728 s, against 494 s and 464 s at 20370fc. No code, netlist or bench changed since 6062094, which took 778.5 s on all eight cores, while this commit took 1953.5 s there |
 | `.ci/run` with an empty `HOME` and `CI=true` | 20370fc | 1482.7 s | on a fresh clone, pinned to two cores with `taskset -c 0,1`. The same counts as at b052110, with the own row vwell_drop added to the channel's spec check (494 s), which met it at all nine points. Every other channel figure came out as at b052110. The primitives' faults took 464 s of it |
 | `.ci/run` with an empty `HOME` and `CI=true` | b052110 | 1352.0 s | on a fresh clone, pinned to two cores with `taskset -c 0,1`. 1276 unit tests passed with the six listed misses of ef52f4e, 286 facts tests passed, 41 cells passed the layout checker, primitives SIGNOFF PASS, channel SIGNOFF OPEN with every failure on the pending list. The channel's spec check took 488 s for the charge and supply rows at nine points (gain, four PEAK codes, AVDD current, leakage, MASK and recovery) |
 | charge bench, one run at tt 27 C on the schematic | b052110 | 14.3 s (PEAK 01), 16.1 s (PEAK 11), 27.5 s (MASK at 1 and 20 times the charge, a masked and an unmasked transient), 19.7 s (MASK released at 50 us) | in the work tree, pinned to one core (`taskset -c 5`) while the run above used two others. The extracted netlist with "c" parasitics keeps these nodes and adds capacitors, so about 1.5 to 2 times as long is expected: the spec check would take 12 to 16 minutes on two cores, and the whole `.ci/run` about 27 to 31. This is an estimate, not a run |
